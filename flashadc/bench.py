@@ -1,0 +1,194 @@
+"""Slice-array and whole-ADC runs behind the command benches."""
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from flashadc import spice, taps
+from flashadc.measure import LSB, THRESHOLDS
+
+SLICES = range(1, 16)
+BITS = range(5)
+COMMON_MODE = 0.6  # V
+INPUT_RESISTANCE = 25  # ohm, each side
+CLOCK_RESISTANCE = 50  # ohm
+CLOCK_EDGE = 30e-12  # s
+JITTER_RMS = 1e-12  # s
+STEP = "20p"
+OPTIONS = ".options method=gear reltol=1e-4"
+PARALLEL_RUNS = 4
+
+# ARRAY RUN TIMING
+ARRAY_STOP = 6.4e-9  # s, two sub-clock decisions of each edge after start-up
+SAMPLE_LEAD = 30e-12  # s, before the next own edge
+
+
+def trim_nodes(code):
+    if not 0 <= code <= 31:
+        raise ValueError(f"trim code {code} is outside 0..31")
+    return ["vdd" if code >> bit & 1 else "0" for bit in BITS]
+
+
+def clock_source(corner, stop, jitter_seed=None):
+    """Bench clock behind 50 ohm, optionally with seeded Gaussian edge jitter (PWL)."""
+    period = 1.0 / corner.fclk
+    lines = [f"rclk clk_source clk {CLOCK_RESISTANCE}"]
+    if jitter_seed is None:
+        lines.insert(0, f"vclk clk_source 0 pulse(0 {{vdd}} {period / 4:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} "
+                        f"{period / 2 - CLOCK_EDGE:.4e} {period:.4e})")
+        return lines
+    generator = np.random.default_rng(jitter_seed)
+    edges = int(stop / (period / 2)) + 2
+    points = ["0 0"]
+    for index in range(edges):
+        centre = period / 4 + index * period / 2 + generator.normal(0.0, JITTER_RMS)
+        low, high = ("0", "{vdd}") if index % 2 == 0 else ("{vdd}", "0")
+        points.append(f"{centre - CLOCK_EDGE / 2:.6e} {low}")
+        points.append(f"{centre + CLOCK_EDGE / 2:.6e} {high}")
+    lines.insert(0, spice_continued("vclk clk_source 0 pwl(", points, ")"))
+    return lines
+
+
+def spice_continued(head, words, tail, width=100):
+    lines, current = [], head
+    for word in words:
+        if len(current) + len(word) + 1 > width:
+            lines.append(current)
+            current = "+"
+        current += " " + word
+    lines.append(current + " " + tail)
+    return "\n".join(lines)
+
+
+# SLICE ARRAY
+def array_body(levels, trims, stop=ARRAY_STOP):
+    """Fifteen slices with their taps, each with its own static input, on the divider and sub-clock tree."""
+    tap_table = taps.load()
+    lines = ["vdd vdd 0 {vdd}"]
+    lines += [f"vclk clk_source 0 pulse(0 {{vdd}} 0.3125n {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} 0.595n 1.25n)",
+              f"rclk clk_source clk {CLOCK_RESISTANCE}",
+              "xdivider clk clk_main clk_sub vdd 0 clock_divider",
+              spice_continued("xtree_sub clk_sub", [f"sub_{k}" for k in range(1, 17)], "vdd 0 clock_tree"),
+              "cw_clk_main clk_main 0 10f", "cw_clk_sub clk_sub 0 10f", "cdummy_sub sub_16 0 40f"]
+    for k in SLICES:
+        rise_code, fall_code = trims[k - 1]
+        level = levels[k - 1]
+        rise_tap, fall_tap = tap_table[k]
+        lines += [f"vp{k} inp_source_{k} 0 {COMMON_MODE + level / 2:.6f}",
+                  f"vn{k} inn_source_{k} 0 {COMMON_MODE - level / 2:.6f}",
+                  f"rp{k} inp_source_{k} inp_{k} {INPUT_RESISTANCE}",
+                  f"rn{k} inn_source_{k} inn_{k} {INPUT_RESISTANCE}",
+                  spice_continued(f"xs{k} inp_{k} inn_{k} sub_{k}",
+                                  trim_nodes(rise_code) + trim_nodes(fall_code)
+                                  + [f"trp_{k} trn_{k} tfp_{k} tfn_{k} q_rise_{k} q_fall_{k}"], "vdd 0 slice"),
+                  f"xt{k} trp_{k} trn_{k} tfp_{k} tfn_{k} 0 threshold_caps rise={rise_tap:.2f} fall={fall_tap:.2f}",
+                  f"cw_sub_{k} sub_{k} 0 8f"]
+    saved = ["v(sub_1)"] + [f"v(q_rise_{k})" for k in SLICES] + [f"v(q_fall_{k})" for k in SLICES]
+    lines += [OPTIONS, f".tran {STEP} {stop:.4e}", ".control", "run",
+              spice_continued("wrdata decisions.txt", saved, ""), ".endc"]
+    return "\n".join(lines)
+
+
+def crossings(time, wave, level, rising=True):
+    above = wave >= level
+    index = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def read_decisions(setup, name):
+    """Each comparator's decision, read just before its own next edge."""
+    time, waves = spice.read_table(setup.folder / f"{name}_decisions.txt", 31)
+    half = setup.corner.half
+    rises = crossings(time, waves[:, 0], half, True)
+    falls = crossings(time, waves[:, 0], half, False)
+    # the last edge of each kind must follow an earlier decision of that kind
+    if rises.size < 2 or falls.size < 2:
+        raise spice.SimulationError(f"{name}: the sub-clock made {rises.size} rising and {falls.size} falling edges")
+    at_rise = rises[-1] - SAMPLE_LEAD
+    at_fall = falls[-1] - SAMPLE_LEAD
+    rise = [int(np.interp(at_rise, time, waves[:, k]) > half) for k in SLICES]
+    fall = [int(np.interp(at_fall, time, waves[:, 15 + k]) > half) for k in SLICES]
+    return rise, fall
+
+
+def array_run(setup, name, levels, trims):
+    body = array_body(levels, trims).replace("wrdata decisions.txt", f"wrdata {name}_decisions.txt")
+    spice.run(setup, name, body)
+    return read_decisions(setup, name)
+
+
+def sar(setup):
+    """All 30 trim codes at once, two sub-clock periods a step, against the reference levels V_k."""
+    from flashadc.search import sar_trim
+    state = {"step": 0, "rise": None}
+
+    def decide(codes):
+        # codes holds the 15 rising trims then the 15 falling ones
+        trims = list(zip(codes[:15], codes[15:]))
+        rise, fall = array_run(setup, f"sar_{state['step']}", list(THRESHOLDS), trims)
+        state["step"] += 1
+        return rise + fall
+
+    codes = sar_trim(decide, 30)
+    return list(zip(codes[:15], codes[15:]))
+
+
+def bisect(setup, trims, half_range=0.6 * LSB, width=0.02 * LSB):
+    """Every comparator's threshold (V) at the given trims, rising and falling arrays in parallel runs."""
+    from flashadc.search import bisect_thresholds
+    state = {"step": 0}
+
+    def decide(levels):
+        step = state["step"]
+        state["step"] += 1
+        with ThreadPoolExecutor(2) as pool:
+            rise_job = pool.submit(array_run, setup, f"bisect_rise_{step}", levels[:15], trims)
+            fall_job = pool.submit(array_run, setup, f"bisect_fall_{step}", levels[15:], trims)
+            rise, _ = rise_job.result()
+            _, fall = fall_job.result()
+        return rise + fall
+
+    centre = np.concatenate([THRESHOLDS, THRESHOLDS])
+    found = bisect_thresholds(decide, centre - half_range, centre + half_range, width)
+    return found[:15], found[15:]
+
+
+# WHOLE ADC
+def adc_body(setup, trims, source_lines, stop, jitter_seed=None, name="adc"):
+    corner = setup.corner
+    kit_cells = spice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    trim_words = []
+    for edge in (0, 1):
+        for k in SLICES:
+            trim_words += trim_nodes(trims[k - 1][edge])
+    lines = [f".include {kit_cells}", "vdd vdd 0 {vdd}"] + clock_source(corner, stop, jitter_seed) + source_lines
+    lines += [f"rp vinp_source vinp {INPUT_RESISTANCE}", f"rn vinn_source vinn {INPUT_RESISTANCE}",
+              spice_continued("xadc vinp vinn clk", trim_words + ["0 0"] + [f"d_{k}" for k in SLICES],
+                              "vdd 0 adc")]
+    lines += [f"xload_{k} load_{k} d_{k} vdd 0 sg13g2_buf_1" for k in SLICES]
+    saved = ["v(xadc.main_1)"] + [f"v(d_{k})" for k in SLICES]
+    lines += [OPTIONS, f".tran {STEP} {stop:.4e}", ".control", "run",
+              spice_continued(f"wrdata {name}_words.txt", saved, ""), ".endc"]
+    return "\n".join(lines)
+
+
+def read_words(setup, name, settle):
+    """Thermometer words read just before each rising edge of the main-clock leaf, after settle seconds."""
+    time, waves = spice.read_table(setup.folder / f"{name}_words.txt", 16)
+    half = setup.corner.half
+    edges = crossings(time, waves[:, 0], half, True)
+    edges = edges[edges > settle]
+    if edges.size < 2:
+        raise spice.SimulationError(f"{name}: no main-clock edges after {settle:.3e} s")
+    codes = []
+    for edge in edges:
+        bits = [np.interp(edge - 10e-12, time, waves[:, k]) > half for k in SLICES]
+        codes.append(int(sum(bits)))
+    return edges, np.array(codes)
+
+
+def sine_sources(amplitude, frequency, start):
+    """Differential sine about the common mode, as it stands start seconds into the record."""
+    phase = (360.0 * frequency * start) % 360.0
+    return [f"vsp vinp_source 0 sin({COMMON_MODE} {amplitude / 2:.6f} {frequency:.6e} 0 0 {phase:.6f})",
+            f"vsn vinn_source 0 sin({COMMON_MODE} {-amplitude / 2:.6f} {frequency:.6e} 0 0 {phase:.6f})"]
