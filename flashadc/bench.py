@@ -60,13 +60,11 @@ def spice_continued(head, words, tail, width=100):
 
 
 # SLICE ARRAY
-def array_body(levels, trims, stop=ARRAY_STOP):
+def array_body(corner, levels, trims, stop=ARRAY_STOP):
     """Fifteen slices with their taps, each with its own static input, on the divider and sub-clock tree."""
     tap_table = taps.load()
-    lines = ["vdd vdd 0 {vdd}"]
-    lines += [f"vclk clk_source 0 pulse(0 {{vdd}} 0.3125n {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} 0.595n 1.25n)",
-              f"rclk clk_source clk {CLOCK_RESISTANCE}",
-              "xdivider clk clk_main clk_sub vdd 0 clock_divider",
+    lines = ["vdd vdd 0 {vdd}"] + clock_source(corner, stop)
+    lines += ["xdivider clk clk_main clk_sub vdd 0 clock_divider",
               spice_continued("xtree_sub clk_sub", [f"sub_{k}" for k in range(1, 17)], "vdd 0 clock_tree"),
               "cw_clk_main clk_main 0 10f", "cw_clk_sub clk_sub 0 10f", "cdummy_sub sub_16 0 40f"]
     for k in SLICES:
@@ -112,7 +110,7 @@ def read_decisions(setup, name):
 
 
 def array_run(setup, name, levels, trims):
-    body = array_body(levels, trims).replace("wrdata decisions.txt", f"wrdata {name}_decisions.txt")
+    body = array_body(setup.corner, levels, trims).replace("wrdata decisions.txt", f"wrdata {name}_decisions.txt")
     spice.run(setup, name, body)
     return read_decisions(setup, name)
 
@@ -166,25 +164,44 @@ def adc_body(setup, trims, source_lines, stop, jitter_seed=None, name="adc"):
               spice_continued("xadc vinp vinn clk", trim_words + ["0 0"] + [f"d_{k}" for k in SLICES],
                               "vdd 0 adc")]
     lines += [f"xload_{k} load_{k} d_{k} vdd 0 sg13g2_buf_1" for k in SLICES]
-    saved = ["v(xadc.main_1)"] + [f"v(d_{k})" for k in SLICES]
+    saved = ["v(xadc.main_1)", "v(xadc.sub_1)"] + [f"v(d_{k})" for k in SLICES]
     lines += [OPTIONS, f".tran {STEP} {stop:.4e}", ".control", "run",
               spice_continued(f"wrdata {name}_words.txt", saved, ""), ".endc"]
     return "\n".join(lines)
 
 
 def read_words(setup, name, settle):
-    """Thermometer words read just before each rising edge of the main-clock leaf, after settle seconds."""
-    time, waves = spice.read_table(setup.folder / f"{name}_words.txt", 16)
+    """Words read just before each rising edge of the main-clock leaf, with the sampling edge behind each.
+
+    The word at a main rising edge holds what the retiming latch took at the main falling edge
+    before it; the mux then passed q_rise while the sub-clock leaf was low and q_fall while it
+    was high, and that comparator decided on the sub-clock edge of its own kind before that.
+    """
+    time, waves = spice.read_table(setup.folder / f"{name}_words.txt", 17)
     half = setup.corner.half
-    edges = crossings(time, waves[:, 0], half, True)
-    edges = edges[edges > settle]
-    if edges.size < 2:
-        raise spice.SimulationError(f"{name}: no main-clock edges after {settle:.3e} s")
-    codes = []
-    for edge in edges:
-        bits = [np.interp(edge - 10e-12, time, waves[:, k]) > half for k in SLICES]
+    main, sub = waves[:, 0], waves[:, 1]
+    main_rises = crossings(time, main, half, True)
+    main_falls = crossings(time, main, half, False)
+    sub_rises = crossings(time, sub, half, True)
+    sub_falls = crossings(time, sub, half, False)
+    samples, codes, edges = [], [], []
+    for edge in main_rises[main_rises > settle]:
+        captures = main_falls[main_falls < edge]
+        if captures.size == 0:
+            continue
+        capture = captures[-1]
+        falling = np.interp(capture, time, sub) > half
+        earlier = (sub_falls if falling else sub_rises)
+        earlier = earlier[earlier < capture]
+        if earlier.size == 0:
+            continue
+        bits = [np.interp(edge - 10e-12, time, waves[:, 1 + k]) > half for k in SLICES]
+        samples.append(earlier[-1])
         codes.append(int(sum(bits)))
-    return edges, np.array(codes)
+        edges.append("fall" if falling else "rise")
+    if len(codes) < 2:
+        raise spice.SimulationError(f"{name}: no words after {settle:.3e} s")
+    return np.array(samples), np.array(codes), edges
 
 
 def sine_sources(amplitude, frequency, start):

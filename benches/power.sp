@@ -1,0 +1,51 @@
+ADC supply power on a 390 MHz tone
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include cells/adc.spice
+
+* SUPPLIES
+* output loads sit on their own supply, so only the converter is counted
+vdd vdd 0 {vdd}
+vload vdd_load 0 {vdd}
+
+* CLOCK AND INPUTS
+vclk clk_source 0 pulse(0 {vdd} 0.3125n 30p 30p 0.595n 1.25n)
+rclk clk_source clk 50
+vinp vinp_source 0 sin(0.6 0.1415625 390e6)
+vinn vinn_source 0 sin(0.6 -0.1415625 390e6)
+rinp vinp_source vinp 25
+rinn vinn_source vinn 25
+
+* CONVERTER, TRIMS AT 16, CALIBRATION IDLE
+xadc vinp vinn clk 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0
++ vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0
++ vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0
++ vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 d_1
++ d_2 d_3 d_4 d_5 d_6 d_7 d_8 d_9 d_10 d_11 d_12 d_13 d_14 d_15 vdd 0 adc
+
+* OUTPUT LOADS
+xload_1 load_1 d_1 vdd_load 0 sg13g2_buf_1
+xload_2 load_2 d_2 vdd_load 0 sg13g2_buf_1
+xload_3 load_3 d_3 vdd_load 0 sg13g2_buf_1
+xload_4 load_4 d_4 vdd_load 0 sg13g2_buf_1
+xload_5 load_5 d_5 vdd_load 0 sg13g2_buf_1
+xload_6 load_6 d_6 vdd_load 0 sg13g2_buf_1
+xload_7 load_7 d_7 vdd_load 0 sg13g2_buf_1
+xload_8 load_8 d_8 vdd_load 0 sg13g2_buf_1
+xload_9 load_9 d_9 vdd_load 0 sg13g2_buf_1
+xload_10 load_10 d_10 vdd_load 0 sg13g2_buf_1
+xload_11 load_11 d_11 vdd_load 0 sg13g2_buf_1
+xload_12 load_12 d_12 vdd_load 0 sg13g2_buf_1
+xload_13 load_13 d_13 vdd_load 0 sg13g2_buf_1
+xload_14 load_14 d_14 vdd_load 0 sg13g2_buf_1
+xload_15 load_15 d_15 vdd_load 0 sg13g2_buf_1
+
+* average over four sub-clock periods after start-up
+.options method=gear reltol=1e-4
+.tran 20p 15n
+.control
+run
+meas tran supply_current avg i(vdd) from=5n to=15n
+let total = -supply_current * 1e3 * v(vdd)[0]
+echo "total_mw = $&total"
+.endc
+.end

@@ -1,0 +1,178 @@
+"""Command benches: python3 -m flashadc.run BENCH (under signoff, or at CORNER=name for make targets)."""
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from flashadc import bench, measure, spice
+from flashadc.measure import LSB
+
+TONES = (  # name, frequency, differential peak amplitude
+    ("tone", 390e6, 7.55 * LSB),  # -0.5 dBFS
+    ("fullscale", 210e6, 8.0 * LSB),  # same-edge samples 189 degrees apart, so stale or swapped words show
+)
+TONE_SAMPLES = 64
+TONE_SEGMENTS = 2
+LEAD_PERIODS = 6  # main periods before the first word counted
+RAMP_SEGMENTS = 4
+RAMP_STEP = 0.125 * LSB  # per sub-clock period
+RAMP_START = -8 * LSB
+RAMP_STOP = 8 * LSB
+
+
+def seed():
+    value = os.environ.get("SIGNOFF_SEED") or "1"
+    return int(value)
+
+
+def show(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def show_trims(trims):
+    print("trim codes (rise, fall): " + " ".join(f"{k}:{r},{f}" for k, (r, f) in enumerate(trims, 1)), flush=True)
+
+
+# SEGMENTED WHOLE-ADC RUNS
+def segment_runs(setup, trims, jobs):
+    """jobs: (name, source lines, stop, lead, jitter seed); returns (samples, codes, edges) per job."""
+    def one(job):
+        name, sources, stop, lead, jitter = job
+        spice.run(setup, name, bench.adc_body(setup, trims, sources, stop, jitter, name))
+        return bench.read_words(setup, name, lead)
+
+    with ThreadPoolExecutor(min(len(jobs), bench.PARALLEL_RUNS)) as pool:
+        return list(pool.map(one, jobs))
+
+
+def tone(setup):
+    trims = bench.sar(setup)
+    show_trims(trims)
+    period = 1.0 / setup.corner.fclk
+    per_segment = TONE_SAMPLES // TONE_SEGMENTS
+    lead = LEAD_PERIODS * period
+    stop = lead + (per_segment + 4) * period
+    jobs = []
+    for index, (name, frequency, amplitude) in enumerate(TONES):
+        for segment in range(TONE_SEGMENTS):
+            start = segment * per_segment * period - lead
+            jobs.append((f"{name}_{segment}", bench.sine_sources(amplitude, frequency, start), stop, lead,
+                         seed() * 1000 + index * 10 + segment))
+    results = segment_runs(setup, trims, jobs)
+
+    total = 0
+    for index, (name, frequency, amplitude) in enumerate(TONES):
+        times, codes = [], []
+        for segment in range(TONE_SEGMENTS):
+            samples, words, _ = results[index * TONE_SEGMENTS + segment]
+            if samples.size < per_segment:
+                raise spice.SimulationError(f"{name} segment {segment} gave {samples.size} words")
+            start = segment * per_segment * period - lead
+            times.append(samples[:per_segment] + start)
+            codes.append(words[:per_segment])
+        times, codes = np.concatenate(times), np.concatenate(codes)
+        check = measure.wrong_codes(times, codes, measure.Sine(amplitude, frequency))
+        print(f"{name}: codes " + " ".join(str(code) for code in codes), flush=True)
+        show(f"wrong_codes_{name}", check.wrong_codes)
+        show(f"fitted_delay_{name}_ps", check.delay * 1e12)
+        total += check.wrong_codes
+        if name == "tone":
+            show("fitted_delay_ps", check.delay * 1e12)
+    show("wrong_codes", total)
+
+
+def ramp_sources(start_time, stop, slope):
+    """Differential ramp as it stands start_time seconds into the record, held at the ends."""
+    first = RAMP_START + slope * start_time
+    last = RAMP_START + slope * (start_time + stop)
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        lines.append(f"vs{side} vin{side}_source 0 pwl(0 {bench.COMMON_MODE + sign * first / 2:.6f} "
+                     f"{stop:.6e} {bench.COMMON_MODE + sign * last / 2:.6f})")
+    return lines
+
+
+def linearity(setup):
+    trims = bench.sar(setup)
+    show_trims(trims)
+    rise, fall = bench.bisect(setup, trims)
+    print("array thresholds rise (mV): " + " ".join(f"{value * 1e3:.2f}" for value in rise))
+    print("array thresholds fall (mV): " + " ".join(f"{value * 1e3:.2f}" for value in fall))
+
+    period = 1.0 / setup.corner.fclk
+    sub_period = 2 * period
+    slope = RAMP_STEP / sub_period
+    span = (RAMP_STOP - RAMP_START) / slope
+    length = span / RAMP_SEGMENTS
+    lead = 3 * sub_period
+    stop = lead + length + 3 * sub_period
+    jobs = []
+    for segment in range(RAMP_SEGMENTS):
+        start = segment * length - lead
+        jobs.append((f"ramp_{segment}", ramp_sources(start, stop, slope), stop, lead, None))
+    results = segment_runs(setup, [tuple(pair) for pair in trims], jobs)
+
+    voltages, codes, edges = [], [], []
+    for segment, (samples, words, kinds) in enumerate(results):
+        record = samples + segment * length - lead
+        keep = (record >= segment * length) & (record < (segment + 1) * length)
+        voltages.append(RAMP_START + slope * record[keep])
+        codes.append(words[keep])
+        edges += [kind for kind, kept in zip(kinds, keep) if kept]
+    voltages, codes = np.concatenate(voltages), np.concatenate(codes)
+    order = np.argsort(voltages, kind="stable")
+    voltages, codes = voltages[order], codes[order]
+    edges = [edges[index] for index in order]
+
+    result = measure.ramp_linearity(voltages, codes, edges)
+    for edge in measure.EDGES:
+        print(f"ramp transitions {edge} (mV): " + " ".join(f"{value * 1e3:.2f}" for value in result.transitions[edge]))
+    distance = measure.transition_difference(result.transitions, {"rise": rise, "fall": fall})
+    show("codes_seen", result.codes_seen)
+    show("missing_codes", result.missing_codes)
+    show("dnl_max_lsb", result.dnl_max_lsb)
+    show("inl_max_lsb", result.inl_max_lsb)
+    show("ramp_array_distance_lsb", max(distance.values()))
+
+
+def trim(setup):
+    # pre-trim: every code at the design centre
+    centre = [(16, 16)] * 15
+    rise, fall = bench.bisect(setup, centre, half_range=3.0 * LSB)
+    errors = np.concatenate([rise - measure.THRESHOLDS, fall - measure.THRESHOLDS]) / LSB
+    print("pretrim error rise (LSB): " + " ".join(f"{value:+.3f}" for value in errors[:15]))
+    print("pretrim error fall (LSB): " + " ".join(f"{value:+.3f}" for value in errors[15:]))
+    show("pretrim_sigma_lsb", float(np.std(errors)))
+    show("pretrim_worst_lsb", float(np.max(np.abs(errors))))
+
+    trims = bench.sar(setup)
+    show_trims(trims)
+    codes = np.array(trims).T.ravel()
+    show("codes_at_rail", int(np.sum((codes == 0) | (codes == 31))))
+    rise, fall = bench.bisect(setup, trims)
+    residual = np.concatenate([rise - measure.THRESHOLDS, fall - measure.THRESHOLDS]) / LSB
+    print("residual rise (LSB): " + " ".join(f"{value:+.3f}" for value in residual[:15]))
+    print("residual fall (LSB): " + " ".join(f"{value:+.3f}" for value in residual[15:]))
+    show("residual_max_lsb", float(np.max(np.abs(residual))))
+
+
+BENCHES = {"tone": tone, "linearity": linearity, "trim": trim}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--run-dir", default=None)
+    arguments = parser.parse_args()
+    setup = spice.setup("tt", arguments.run_dir)
+    try:
+        BENCHES[arguments.bench](setup)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"{arguments.bench} failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
