@@ -3,11 +3,11 @@
 * PULL-DOWN, RISING EDGE
 * 2 um2 of gate keeps the threshold sigma near 0.15 LSB
 xm1 x in pd vss sg13_lv_nmos w=4u l=0.5u
-xm2 pd clk vss vss sg13_lv_nmos w=4u l=0.13u
+xm2 pd clk vss vss sg13_lv_nmos w=2u l=0.13u
 
 * PULL-UP, FALLING EDGE
 xm4 x in pu vdd sg13_lv_pmos w=8u l=0.25u
-xm5 pu clk vdd vdd sg13_lv_pmos w=8u l=0.13u
+xm5 pu clk vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * AUXILIARY INVERTER
 * sets the slowest conversion, when the input device is near cut-off

@@ -60,9 +60,21 @@ def spice_continued(head, words, tail, width=100):
 
 
 # SLICE ARRAY
-def array_body(corner, levels, trims, stop=ARRAY_STOP):
+def input_sources(k, level):
+    """A static differential level, or a list of (time, level) points for a PWL."""
+    if isinstance(level, (int, float, np.floating)):
+        return [f"vp{k} inp_source_{k} 0 {COMMON_MODE + level / 2:.6f}",
+                f"vn{k} inn_source_{k} 0 {COMMON_MODE - level / 2:.6f}"]
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        points = [f"{time:.6e} {COMMON_MODE + sign * value / 2:.6f}" for time, value in level]
+        lines.append(spice_continued(f"v{side}{k} in{side}_source_{k} 0 pwl(", points, ")"))
+    return lines
+
+
+def array_body(corner, levels, trims, stop=ARRAY_STOP, tap_table=None, control=None):
     """Fifteen slices with their taps, each with its own static input, on the divider and sub-clock tree."""
-    tap_table = taps.load()
+    tap_table = tap_table or taps.load()
     lines = ["vdd vdd 0 {vdd}"] + clock_source(corner, stop)
     lines += ["xdivider clk clk_main clk_sub vdd 0 clock_divider",
               spice_continued("xtree_sub clk_sub", [f"sub_{k}" for k in range(1, 17)], "vdd 0 clock_tree"),
@@ -71,8 +83,8 @@ def array_body(corner, levels, trims, stop=ARRAY_STOP):
         rise_code, fall_code = trims[k - 1]
         level = levels[k - 1]
         rise_tap, fall_tap = tap_table[k]
-        lines += [f"vp{k} inp_source_{k} 0 {COMMON_MODE + level / 2:.6f}",
-                  f"vn{k} inn_source_{k} 0 {COMMON_MODE - level / 2:.6f}",
+        lines += input_sources(k, level)
+        lines += [
                   f"rp{k} inp_source_{k} inp_{k} {INPUT_RESISTANCE}",
                   f"rn{k} inn_source_{k} inn_{k} {INPUT_RESISTANCE}",
                   spice_continued(f"xs{k} inp_{k} inn_{k} sub_{k}",
@@ -81,8 +93,8 @@ def array_body(corner, levels, trims, stop=ARRAY_STOP):
                   f"xt{k} trp_{k} trn_{k} tfp_{k} tfn_{k} 0 threshold_caps rise={rise_tap:.2f} fall={fall_tap:.2f}",
                   f"cw_sub_{k} sub_{k} 0 8f"]
     saved = ["v(sub_1)"] + [f"v(q_rise_{k})" for k in SLICES] + [f"v(q_fall_{k})" for k in SLICES]
-    lines += [OPTIONS, f".tran {STEP} {stop:.4e}", ".control", "run",
-              spice_continued("wrdata decisions.txt", saved, ""), ".endc"]
+    control = control or [spice_continued("wrdata decisions.txt", saved, "")]
+    lines += [OPTIONS, f".tran {STEP} {stop:.4e}", ".control", "run"] + control + [".endc"]
     return "\n".join(lines)
 
 
@@ -91,6 +103,17 @@ def crossings(time, wave, level, rising=True):
     index = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
     fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def decision_edges(setup, name):
+    """The sub-clock edges whose decisions read_decisions takes: the last but one of each kind."""
+    time, waves = spice.read_table(setup.folder / f"{name}_decisions.txt", 31)
+    half = setup.corner.half
+    rises = crossings(time, waves[:, 0], half, True)
+    falls = crossings(time, waves[:, 0], half, False)
+    if rises.size < 2 or falls.size < 2:
+        raise spice.SimulationError(f"{name}: the sub-clock made {rises.size} rising and {falls.size} falling edges")
+    return rises[-2], falls[-2]
 
 
 def read_decisions(setup, name):
@@ -159,11 +182,11 @@ def adc_body(setup, trims, source_lines, stop, jitter_seed=None, name="adc"):
     for edge in (0, 1):
         for k in SLICES:
             trim_words += trim_nodes(trims[k - 1][edge])
-    lines = [f".include {kit_cells}", "vdd vdd 0 {vdd}"] + clock_source(corner, stop, jitter_seed) + source_lines
+    lines = [f".include {kit_cells}", f".include {spice.TOP}", "vdd vdd 0 {vdd}", "vload vdd_load 0 {vdd}"] + clock_source(corner, stop, jitter_seed) + source_lines
     lines += [f"rp vinp_source vinp {INPUT_RESISTANCE}", f"rn vinn_source vinn {INPUT_RESISTANCE}",
               spice_continued("xadc vinp vinn clk", trim_words + ["0 0"] + [f"d_{k}" for k in SLICES],
                               "vdd 0 adc")]
-    lines += [f"xload_{k} load_{k} d_{k} vdd 0 sg13g2_buf_1" for k in SLICES]
+    lines += [f"xload_{k} load_{k} d_{k} vdd_load 0 sg13g2_buf_1" for k in SLICES]
     saved = ["v(xadc.main_1)", "v(xadc.sub_1)"] + [f"v(d_{k})" for k in SLICES]
     lines += [OPTIONS, f".tran {STEP} {stop:.4e}", ".control", "run",
               spice_continued(f"wrdata {name}_words.txt", saved, ""), ".endc"]

@@ -158,7 +158,66 @@ def trim(setup):
     show("residual_max_lsb", float(np.max(np.abs(residual))))
 
 
-BENCHES = {"tone": tone, "linearity": linearity, "trim": trim}
+SKEW_SLOPE = 2 * np.pi * 390e6 * 7.55 * LSB  # V/s, the tone's peak slope
+SKEW_SPAN = 1.0 * LSB  # ramp half-height about the threshold
+SKEW_WINDOW = (-150e-12, 350e-12)  # s, sampling instant search about each edge
+SKEW_WIDTH = 0.5e-12  # s
+
+
+def skew_levels(edges, thresholds, offsets):
+    """PWL points for one slice: a ramp of the tone's slope through each comparator's own threshold."""
+    ramp = SKEW_SPAN / SKEW_SLOPE
+    (first_edge, first_threshold, first_offset), (second_edge, second_threshold, second_offset) = sorted(
+        zip(edges, thresholds, offsets))
+    crossing = first_edge + first_offset
+    points = [(0.0, first_threshold - SKEW_SPAN), (crossing - ramp, first_threshold - SKEW_SPAN),
+              (crossing + ramp, first_threshold + SKEW_SPAN)]
+    reset = 0.5 * (first_edge + second_edge) + 0.1e-9
+    points += [(reset, first_threshold + SKEW_SPAN), (reset + 50e-12, second_threshold - SKEW_SPAN)]
+    crossing = second_edge + second_offset
+    points += [(crossing - ramp, second_threshold - SKEW_SPAN), (crossing + ramp, second_threshold + SKEW_SPAN)]
+    return points
+
+
+def skew(setup):
+    from flashadc.search import bisect_thresholds
+    trims = bench.sar(setup)
+    show_trims(trims)
+    rise, fall = bench.bisect(setup, trims)
+
+    # decision edges of this deck, from a run at the thresholds
+    bench.array_run(setup, "skew_edges", list(measure.THRESHOLDS), trims)
+    rise_edge, fall_edge = bench.decision_edges(setup, "skew_edges")
+    period = 1.0 / setup.corner.fclk
+    spacing = round((fall_edge - rise_edge) / period)
+    state = {"step": 0}
+
+    def decide(offsets):
+        # offsets: 15 rising then 15 falling, crossing times after their edges; 1 when the crossing came late
+        levels = [skew_levels((rise_edge, fall_edge), (rise[k], fall[k]), (offsets[k], offsets[15 + k]))
+                  for k in range(15)]
+        name = f"skew_{state['step']}"
+        state["step"] += 1
+        reads_rise, reads_fall = bench.array_run(setup, name, levels, trims)
+        got_rise, got_fall = bench.decision_edges(setup, name)
+        if abs(got_rise - rise_edge) > 5e-12 or abs(got_fall - fall_edge) > 5e-12:
+            raise spice.SimulationError(f"{name}: the decision edges moved from the reference run")
+        return [1 - value for value in reads_rise + reads_fall]
+
+    low = np.full(30, SKEW_WINDOW[0])
+    high = np.full(30, SKEW_WINDOW[1])
+    instants = bisect_thresholds(decide, low, high, SKEW_WIDTH)
+    rise_instants = rise_edge + instants[:15]
+    fall_instants = fall_edge + instants[15:] - (spacing - 1) * period
+    print("sampling instant rise, after its edge (ps): " + " ".join(f"{value * 1e12:.1f}" for value in instants[:15]))
+    print("sampling instant fall, after its edge (ps): " + " ".join(f"{value * 1e12:.1f}" for value in instants[15:]))
+    result = measure.sampling_skew(rise_instants, fall_instants, period)
+    print("skew per slice (ps): " + " ".join(f"{value * 1e12:.1f}" for value in result.skews))
+    show("skew_max_ps", abs(result.worst) * 1e12)
+    show("skew_worst_slice", result.worst_slice)
+
+
+BENCHES = {"tone": tone, "linearity": linearity, "trim": trim, "skew": skew}
 
 
 def main():

@@ -6,7 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("vtc", "trim_bank", "time_comparator", "slice", "threshold_caps",
-         "clock_divider", "clock_tree", "output_mux", "adc")
+         "clock_divider", "clock_tree", "output_mux")
+TOP = ROOT / "cells" / "adc.spice"  # included by the whole-ADC decks, as signoff lists leaf cells only
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 

@@ -15,26 +15,16 @@ ROUNDS = 5
 
 
 def deck(corner, taps):
-    lines = ["vdd vdd 0 {vdd}",
-             f"vclk clk 0 pulse(0 {{vdd}} 0.2n 30p 30p 1.22n 2.5n)"]
-    for k in SLICES:
-        level = THRESHOLDS[k - 1]
-        rise, fall = taps[k]
-        lines += [f"vp{k} inp{k} 0 {{0.6+{level / 2:.6f}}}",
-                  f"vn{k} inn{k} 0 {{0.6-{level / 2:.6f}}}",
-                  f"x{k} inp{k} inn{k} clk 0 0 0 0 vdd 0 0 0 0 vdd trp{k} trn{k} tfp{k} tfn{k} qr{k} qf{k} vdd 0 slice",
-                  f"xt{k} trp{k} trn{k} tfp{k} tfn{k} 0 threshold_caps rise={rise:.3f} fall={fall:.3f}"]
-    lines += [".options method=gear reltol=1e-4", ".tran 20p 5.2n", ".control", "run"]
+    """The slice array at the reference levels; p minus n arrival at each mutex input, second decision."""
+    from flashadc import bench
     half = corner.half
+    control = []
     for k in SLICES:
-        lines += [f"meas tran a trig v(clk) val={half} rise=2 targ v(trp{k}) val={half} fall=2",
-                  f"meas tran b trig v(clk) val={half} rise=2 targ v(trn{k}) val={half} fall=2",
-                  f"meas tran c trig v(clk) val={half} fall=2 targ v(tfp{k}) val={half} fall=2",
-                  f"meas tran d trig v(clk) val={half} fall=2 targ v(tfn{k}) val={half} fall=2",
-                  "let dr = (a - b) * 1e12", "let df = (c - d) * 1e12",
-                  f'echo "rise_{k} = $&dr"', f'echo "fall_{k} = $&df"']
-    lines += [".endc"]
-    return "\n".join(lines)
+        control += [f"meas tran a when v(trp_{k})={half} fall=2", f"meas tran b when v(trn_{k})={half} fall=2",
+                    f"meas tran c when v(tfp_{k})={half} fall=2", f"meas tran d when v(tfn_{k})={half} fall=2",
+                    "let dr = (a - b) * 1e12", "let df = (c - d) * 1e12",
+                    f'echo "rise_{k} = $&dr"', f'echo "fall_{k} = $&df"']
+    return bench.array_body(corner, list(THRESHOLDS), [(16, 16)] * 15, tap_table=taps, control=control)
 
 
 def residuals(setup, taps, round_number):

@@ -16,11 +16,13 @@ from flashadc.measure import LSB, THRESHOLDS
 from flashadc.search import bisect_thresholds
 
 CORNER = "ss_cold"
-SLICES = (15, 8)  # outer threshold first, then the centre
+SLICES = (15,)  # outer threshold, the hardest case
 EDGES = ("rise", "fall")
 TRIM_CODE = 16
 TOLERANCE_LSB = 0.02
-BRACKET = 2 * LSB  # V, each side of the nominal threshold
+# At ss_cold with the trims at 16, the falling threshold of slice 15 lies more than 3 LSB above
+# its nominal level, so the bracket is wide and costs two more bisection steps.
+BRACKET = 8 * LSB  # V, each side of the nominal threshold
 WIDTH = 0.005 * LSB  # V
 PARALLEL_RUNS = 2
 
@@ -215,15 +217,18 @@ def table(rows, offsets, costs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run-dir", default="/tmp/run_timestep")
+    parser.add_argument("--slices", type=int, nargs="+", default=list(SLICES), choices=range(1, 16),
+                        metavar="K", help="slices to compare (default 15)")
     arguments = parser.parse_args(argv)
+    slices = tuple(dict.fromkeys(arguments.slices))
     try:
         setup = spice.setup(CORNER, arguments.run_dir)
-        print(f"corner {setup.corner.name}, slices {', '.join(map(str, SLICES))}, trims at {TRIM_CODE}", flush=True)
+        print(f"corner {setup.corner.name}, slices {', '.join(map(str, slices))}, trims at {TRIM_CODE}", flush=True)
 
         rows, costs = [], {}
         for setting in SETTINGS:
             wall, cpu = time.monotonic(), child_seconds()
-            figures, runs = thresholds(setup, setting)
+            figures, runs = thresholds(setup, setting, slices)
             costs[setting] = (runs, time.monotonic() - wall, child_seconds() - cpu)
             rows.append((setting, figures))
             for name, value in figures.items():

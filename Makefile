@@ -1,0 +1,40 @@
+PYTHON ?= python3
+CORNER ?= tt
+RUN ?= /tmp/flashadc_$(CORNER)
+
+.PHONY: check test signoff tone tables taps netlist timestep pretrim clean
+
+# TESTS AND SIGN-OFF
+check:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	signoff run signoff/adc.toml; status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+test:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	signoff run signoff/adc.toml
+
+# MAIN JOB
+tone: cells/adc.spice
+	CORNER=$(CORNER) $(PYTHON) -m flashadc.run tone --run-dir $(RUN)
+
+# GENERATED DESIGN DATA
+tables:
+	$(PYTHON) -m flashadc.sizing --run-dir /tmp/run_tables
+
+taps:
+	$(PYTHON) -m flashadc.taps --run-dir /tmp/flashadc_taps
+
+netlist cells/adc.spice: flashadc/tables/threshold_taps.csv flashadc/toplevel.py
+	$(PYTHON) -m flashadc.toplevel
+
+# RECORDED SWEEPS
+timestep:
+	$(PYTHON) -m flashadc.timestep --run-dir /tmp/run_timestep
+
+pretrim:
+	signoff sim signoff/adc.toml trim --corner tt,ss_cold,ff_hot --samples 0
+
+clean:
+	rm -rf build
