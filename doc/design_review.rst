@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand, and each fault below was shown by hand on a concrete case. A second reading added the last row. Every fix is in the design, and the covering test or run is part of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One NAND mutex deciding on both edges: the falling comparator's requests fall from a both-high rest, so it fires with its partner on the rising edge, and its trim sense inverts.
+     - blocks
+     - The VTC has one output per edge, so both comparators see rising requests, and the falling comparator's in_p comes from the n-side VTC.
+     - tests/test_slice.py: each decision changes only in its own half period, reads 1 half an LSB above and 0 half an LSB below every threshold, and moves the right way with the code (tt)
+   * - 2
+     - Withdrawing requests hand the grant to the loser, so at V_15 a plain SR hold latch reads 1 for every code and the SAR rails.
+     - blocks
+     - The hold latch passes set and reset only while its own clock phase is high and shuts on the opposite sub-clock edge.
+     - tests/test_slice.py at tt and ff_hot: at V_k every comparator reads 1 at code 0 and 0 at code 31, read just before the next decision
+   * - 3
+     - The trim range does not cover corner drift plus mismatch (g = 0.82 at a 1.25 LSB drift of threshold 15).
+     - blocks beyond 1.4 LSB drift
+     - 7 |g - 1| + 4 sigma <= 1.875 g, input devices of 2 um2 or more, fixed caps centred on the corner spread.
+     - trim bench at ss_cold and ff_hot with 3 samples, printing the pre-trim errors and the codes that end at 0 or 31; doc/pretrim.rst
+   * - 4
+     - The wrong-code count measured clock latency, so a perfect converter read 4.6 LSB off near zero crossings.
+     - blocks
+     - One delay is fitted per run by least squares and printed.
+     - tests/test_measure.py (known delay, swapped edges, unfitted delay); tone bench at every corner
+   * - 5
+     - The skew bench read threshold offset as skew (54 ps per LSB at the tone's slope).
+     - blocks
+     - Each comparator's static threshold is bisected first and the ramp crosses that threshold.
+     - tests/test_measure.py (offset without skew, skew without offset); skew bench at ss_cold with 3 samples
+   * - 6
+     - The linearity ramp clipped the outer transitions and was too coarse for the model comparison.
+     - blocks
+     - 128 sub-clock periods from -8 to +8 LSB, bracket midpoints, a transition outside the ramp fails, and array thresholds bisected to 0.02 LSB.
+     - tests/test_measure.py (transition past the ramp end, INL of -0.9 LSB, 0.13 LSB grid offset); linearity bench
+   * - 7
+     - The start-up figure could not meet its row, and the divider fault voided its run.
+     - blocks
+     - The count runs from 98 % of the supply to the first of 8 consecutive toggles with 16 more cycles simulated, and a record without such a run reports the cycles simulated.
+     - startup bench at every corner; the fault tests/faults/divider_d_from_q.patch; tests/test_measure.py (late, absent, truncated)
+   * - 8
+     - The SNDR budget left out the threshold-dependent sampling instant (about 55 ps spread at ss_cold).
+     - loses margin
+     - 10 ps rms allocated, and per-comparator sampling instants measured.
+     - skew bench prints every comparator's sampling instant
+   * - 9
+     - The CPU budget did not close (about 2000 transistors, 14 s per sub-clock period).
+     - blocks
+     - Long benches set minutes, bisection stops at 0.02 LSB, and the time step is chosen by a recorded comparison.
+     - make timestep (doc/timestep.rst); CI wall time in the README
+   * - 10
+     - Three SNDR figures were wrong.
+     - cosmetic
+     - Text corrected.
+     - tests/test_measure.py (20 ps at 390 MHz and 7.55 LSB give 0.131 LSB)
+   * - 11
+     - Stale, mixed or swapped words pass both the 390 MHz tone and the slow ramp, because same-edge samples are only 9 degrees apart there.
+     - blocks
+     - The tone bench also converts a full-scale 210 MHz tone at every corner, where same-edge samples are 189 degrees apart, and adds its wrong codes to the figure.
+     - tests/test_measure.py (swapped and stale words fail at 210 MHz and pass at 390 MHz); tone bench

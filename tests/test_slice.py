@@ -1,0 +1,90 @@
+"""Slice array runs in ngspice: edge ownership, decision sense, trim direction and the hold latch."""
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+import pytest
+
+from flashadc import bench, spice
+from flashadc.measure import LSB, THRESHOLDS
+
+CENTRE = [(16, 16)] * 15
+
+
+def array(corner, name, levels, trims):
+    previous = os.environ.get("CORNER")
+    os.environ["CORNER"] = corner
+    try:
+        setup = spice.setup(corner, f"/tmp/flashadc_test_slice_{corner}")
+    finally:
+        if previous is None:
+            del os.environ["CORNER"]
+        else:
+            os.environ["CORNER"] = previous
+    return setup, bench.array_run(setup, name, levels, trims)
+
+
+def toggling(level):
+    """Half an LSB above and below the threshold, swapped every 1.9 ns whatever the clock phase."""
+    points, value = [(0.0, level - 0.5 * LSB)], -1
+    for switch in (1.9e-9, 3.8e-9, 5.7e-9):
+        points += [(switch, level + value * 0.5 * LSB), (switch + 50e-12, level - value * 0.5 * LSB)]
+        value = -value
+    return points
+
+
+@pytest.fixture(scope="module")
+def runs():
+    jobs = {
+        "above": ("tt", list(THRESHOLDS + 0.5 * LSB), CENTRE),
+        "below": ("tt", list(THRESHOLDS - 0.5 * LSB), CENTRE),
+        "code_0_tt": ("tt", list(THRESHOLDS), [(0, 0)] * 15),
+        "code_31_tt": ("tt", list(THRESHOLDS), [(31, 31)] * 15),
+        "code_0_ff": ("ff_hot", list(THRESHOLDS), [(0, 0)] * 15),
+        "code_31_ff": ("ff_hot", list(THRESHOLDS), [(31, 31)] * 15),
+        "toggle": ("tt", [toggling(level) for level in THRESHOLDS], CENTRE),
+    }
+    with ThreadPoolExecutor(3) as pool:
+        futures = {name: pool.submit(array, corner, name, levels, trims)
+                   for name, (corner, levels, trims) in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def test_reads_one_half_an_lsb_above_every_threshold(runs):
+    _, (rise, fall) = runs["above"]
+    assert rise == [1] * 15 and fall == [1] * 15
+
+
+def test_reads_zero_half_an_lsb_below_every_threshold(runs):
+    _, (rise, fall) = runs["below"]
+    assert rise == [0] * 15 and fall == [0] * 15
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_threshold_rises_with_the_code(runs, corner):
+    # at its own reference a comparator reads 1 with the threshold pulled down and 0 with it pushed up;
+    # a hold latch that let the withdrawing requests through would read the same for both codes
+    _, (rise_low, fall_low) = runs[f"code_0_{corner}"]
+    _, (rise_high, fall_high) = runs[f"code_31_{corner}"]
+    assert rise_low == [1] * 15 and fall_low == [1] * 15
+    assert rise_high == [0] * 15 and fall_high == [0] * 15
+
+
+def test_each_decision_changes_only_after_its_own_edge(runs):
+    setup, _ = runs["toggle"]
+    time, waves = spice.read_table(setup.folder / "toggle_decisions.txt", 31)
+    half = setup.corner.half
+    clock = waves[:, 0] > half
+    for column in range(1, 31):
+        level = waves[:, column] > half
+        changes = np.flatnonzero(level[1:] != level[:-1]) + 1
+        changes = changes[time[changes] > 1.0e-9]
+        assert changes.size >= 1, f"column {column} never changed"
+        # rising comparators move while the sub-clock is high, falling ones while it is low
+        own = clock[changes] if column <= 15 else ~clock[changes]
+        assert np.all(own), f"column {column} changed outside its own half period at {time[changes][~own]}"
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "absent.txt", 31)
