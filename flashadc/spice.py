@@ -77,9 +77,12 @@ class Setup:
     under_signoff: bool
 
 
-def setup(default_corner="tt", folder=None):
-    """Corner, models and cells from signoff's environment, or the project's own for make targets."""
-    if os.environ.get("SIGNOFF_HEADER"):
+def setup(default_corner="tt", folder=None, corner=None):
+    """Corner, models and cells from signoff's environment, or the project's own for make targets.
+
+    A corner named here wins over CORNER and over signoff's environment (tests that pick their corner).
+    """
+    if corner is None and os.environ.get("SIGNOFF_HEADER"):
         name = os.environ["SIGNOFF_CORNER"]
         process = os.environ["SIGNOFF_PROCESS"]
         cap = os.environ.get("SIGNOFF_CAP") or "typ"
@@ -94,7 +97,7 @@ def setup(default_corner="tt", folder=None):
         run_folder = Path(os.environ["SIGNOFF_DIR"])
         return Setup(corner, header, netlist, run_folder, True)
 
-    name = os.environ.get("CORNER", default_corner)
+    name = corner or os.environ.get("CORNER", default_corner)
     if name not in CORNERS:
         raise RuntimeError(f"unknown corner {name}; known: {', '.join(CORNERS)}")
     corner = CORNERS[name]

@@ -1,5 +1,4 @@
 """Slice array runs in ngspice: edge ownership, decision sense, trim direction and the hold latch."""
-import os
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -11,16 +10,7 @@ from flashadc.measure import LSB, THRESHOLDS
 CENTRE = [(16, 16)] * 15
 
 
-def array(corner, name, levels, trims):
-    previous = os.environ.get("CORNER")
-    os.environ["CORNER"] = corner
-    try:
-        setup = spice.setup(corner, f"/tmp/flashadc_test_slice_{corner}")
-    finally:
-        if previous is None:
-            del os.environ["CORNER"]
-        else:
-            os.environ["CORNER"] = previous
+def array(setup, name, levels, trims):
     return setup, bench.array_run(setup, name, levels, trims)
 
 
@@ -44,8 +34,10 @@ def runs():
         "code_31_ff": ("ff_hot", list(THRESHOLDS), [(31, 31)] * 15),
         "toggle": ("tt", [toggling(level) for level in THRESHOLDS], CENTRE),
     }
+    setups = {corner: spice.setup(folder=f"/tmp/flashadc_test_slice_{corner}", corner=corner)
+              for corner in ("tt", "ff_hot")}
     with ThreadPoolExecutor(3) as pool:
-        futures = {name: pool.submit(array, corner, name, levels, trims)
+        futures = {name: pool.submit(array, setups[corner], name, levels, trims)
                    for name, (corner, levels, trims) in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
