@@ -41,7 +41,8 @@ def clock_source(corner, stop, jitter_seed=None):
     points = ["0 0"]
     for index in range(edges):
         centre = period / 4 + index * period / 2 + generator.normal(0.0, JITTER_RMS)
-        low, high = ("0", "{vdd}") if index % 2 == 0 else ("{vdd}", "0")
+        # numbers, not {vdd}: ngspice leaves a brace expression in a continued pwl unevaluated
+        low, high = ("0", f"{corner.vdd}") if index % 2 == 0 else (f"{corner.vdd}", "0")
         points.append(f"{centre - CLOCK_EDGE / 2:.6e} {low}")
         points.append(f"{centre + CLOCK_EDGE / 2:.6e} {high}")
     lines.insert(0, spice_continued("vclk clk_source 0 pwl(", points, ")"))
@@ -184,8 +185,7 @@ def adc_body(setup, trims, source_lines, stop, jitter_seed=None, name="adc"):
             trim_words += trim_nodes(trims[k - 1][edge])
     lines = [f".include {kit_cells}", f".include {spice.TOP}", "vdd vdd 0 {vdd}", "vload vdd_load 0 {vdd}"] + clock_source(corner, stop, jitter_seed) + source_lines
     lines += [f"rp vinp_source vinp {INPUT_RESISTANCE}", f"rn vinn_source vinn {INPUT_RESISTANCE}",
-              spice_continued("xadc vinp vinn clk", trim_words + ["0 0"] + [f"d_{k}" for k in SLICES],
-                              "vdd 0 adc")]
+              spice_continued("xadc vinp vinn clk vdd 0", trim_words + ["0 0"] + [f"d_{k}" for k in SLICES], "adc")]
     lines += [f"xload_{k} load_{k} d_{k} vdd_load 0 sg13g2_buf_1" for k in SLICES]
     saved = ["v(xadc.main_1)", "v(xadc.sub_1)"] + [f"v(d_{k})" for k in SLICES]
     lines += [OPTIONS, f".tran {STEP} {stop:.4e}", ".control", "run",

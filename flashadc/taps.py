@@ -15,13 +15,18 @@ ROUNDS = 5
 
 
 def deck(corner, taps):
-    """The slice array at the reference levels; p minus n arrival at each mutex input, second decision."""
+    """The slice array at the reference levels; p minus n arrival at each mutex input, second decision.
+
+    The requests are timed after the second inverter, not at the tap nodes, because the loaded side's
+    slower edge crosses that inverter's threshold later than its own half-supply point.
+    """
     from flashadc import bench
     half = corner.half
     control = []
     for k in SLICES:
-        control += [f"meas tran a when v(trp_{k})={half} fall=2", f"meas tran b when v(trn_{k})={half} fall=2",
-                    f"meas tran c when v(tfp_{k})={half} fall=2", f"meas tran d when v(tfn_{k})={half} fall=2",
+        rise, fall = f"xs{k}.xcomp_rise", f"xs{k}.xcomp_fall"
+        control += [f"meas tran a when v({rise}.req_p)={half} rise=2", f"meas tran b when v({rise}.req_n)={half} rise=2",
+                    f"meas tran c when v({fall}.req_p)={half} rise=2", f"meas tran d when v({fall}.req_n)={half} rise=2",
                     "let dr = (a - b) * 1e12", "let df = (c - d) * 1e12",
                     f'echo "rise_{k} = $&dr"', f'echo "fall_{k} = $&df"']
     return bench.array_body(corner, list(THRESHOLDS), [(16, 16)] * 15, tap_table=taps, control=control)

@@ -19,10 +19,12 @@ def femto(value):
 
 
 def ports():
-    names = ["vinp", "vinn", "clk"]
+    # Supplies come before the hundredth port: ngspice takes a later port that shares its name
+    # with a .param (signoff's decks define vdd) as that parameter, and the block loses its supply.
+    names = ["vinp", "vinn", "clk", "vdd", "vss"]
     for edge in ("rise", "fall"):
         names += [f"trim_{edge}_{k}_{bit}" for k in SLICES for bit in BITS]
-    names += ["cal_rise", "cal_fall"] + [f"d_{k}" for k in SLICES] + ["vdd", "vss"]
+    names += ["cal_rise", "cal_fall"] + [f"d_{k}" for k in SLICES]
     return names
 
 
