@@ -41,7 +41,6 @@ def clock_source(corner, stop, jitter_seed=None):
     points = ["0 0"]
     for index in range(edges):
         centre = period / 4 + index * period / 2 + generator.normal(0.0, JITTER_RMS)
-        # numbers, not {vdd}: ngspice leaves a brace expression in a continued pwl unevaluated
         low, high = ("0", f"{corner.vdd}") if index % 2 == 0 else (f"{corner.vdd}", "0")
         points.append(f"{centre - CLOCK_EDGE / 2:.6e} {low}")
         points.append(f"{centre + CLOCK_EDGE / 2:.6e} {high}")
@@ -155,20 +154,46 @@ def sar(setup):
     return list(zip(codes[:15], codes[15:]))
 
 
-def bisect(setup, trims, half_range=0.6 * LSB, width=0.02 * LSB):
-    """Every comparator's threshold (V) at the given trims, rising and falling arrays in parallel runs."""
+def edge_levels(edges, levels):
+    """PWL points that hold each edge's own level over that edge; edges are (time, level) pairs."""
+    (first_edge, first_level), (second_edge, second_level) = sorted(zip(edges, levels))
+    switch = 0.5 * (first_edge + second_edge) + 0.1e-9
+    return [(0.0, first_level), (switch, first_level), (switch + 50e-12, second_level)]
+
+
+class SplitArray:
+    """Array runs that give the rising and falling comparators of a slice their own levels in one run.
+
+    The divider starts the same way in every run of a deck, so the decision edges found in a reference
+    run hold for the rest; each run checks that they did not move.
+    """
+
+    def __init__(self, setup, trims, prefix):
+        self.setup, self.trims, self.prefix, self.step = setup, trims, prefix, 0
+        array_run(setup, f"{prefix}_edges", list(THRESHOLDS), trims)
+        self.edges = decision_edges(setup, f"{prefix}_edges")
+
+    def run(self, rise_levels, fall_levels):
+        return self.run_levels([edge_levels(self.edges, pair) for pair in zip(rise_levels, fall_levels)])
+
+    def run_levels(self, levels):
+        name = f"{self.prefix}_{self.step}"
+        self.step += 1
+        reads = array_run(self.setup, name, levels, self.trims)
+        edges = decision_edges(self.setup, name)
+        if max(abs(a - b) for a, b in zip(edges, self.edges)) > 5e-12:
+            raise spice.SimulationError(f"{name}: decision edges moved from {self.edges} to {edges}")
+        return reads
+
+
+def bisect(setup, trims, half_range=0.6 * LSB, width=0.02 * LSB, prefix="bisect"):
+    """Every comparator's threshold (V) at the given trims; rising and falling levels share each run."""
     from flashadc.search import bisect_thresholds
-    state = {"step": 0}
+    array = SplitArray(setup, trims, prefix)
 
     def decide(levels):
-        step = state["step"]
-        state["step"] += 1
-        with ThreadPoolExecutor(2) as pool:
-            rise_job = pool.submit(array_run, setup, f"bisect_rise_{step}", levels[:15], trims)
-            fall_job = pool.submit(array_run, setup, f"bisect_fall_{step}", levels[15:], trims)
-            rise, _ = rise_job.result()
-            _, fall = fall_job.result()
-        return rise + fall
+        reads_rise, reads_fall = array.run(levels[:15], levels[15:])
+        return reads_rise + reads_fall
 
     centre = np.concatenate([THRESHOLDS, THRESHOLDS])
     found = bisect_thresholds(decide, centre - half_range, centre + half_range, width)

@@ -140,7 +140,7 @@ def linearity(setup):
 def trim(setup):
     # pre-trim: every code at the design centre
     centre = [(16, 16)] * 15
-    rise, fall = bench.bisect(setup, centre, half_range=3.0 * LSB)
+    rise, fall = bench.bisect(setup, centre, half_range=2.5 * LSB, width=0.05 * LSB, prefix="pretrim")
     errors = np.concatenate([rise - measure.THRESHOLDS, fall - measure.THRESHOLDS]) / LSB
     print("pretrim error rise (LSB): " + " ".join(f"{value:+.3f}" for value in errors[:15]))
     print("pretrim error fall (LSB): " + " ".join(f"{value:+.3f}" for value in errors[15:]))
@@ -161,7 +161,7 @@ def trim(setup):
 SKEW_SLOPE = 2 * np.pi * 390e6 * 7.55 * LSB  # V/s, the tone's peak slope
 SKEW_SPAN = 1.0 * LSB  # ramp half-height about the threshold
 SKEW_WINDOW = (-150e-12, 350e-12)  # s, sampling instant search about each edge
-SKEW_WIDTH = 0.5e-12  # s
+SKEW_WIDTH = 1e-12  # s
 
 
 def skew_levels(edges, thresholds, offsets):
@@ -185,23 +185,16 @@ def skew(setup):
     show_trims(trims)
     rise, fall = bench.bisect(setup, trims)
 
-    # decision edges of this deck, from a run at the thresholds
-    bench.array_run(setup, "skew_edges", list(measure.THRESHOLDS), trims)
-    rise_edge, fall_edge = bench.decision_edges(setup, "skew_edges")
+    array = bench.SplitArray(setup, trims, "skew")
+    rise_edge, fall_edge = array.edges
     period = 1.0 / setup.corner.fclk
     spacing = round((fall_edge - rise_edge) / period)
-    state = {"step": 0}
 
     def decide(offsets):
-        # offsets: 15 rising then 15 falling, crossing times after their edges; 1 when the crossing came late
+        # offsets: 15 rising then 15 falling crossing times after their edges; 1 when the crossing came late
         levels = [skew_levels((rise_edge, fall_edge), (rise[k], fall[k]), (offsets[k], offsets[15 + k]))
                   for k in range(15)]
-        name = f"skew_{state['step']}"
-        state["step"] += 1
-        reads_rise, reads_fall = bench.array_run(setup, name, levels, trims)
-        got_rise, got_fall = bench.decision_edges(setup, name)
-        if abs(got_rise - rise_edge) > 5e-12 or abs(got_fall - fall_edge) > 5e-12:
-            raise spice.SimulationError(f"{name}: the decision edges moved from the reference run")
+        reads_rise, reads_fall = array.run_levels(levels)
         return [1 - value for value in reads_rise + reads_fall]
 
     low = np.full(30, SKEW_WINDOW[0])

@@ -1,0 +1,46 @@
+Design failures
+===============
+
+Each entry is a failure met while building the converter, with its cause and the fix. Figures come from schematic runs in ngspice.
+
+Tap nodes did not reset
+-----------------------
+
+The outer slices' tap nodes carry up to 190 fF. With a 1 um PMOS in the first comparator inverter they had only reached 0.9 V by the next decision at tt, so more tap capacitance moved the crossing earlier instead of later and the tap search diverged. The PMOS is now 4 um, and the node is back at the rail well before the next edge.
+
+Taps sized on an ideal clock
+----------------------------
+
+The first taps were sized with a 30 ps pulse on the slice clock. In the slice array the sub-clock tree gives edges of about 75 ps, and the outer thresholds then moved by more than 0.25 LSB. flashadc/taps.py now sizes the taps in the slice array, with the divider, the tree and the 25 ohm input sources.
+
+Taps balanced at the wrong node
+-------------------------------
+
+The taps were first chosen so that both tap nodes crossed half supply together. The loaded side has the slower edge, so it crosses the second inverter's threshold later, and the SAR on the array needed codes from 7 to 23 at tt (about 1 LSB of error at slices 1 and 15). The search now times the two requests at the mutex inputs, and the same run needs codes from 14 to 17.
+
+Top level lost its supply in ngspice
+------------------------------------
+
+With 172 ports on the top level, ngspice treated the vdd port (the 171st) as the deck's parameter vdd and named the node {vdd}, so the whole converter was unpowered while every other port still connected. ngspice only checks the first 100 ports of a subcircuit against parameter names. The supplies now come right after the clock in the port list, and a comment in flashadc/toplevel.py says why.
+
+Time step too coarse for thresholds
+-----------------------------------
+
+At ss_cold a 20 ps step moved slice 15's falling threshold by 0.074 LSB against a 1 ps reference (doc/timestep.rst). Runs that measure a threshold to 0.02 LSB use 5 ps.
+
+Sub-clock leaf edges against power
+----------------------------------
+
+The sub-clock tree's leaf edges are about 75 ps at tt. Edges near 50 ps needed leaf inverters two to three times wider and about 1 mW more in the two trees, which the 1.5 mW clock budget did not allow. The budget was kept, and the slice clock load was cut instead (the VTC clock switches went from 4 and 8 um to 2 and 4 um).
+
+Testbench traps
+---------------
+
+- In an ngspice control block ``>`` redirects output. A start-up count written with it reported toggling from 1.35 ns and wrote a stray file. The decks use ``gt``, ``lt`` and ``eq``.
+- Vectors made before ``linearize`` are gone after it, so a check could read nothing and still print zero errors. Every figure now has its own vector and a missing one prints empty, which fails.
+- The output mux testbench stopped at 18 ns with 'timestep too small' on a supply branch. The ground is now tied directly, and the check fails when the run ends early.
+
+Falling thresholds drift at ss_cold
+-----------------------------------
+
+At ss_cold with every trim at 16, slice 15's falling threshold lay 4.06 LSB above its nominal level and the rising one 1.07 LSB above (ideal clock, no mismatch). The pull-up VTC's gain falls faster with the corner than the tap delay per fF does, so the ratio g is outside the range that the trim can cover. This is open; the plan's remedy is to move the imbalance to a node whose delay tracks the VTC gain.
