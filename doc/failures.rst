@@ -18,10 +18,10 @@ Taps balanced at the wrong node
 
 The taps were first chosen so that both tap nodes crossed half supply together. The loaded side has the slower edge, so it crosses the second inverter's threshold later, and the SAR on the array needed codes from 7 to 23 at tt (about 1 LSB of error at slices 1 and 15). The search now times the two requests at the mutex inputs, and the same run needs codes from 14 to 17.
 
-Top level lost its supply in ngspice
-------------------------------------
+Top level lost its supply and trims in ngspice
+----------------------------------------------
 
-With 172 ports on the top level, ngspice treated the vdd port (the 171st) as the deck's parameter vdd and named the node {vdd}, so the whole converter was unpowered while every other port still connected. ngspice only checks the first 100 ports of a subcircuit against parameter names. The supplies now come right after the clock in the port list, and a comment in flashadc/toplevel.py says why.
+ngspice matches only the first 100 ports of a subcircuit call against parameter names. Past that, a port or a connected node that shares its name with a parameter (the decks define vdd) becomes that parameter's value, and the node is named {vdd}. With 172 ports the top level first lost its supply, so the whole converter was dead, and after the supplies moved ahead of the hundredth port the falling comparators' set trim bits, tied to vdd in the bench, floated. The falling words then read 2 to 3 codes high on a static input while every rising word was right. The supplies now come right after the clock in the port list, and the benches drive set trim bits from their own source (trim_high).
 
 Time step too coarse for thresholds
 -----------------------------------

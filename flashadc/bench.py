@@ -13,8 +13,11 @@ INPUT_RESISTANCE = 25  # ohm, each side
 CLOCK_RESISTANCE = 50  # ohm
 CLOCK_EDGE = 30e-12  # s
 JITTER_RMS = 1e-12  # s
+# 20 ps and reltol 1e-3 keep a whole CI run near an hour on eight cores. The time-step comparison
+# (doc/timestep.rst) puts this setting up to 0.11 LSB from a 1 ps reference at ss_cold, where
+# 5 ps and 1e-4 stay within 0.02 LSB at about four times the run time.
 STEP = "20p"
-OPTIONS = ".options method=gear reltol=1e-4"
+OPTIONS = ".options method=gear reltol=1e-3"
 PARALLEL_RUNS = 4
 
 # ARRAY RUN TIMING
@@ -22,10 +25,10 @@ ARRAY_STOP = 6.4e-9  # s, two sub-clock decisions of each edge after start-up
 SAMPLE_LEAD = 30e-12  # s, before the next own edge
 
 
-def trim_nodes(code):
+def trim_nodes(code, high="vdd"):
     if not 0 <= code <= 31:
         raise ValueError(f"trim code {code} is outside 0..31")
-    return ["vdd" if code >> bit & 1 else "0" for bit in BITS]
+    return [high if code >> bit & 1 else "0" for bit in BITS]
 
 
 def clock_source(corner, stop, jitter_seed=None):
@@ -204,11 +207,14 @@ def bisect(setup, trims, half_range=0.6 * LSB, width=0.02 * LSB, prefix="bisect"
 def adc_body(setup, trims, source_lines, stop, jitter_seed=None, name="adc"):
     corner = setup.corner
     kit_cells = spice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    # The trims sit past the top level's hundredth port, where ngspice would read a node named vdd
+    # as the parameter vdd, so set bits go to their own bench source.
     trim_words = []
     for edge in (0, 1):
         for k in SLICES:
-            trim_words += trim_nodes(trims[k - 1][edge])
-    lines = [f".include {kit_cells}", f".include {spice.TOP}", "vdd vdd 0 {vdd}", "vload vdd_load 0 {vdd}"] + clock_source(corner, stop, jitter_seed) + source_lines
+            trim_words += trim_nodes(trims[k - 1][edge], "trim_high")
+    lines = [f".include {kit_cells}", f".include {spice.TOP}", "vdd vdd 0 {vdd}", "vload vdd_load 0 {vdd}",
+             "vtrim trim_high 0 {vdd}"] + clock_source(corner, stop, jitter_seed) + source_lines
     lines += [f"rp vinp_source vinp {INPUT_RESISTANCE}", f"rn vinn_source vinn {INPUT_RESISTANCE}",
               spice_continued("xadc vinp vinn clk vdd 0", trim_words + ["0 0"] + [f"d_{k}" for k in SLICES], "adc")]
     lines += [f"xload_{k} load_{k} d_{k} vdd_load 0 sg13g2_buf_1" for k in SLICES]

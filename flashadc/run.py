@@ -14,8 +14,8 @@ TONES = (  # name, frequency, differential peak amplitude
     ("fullscale", 210e6, 8.0 * LSB),  # same-edge samples 189 degrees apart, so stale or swapped words show
 )
 TONE_SAMPLES = 64
-TONE_SEGMENTS = 2
-LEAD_PERIODS = 6  # main periods before the first word counted
+TONE_SEGMENTS = 4
+LEAD_PERIODS = 4  # main periods before the first word counted
 RAMP_SEGMENTS = 4
 RAMP_STEP = 0.125 * LSB  # per sub-clock period
 RAMP_START = -8 * LSB
@@ -53,7 +53,7 @@ def tone(setup):
     period = 1.0 / setup.corner.fclk
     per_segment = TONE_SAMPLES // TONE_SEGMENTS
     lead = LEAD_PERIODS * period
-    stop = lead + (per_segment + 4) * period
+    stop = lead + (per_segment + 3) * period
     jobs = []
     for index, (name, frequency, amplitude) in enumerate(TONES):
         for segment in range(TONE_SEGMENTS):

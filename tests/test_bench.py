@@ -1,0 +1,384 @@
+import math
+import re
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from flashadc import bench, post, run, spice
+from flashadc.measure import LSB, MAIN_PERIOD
+
+CORNER = spice.CORNERS["tt"]
+VDD = CORNER.vdd
+PS = 1e-12
+STEP = 5 * PS  # sample spacing of the synthetic records
+RAMP = 20 * PS  # edge width of the synthetic records
+
+
+# RECORD HELPERS
+def stepped(time, initial, changes):
+    """Levels that move to each new value over RAMP, centred on the given time."""
+    wave = np.full(time.size, float(initial))
+    level = float(initial)
+    for centre, value in changes:
+        wave += (value - level) * np.clip((time - centre) / RAMP + 0.5, 0.0, 1.0)
+        level = value
+    return wave
+
+
+def toggling(time, edges, start_high=False):
+    changes = []
+    level = start_high
+    for edge in edges:
+        level = not level
+        changes.append((edge, VDD if level else 0.0))
+    return stepped(time, VDD if start_high else 0.0, changes)
+
+
+def write_wrdata(path, time, vectors):
+    # wrdata repeats the time column ahead of every vector
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def setup_in(folder):
+    return SimpleNamespace(folder=folder, corner=CORNER)
+
+
+def pwl_points(line):
+    text = line.replace("\n+", " ")
+    inside = re.search(r"pwl\((.*)\)", text).group(1).split()
+    assert len(inside) % 2 == 0
+    return [(float(inside[index]), inside[index + 1]) for index in range(0, len(inside), 2)]
+
+
+def source_arguments(line, kind):
+    return [float(word) for word in re.search(rf"{kind}\((.*)\)", line).group(1).split()]
+
+
+# TRIM NODES
+@pytest.mark.parametrize("code, nodes", [
+    (0, ["0", "0", "0", "0", "0"]),
+    (1, ["vdd", "0", "0", "0", "0"]),
+    (5, ["vdd", "0", "vdd", "0", "0"]),
+    (16, ["0", "0", "0", "0", "vdd"]),
+    (31, ["vdd", "vdd", "vdd", "vdd", "vdd"]),
+])
+def test_trim_nodes(code, nodes):
+    assert bench.trim_nodes(code) == nodes
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_trim_code_out_of_range_raises(code):
+    with pytest.raises(ValueError):
+        bench.trim_nodes(code)
+
+
+# CROSSINGS
+def test_sine_crossings_both_directions():
+    frequency = 1e6
+    time = np.linspace(0.0, 3.2e-6, 32001)
+    wave = np.sin(2 * np.pi * frequency * time)
+    first_rise = math.asin(0.5) / (2 * np.pi * frequency)
+    first_fall = (np.pi - math.asin(0.5)) / (2 * np.pi * frequency)
+    rises = bench.crossings(time, wave, 0.5, rising=True)
+    falls = bench.crossings(time, wave, 0.5, rising=False)
+    assert rises == pytest.approx(first_rise + np.arange(4) / frequency, abs=1e-12)
+    assert falls == pytest.approx(first_fall + np.arange(3) / frequency, abs=1e-12)
+
+
+def test_ramp_crossings_are_exact():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    wave = np.array([0.0, 0.4, 1.2, 0.4, 0.0])
+    assert bench.crossings(time, wave, 0.6, True) == pytest.approx([1.25e-9], abs=1e-18)
+    assert bench.crossings(time, wave, 0.6, False) == pytest.approx([2.75e-9], abs=1e-18)
+
+
+def test_rising_search_ignores_falling_crossings():
+    time = np.linspace(0.0, 1e-9, 11)
+    falling = 1.2 - 1.2 * time / 1e-9
+    assert bench.crossings(time, falling, 0.6, True).size == 0
+    assert bench.crossings(time, falling, 0.6, False) == pytest.approx([0.5e-9], abs=1e-18)
+    assert bench.crossings(time, falling[::-1], 0.6, False).size == 0
+
+
+# BENCH CLOCK
+def test_clock_without_seed_is_a_pulse():
+    lines = bench.clock_source(CORNER, 10e-9)
+    period = 1.0 / CORNER.fclk
+    assert lines[1] == "rclk clk_source clk 50"
+    assert lines[0].startswith("vclk clk_source 0 pulse(0 {vdd} ")
+    delay, rise, fall, width, repeat = [float(word) for word in re.search(r"pulse\(0 \{vdd\} (.*)\)", lines[0])
+                                        .group(1).split()]
+    assert delay == pytest.approx(period / 4, rel=1e-4)
+    assert rise == fall == pytest.approx(bench.CLOCK_EDGE)
+    assert width + rise == pytest.approx(period / 2, rel=1e-4)
+    assert repeat == pytest.approx(period, rel=1e-4)
+
+
+def jittered_edges(seed, stop):
+    lines = bench.clock_source(CORNER, stop, seed)
+    assert lines[1] == "rclk clk_source clk 50"
+    assert lines[0].startswith("vclk clk_source 0 pwl(")
+    points = pwl_points(lines[0])
+    assert points[0] == (0.0, "0")
+    return points[1:]
+
+
+def test_jittered_clock_edges():
+    stop = 2e-6
+    period = 1.0 / CORNER.fclk
+    points = jittered_edges(7, stop)
+    count = len(points) // 2
+    assert len(points) == 2 * count
+    assert count >= stop / (period / 2)
+
+    starts = np.array([time for time, _ in points[0::2]])
+    ends = np.array([time for time, _ in points[1::2]])
+    for n in range(count):
+        before, after = points[2 * n][1], points[2 * n + 1][1]
+        assert (float(before), float(after)) == ((0.0, VDD) if n % 2 == 0 else (VDD, 0.0))
+    assert np.all(np.diff([time for time, _ in points]) > 0)
+    assert ends - starts == pytest.approx(np.full(count, bench.CLOCK_EDGE), abs=1.1 * PS)
+
+    # centres about T/4 + n T/2
+    deviation = 0.5 * (starts + ends) - (period / 4 + np.arange(count) * period / 2)
+    rms = math.sqrt(np.mean(deviation ** 2))
+    assert 0.8 * PS < rms < 1.2 * PS
+    assert abs(np.mean(deviation)) < 0.1 * PS
+    assert np.max(np.abs(deviation)) < 6 * bench.JITTER_RMS
+
+
+def test_jitter_follows_the_seed():
+    first = bench.clock_source(CORNER, 20e-9, 3)
+    assert bench.clock_source(CORNER, 20e-9, 3) == first
+    assert bench.clock_source(CORNER, 20e-9, 4) != first
+
+
+# SPLIT LEVELS
+@pytest.mark.parametrize("edges", [(3.0e-9, 4.25e-9), (4.25e-9, 3.0e-9)])
+def test_edge_levels_hold_each_edge_level(edges):
+    levels = (0.1125, -0.075)
+    points = bench.edge_levels(edges, levels)
+    times, values = zip(*points)
+    assert np.all(np.diff(times) > 0)
+    for edge, level in zip(edges, levels):
+        assert np.interp(edge, times, values) == pytest.approx(level)
+        for shift in (-50 * PS, 50 * PS):
+            assert np.interp(edge + shift, times, values) == pytest.approx(level)
+
+
+@pytest.mark.parametrize("edges", [(3.0e-9, 4.25e-9), (4.25e-9, 3.0e-9)])
+@pytest.mark.parametrize("offsets", [(20 * PS, 80 * PS), run.SKEW_WINDOW, run.SKEW_WINDOW[::-1]])
+def test_skew_ramps_cross_each_threshold_at_its_offset(edges, offsets):
+    thresholds = (0.15, -0.1125)
+    points = run.skew_levels(edges, thresholds, offsets)
+    times, values = zip(*points)
+    assert np.all(np.diff(times) > 0)
+    for edge, threshold, offset in zip(edges, thresholds, offsets):
+        crossing = edge + offset
+        assert np.interp(crossing, times, values) == pytest.approx(threshold, abs=1e-9)
+        slope = (np.interp(crossing + PS, times, values) - np.interp(crossing - PS, times, values)) / (2 * PS)
+        assert slope == pytest.approx(run.SKEW_SLOPE, rel=1e-6)
+
+
+# WORDS
+MAIN_START = 0.4e-9  # s, first main rising edge
+SUB_DELAY = 60 * PS  # s, sub-clock edge after the main rising edge
+MAIN_CYCLES = 14
+CODES = [0, 3, 15, 7, 8, 1, 12, 9, 4, 14, 2, 11, 6, 10, 5]  # before the first main edge, then after each
+BUBBLE = (8, 13)  # segment and extra bit set in it
+
+
+def words_record(folder, sub_start_high=False, vectors=17):
+    main_rises = MAIN_START + MAIN_PERIOD * np.arange(MAIN_CYCLES)
+    main_edges = np.sort(np.concatenate([main_rises, main_rises + MAIN_PERIOD / 2]))
+    time = np.arange(0.0, main_rises[-1] + MAIN_PERIOD / 2 + 0.2e-9, STEP)
+    main = toggling(time, main_edges)
+    sub = toggling(time, main_rises + SUB_DELAY, sub_start_high)
+
+    # data settle 40 ps after each main rising edge
+    bits = []
+    for k in bench.SLICES:
+        levels = [VDD if k <= code or (segment, k) == BUBBLE else 0.0 for segment, code in enumerate(CODES)]
+        changes = [(rise + 40 * PS, level) for rise, level in zip(main_rises, levels[1:])]
+        bits.append(stepped(time, levels[0], changes))
+    write_wrdata(folder / "adc_words.txt", time, ([main, sub] + bits)[:vectors])
+    return main_rises
+
+
+@pytest.mark.parametrize("sub_start_high", [False, True])
+def test_words_and_their_sampling_edges(tmp_path, sub_start_high):
+    main_rises = words_record(tmp_path, sub_start_high)
+    settle = main_rises[5] + 0.1e-9
+    samples, codes, edges = bench.read_words(setup_in(tmp_path), "adc", settle)
+
+    # a word at main edge n was captured at the main fall before it, when the sub-clock had last moved at
+    # main edge n - 1, so the last sub edge of the other kind is the one at main edge n - 2
+    read = range(6, MAIN_CYCLES)
+    expected_codes = [CODES[n] + (1 if n == BUBBLE[0] else 0) for n in read]
+    assert list(codes) == expected_codes
+    assert samples == pytest.approx([main_rises[n - 2] + SUB_DELAY for n in read], abs=1e-15)
+    sub_high = [(n % 2 == 1) != sub_start_high for n in read]
+    assert edges == ["fall" if high else "rise" for high in sub_high]
+
+
+def test_words_read_before_the_main_edge(tmp_path):
+    main_rises = words_record(tmp_path)
+    _, codes, _ = bench.read_words(setup_in(tmp_path), "adc", main_rises[-3] - 0.1e-9)
+    # the data for main edge n changes just after edge n, so reading late would give the next code
+    assert list(codes) == CODES[MAIN_CYCLES - 3:MAIN_CYCLES]
+
+
+def test_no_words_after_settle_raises(tmp_path):
+    main_rises = words_record(tmp_path)
+    with pytest.raises(spice.SimulationError):
+        bench.read_words(setup_in(tmp_path), "adc", main_rises[-1] + 0.1e-9)
+
+
+def test_words_file_with_wrong_columns_raises(tmp_path):
+    words_record(tmp_path, vectors=16)
+    with pytest.raises(spice.SimulationError):
+        bench.read_words(setup_in(tmp_path), "adc", 0.0)
+
+
+def test_missing_words_file_raises(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        bench.read_words(setup_in(tmp_path), "adc", 0.0)
+
+
+# DECISIONS
+SUB_PERIOD = 2 * MAIN_PERIOD
+SUB_EDGES = 0.5e-9 + MAIN_PERIOD * np.arange(6)  # s, alternating edges of the sub-clock leaf
+DECISION_DELAY = 150 * PS  # s, comparator output after its own edge
+
+
+def decisions_record(folder, start_high=False, edges=SUB_EDGES):
+    time = np.arange(0.0, edges[-1] + 0.4e-9, STEP)
+    sub = toggling(time, edges, start_high)
+    rises = [edge for index, edge in enumerate(edges) if (index % 2 == 0) != start_high]
+    falls = [edge for index, edge in enumerate(edges) if (index % 2 == 0) == start_high]
+
+    generator = np.random.default_rng(11)
+    rise_bits = generator.integers(0, 2, (len(rises), 15))
+    fall_bits = generator.integers(0, 2, (len(falls), 15))
+    vectors = [sub]
+    for own, bits in ((rises, rise_bits), (falls, fall_bits)):
+        for k in range(15):
+            changes = [(edge + DECISION_DELAY, VDD * bits[index, k]) for index, edge in enumerate(own)]
+            vectors.append(stepped(time, 0.0, changes))
+    write_wrdata(folder / "array_decisions.txt", time, vectors)
+    return rises, falls, rise_bits, fall_bits
+
+
+@pytest.mark.parametrize("start_high", [False, True])
+def test_decisions_read_before_the_last_edge(tmp_path, start_high):
+    rises, falls, rise_bits, fall_bits = decisions_record(tmp_path, start_high)
+    rise, fall = bench.read_decisions(setup_in(tmp_path), "array")
+
+    # the draw must tell the last decision from the one before and the rising side from the falling one
+    assert list(rise_bits[-2]) != list(rise_bits[-1]) and list(fall_bits[-2]) != list(fall_bits[-1])
+    assert list(rise_bits[-2]) != list(fall_bits[-2])
+    assert rise == list(rise_bits[-2])
+    assert fall == list(fall_bits[-2])
+
+
+@pytest.mark.parametrize("start_high", [False, True])
+def test_decision_edges_are_the_last_but_one(tmp_path, start_high):
+    rises, falls, _, _ = decisions_record(tmp_path, start_high)
+    rise_edge, fall_edge = bench.decision_edges(setup_in(tmp_path), "array")
+    assert rise_edge == pytest.approx(rises[-2], abs=1e-15)
+    assert fall_edge == pytest.approx(falls[-2], abs=1e-15)
+
+
+@pytest.mark.parametrize("start_high", [False, True])  # one edge short of rising, then of falling
+@pytest.mark.parametrize("reader", [bench.read_decisions, bench.decision_edges])
+def test_too_few_sub_clock_edges_raise(tmp_path, start_high, reader):
+    rises, falls, _, _ = decisions_record(tmp_path, start_high, SUB_EDGES[:3])
+    assert sorted([len(rises), len(falls)]) == [1, 2]
+    with pytest.raises(spice.SimulationError):
+        reader(setup_in(tmp_path), "array")
+
+
+def test_decisions_file_with_wrong_columns_raises(tmp_path):
+    time = np.arange(0.0, 1e-9, STEP)
+    write_wrdata(tmp_path / "array_decisions.txt", time, [time * 0.0] * 30)
+    with pytest.raises(spice.SimulationError):
+        bench.read_decisions(setup_in(tmp_path), "array")
+
+
+# INPUT SOURCES
+@pytest.mark.parametrize("start_time", [-3 * SUB_PERIOD, 0.0, 123e-9])
+def test_ramp_sources(start_time):
+    stop = 80e-9
+    slope = run.RAMP_STEP / SUB_PERIOD
+    positive, negative = run.ramp_sources(start_time, stop, slope)
+    assert positive.startswith("vsp vinp_source 0 pwl(") and negative.startswith("vsn vinn_source 0 pwl(")
+    first = run.RAMP_START + slope * start_time
+    last = first + slope * stop
+    for line, sign in ((positive, 1), (negative, -1)):
+        begin, begin_level, end, end_level = source_arguments(line, "pwl")
+        assert (begin, end) == (0.0, pytest.approx(stop))
+        assert begin_level == pytest.approx(bench.COMMON_MODE + sign * first / 2, abs=1e-6)
+        assert end_level == pytest.approx(bench.COMMON_MODE + sign * last / 2, abs=1e-6)
+
+
+@pytest.mark.parametrize("frequency, start, phase", [
+    (390e6, 0.0, 0.0),
+    (390e6, -7.5e-9, 27.0),
+    (210e6, 10e-9, 36.0),
+])
+def test_sine_sources(frequency, start, phase):
+    amplitude = 7.55 * LSB
+    positive, negative = bench.sine_sources(amplitude, frequency, start)
+    assert positive.startswith("vsp vinp_source 0 sin(") and negative.startswith("vsn vinn_source 0 sin(")
+    for line, sign in ((positive, 1), (negative, -1)):
+        offset, peak, line_frequency, delay, damping, line_phase = source_arguments(line, "sin")
+        assert offset == bench.COMMON_MODE
+        assert peak == pytest.approx(sign * amplitude / 2, abs=1e-6)
+        assert line_frequency == pytest.approx(frequency)
+        assert (delay, damping) == (0.0, 0.0)
+        assert 0.0 <= line_phase < 360.0
+        assert line_phase == pytest.approx(phase, abs=1e-5)
+
+        # at record time zero the source stands where the tone is at start
+        value = offset + peak * math.sin(math.radians(line_phase))
+        wanted = bench.COMMON_MODE + sign * amplitude / 2 * math.sin(2 * math.pi * frequency * start)
+        assert value == pytest.approx(wanted, abs=1e-5)
+
+
+# START-UP FIGURE
+def startup_file(folder, toggle_start, stop=45e-9, step=10 * PS):
+    time = np.arange(0.0, stop + step / 2, step)
+    supply = VDD * np.clip(time / 5e-9, 0.0, 1.0)
+    state = np.zeros(time.size, dtype=bool)
+    if toggle_start is not None:
+        edges = np.arange(toggle_start, stop + MAIN_PERIOD, MAIN_PERIOD)
+        state = np.searchsorted(edges, time, side="right") % 2 == 1
+    write_wrdata(folder / "startup.txt", time, [supply, supply * state])
+
+
+def test_startup_of_a_healthy_divider(tmp_path, capsys):
+    startup_file(tmp_path, 10.1e-9)
+    post.startup(tmp_path)
+    output = capsys.readouterr().out
+    assert "divider_cycles = 5" in output.splitlines()
+    assert spice.values(output, ["divider_cycles", "divider_cycles_simulated"]) == {
+        "divider_cycles": 5.0, "divider_cycles_simulated": 32.0}
+    assert "never toggled" not in output
+
+
+def test_startup_of_a_dead_divider(tmp_path, capsys):
+    startup_file(tmp_path, None)
+    post.startup(tmp_path)
+    output = capsys.readouterr().out
+    assert "divider_cycles = 32" in output.splitlines()
+    assert spice.values(output, ["divider_cycles"])["divider_cycles"] == 32.0
+    assert any(line.startswith("startup:") and "never toggled" in line for line in output.splitlines())
+
+
+def test_startup_without_a_record_raises(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        post.startup(tmp_path)
