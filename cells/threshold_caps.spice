@@ -1,15 +1,9 @@
 .subckt threshold_caps tap_rise_p tap_rise_n tap_fall_p tap_fall_n vss rise=0 fall=0
-* rise and fall are signed sizes in trim units, positive on the p side; a square
-* MIM of that many unit areas stands in for the whole imbalance
-.param unit_side=1.14u
-.if (rise > 0.01)
-xc_rise tap_rise_p vss cap_cmim w={unit_side*sqrt(rise)} l={unit_side*sqrt(rise)}
-.elseif (rise < -0.01)
-xc_rise tap_rise_n vss cap_cmim w={unit_side*sqrt(-rise)} l={unit_side*sqrt(-rise)}
-.endif
-.if (fall > 0.01)
-xc_fall tap_fall_p vss cap_cmim w={unit_side*sqrt(fall)} l={unit_side*sqrt(fall)}
-.elseif (fall < -0.01)
-xc_fall tap_fall_n vss cap_cmim w={unit_side*sqrt(-fall)} l={unit_side*sqrt(-fall)}
-.endif
+* rise and fall are signed imbalances in trim units, positive on the p side. Every tap has one
+* unit of base so that no MIM is sized to zero; a square MIM stands in for each side.
+.param unit_side=1.14u base=1
+xc_rise_p tap_rise_p vss cap_cmim w={unit_side*sqrt(base+max(rise,0))} l={unit_side*sqrt(base+max(rise,0))}
+xc_rise_n tap_rise_n vss cap_cmim w={unit_side*sqrt(base+max(-rise,0))} l={unit_side*sqrt(base+max(-rise,0))}
+xc_fall_p tap_fall_p vss cap_cmim w={unit_side*sqrt(base+max(fall,0))} l={unit_side*sqrt(base+max(fall,0))}
+xc_fall_n tap_fall_n vss cap_cmim w={unit_side*sqrt(base+max(-fall,0))} l={unit_side*sqrt(base+max(-fall,0))}
 .ends

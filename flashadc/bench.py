@@ -189,6 +189,9 @@ class SplitArray:
         return reads
 
 
+WIDE_RANGE = 8 * LSB
+
+
 def bisect(setup, trims, half_range=0.6 * LSB, width=0.02 * LSB, prefix="bisect"):
     """Every comparator's threshold (V) at the given trims; rising and falling levels share each run."""
     from flashadc.search import bisect_thresholds
@@ -199,7 +202,12 @@ def bisect(setup, trims, half_range=0.6 * LSB, width=0.02 * LSB, prefix="bisect"
         return reads_rise + reads_fall
 
     centre = np.concatenate([THRESHOLDS, THRESHOLDS])
-    found = bisect_thresholds(decide, centre - half_range, centre + half_range, width)
+    try:
+        found = bisect_thresholds(decide, centre - half_range, centre + half_range, width)
+    except ValueError as error:
+        # a threshold outside the bracket still gets its figure, from a bracket as wide as the input range
+        print(f"{prefix}: {error}; searching again over +-{WIDE_RANGE / LSB:.0f} LSB", flush=True)
+        found = bisect_thresholds(decide, centre - WIDE_RANGE, centre + WIDE_RANGE, width)
     return found[:15], found[15:]
 
 
