@@ -87,8 +87,7 @@ def array_body(corner, levels, trims, stop=ARRAY_STOP, tap_table=None, control=N
         level = levels[k - 1]
         rise_tap, fall_tap = tap_table[k]
         lines += input_sources(k, level)
-        lines += [
-                  f"rp{k} inp_source_{k} inp_{k} {INPUT_RESISTANCE}",
+        lines += [f"rp{k} inp_source_{k} inp_{k} {INPUT_RESISTANCE}",
                   f"rn{k} inn_source_{k} inn_{k} {INPUT_RESISTANCE}",
                   spice_continued(f"xs{k} inp_{k} inn_{k} sub_{k}",
                                   trim_nodes(rise_code) + trim_nodes(fall_code)
@@ -108,26 +107,27 @@ def crossings(time, wave, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def decision_edges(setup, name):
-    """The sub-clock edges whose decisions read_decisions takes: the last but one of each kind."""
+def sub_clock_edges(setup, name):
+    """Waveforms of an array run with the rising and falling edges of its sub-clock leaf; two of each at least."""
     time, waves = spice.read_table(setup.folder / f"{name}_decisions.txt", 31)
     half = setup.corner.half
     rises = crossings(time, waves[:, 0], half, True)
     falls = crossings(time, waves[:, 0], half, False)
     if rises.size < 2 or falls.size < 2:
         raise spice.SimulationError(f"{name}: the sub-clock made {rises.size} rising and {falls.size} falling edges")
+    return time, waves, rises, falls
+
+
+def decision_edges(setup, name):
+    """The sub-clock edges whose decisions read_decisions takes: the last but one of each kind."""
+    _, _, rises, falls = sub_clock_edges(setup, name)
     return rises[-2], falls[-2]
 
 
 def read_decisions(setup, name):
     """Each comparator's decision, read just before its own next edge."""
-    time, waves = spice.read_table(setup.folder / f"{name}_decisions.txt", 31)
+    time, waves, rises, falls = sub_clock_edges(setup, name)
     half = setup.corner.half
-    rises = crossings(time, waves[:, 0], half, True)
-    falls = crossings(time, waves[:, 0], half, False)
-    # the last edge of each kind must follow an earlier decision of that kind
-    if rises.size < 2 or falls.size < 2:
-        raise spice.SimulationError(f"{name}: the sub-clock made {rises.size} rising and {falls.size} falling edges")
     at_rise = rises[-1] - SAMPLE_LEAD
     at_fall = falls[-1] - SAMPLE_LEAD
     rise = [int(np.interp(at_rise, time, waves[:, k]) > half) for k in SLICES]
