@@ -44,7 +44,7 @@ xload_15 load_15 d_15 vdd_load 0 sg13g2_buf_1
 
 * average over four sub-clock periods after start-up
 .options method=gear reltol=1e-3
-.tran 20p 15n
+.tran 20p 15n uic
 .control
 run
 meas tran supply_current avg i(vdd) from=5n to=15n

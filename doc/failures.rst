@@ -44,3 +44,8 @@ Falling thresholds drift at ss_cold
 -----------------------------------
 
 At ss_cold with every trim at 16, slice 15's falling threshold lay 4.06 LSB above its nominal level and the rising one 1.07 LSB above (ideal clock, no mismatch). The pull-up VTC's gain falls faster with the corner than the tap delay per fF does, so the ratio g is outside the range that the trim can cover. This is open; the plan's remedy is to move the imbalance to a node whose delay tracks the VTC gain.
+
+Operating point hung at ss_cold
+-------------------------------
+
+The first slice-array run at ss_cold spent more than 30 minutes in gmin stepping without reaching an operating point, so every bench at that corner would have run out of time. The latches and the divider have no preferred state, which makes the DC solution hard to find and of no use. Every transient now starts from zero with uic, and the decisions and words of the first sub-clock periods are never read.

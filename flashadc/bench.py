@@ -17,6 +17,8 @@ JITTER_RMS = 1e-12  # s
 # (doc/timestep.rst) puts this setting up to 0.11 LSB from a 1 ps reference at ss_cold, where
 # 5 ps and 1e-4 stay within 0.02 LSB at about four times the run time.
 STEP = "20p"
+# Runs start from zero with uic: at ss_cold the operating point of the array had not converged
+# after half an hour of gmin stepping, and the first decisions are never read anyway.
 OPTIONS = ".options method=gear reltol=1e-3"
 PARALLEL_RUNS = 4
 
@@ -96,7 +98,7 @@ def array_body(corner, levels, trims, stop=ARRAY_STOP, tap_table=None, control=N
                   f"cw_sub_{k} sub_{k} 0 8f"]
     saved = ["v(sub_1)"] + [f"v(q_rise_{k})" for k in SLICES] + [f"v(q_fall_{k})" for k in SLICES]
     control = control or [spice_continued("wrdata decisions.txt", saved, "")]
-    lines += [OPTIONS, f".tran {STEP} {stop:.4e}", ".control", "run"] + control + [".endc"]
+    lines += [OPTIONS, f".tran {STEP} {stop:.4e} uic", ".control", "run"] + control + [".endc"]
     return "\n".join(lines)
 
 
@@ -227,7 +229,7 @@ def adc_body(setup, trims, source_lines, stop, jitter_seed=None, name="adc"):
               spice_continued("xadc vinp vinn clk vdd 0", trim_words + ["0 0"] + [f"d_{k}" for k in SLICES], "adc")]
     lines += [f"xload_{k} load_{k} d_{k} vdd_load 0 sg13g2_buf_1" for k in SLICES]
     saved = ["v(xadc.main_1)", "v(xadc.sub_1)"] + [f"v(d_{k})" for k in SLICES]
-    lines += [OPTIONS, f".tran {STEP} {stop:.4e}", ".control", "run",
+    lines += [OPTIONS, f".tran {STEP} {stop:.4e} uic", ".control", "run",
               spice_continued(f"wrdata {name}_words.txt", saved, ""), ".endc"]
     return "\n".join(lines)
 
