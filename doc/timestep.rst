@@ -83,3 +83,10 @@ The corner is ss_cold unless ``CORNER`` names another one, and
 when a run fails, a bracket does not straddle its threshold, or no coarser
 setting lies within 0.02 LSB of the finest. The six settings took 15.5 minutes
 of wall time on this machine.
+
+Setting used by the benches
+---------------------------
+
+The comparison above was run before the taps were resized in the slice array, so its tap values and its 4.06 LSB falling offset belong to that earlier tap table. doc/pretrim.rst has the pre-trim errors of the current design.
+
+The benches in CI do not use the chosen setting. A whole-ADC run at 20 ps and 1e-4 took 26 s per simulated ns at tt, against about 11 s at 20 ps and 1e-3, and at 5 ps and 1e-4 the linearity, trim and skew benches alone came to several core-hours a CI run. CI therefore runs at 20 ps and reltol 1e-3 (flashadc/bench.py and the start-up and power decks), which this comparison puts 0.066 LSB (rising) and 0.113 LSB (falling) below the 1 ps reference on slice 15 at ss_cold. Every threshold figure of CI carries an error of that size, and the item stays on the pending list until the benches are fast enough for 5 ps and 1e-4.
