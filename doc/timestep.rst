@@ -89,4 +89,4 @@ Setting used by the benches
 
 The comparison above was run before the taps were resized in the slice array, so its tap values and its 4.06 LSB falling offset belong to that earlier tap table. doc/pretrim.rst has the pre-trim errors of the current design.
 
-The benches in CI do not use the chosen setting. A whole-ADC run at 20 ps and 1e-4 took 26 s per simulated ns at tt, against about 11 s at 20 ps and 1e-3, and at 5 ps and 1e-4 the linearity, trim and skew benches alone came to several core-hours a CI run. CI therefore runs at 20 ps and reltol 1e-3 (flashadc/bench.py and the start-up and power decks), which this comparison puts 0.066 LSB (rising) and 0.113 LSB (falling) below the 1 ps reference on slice 15 at ss_cold. Every threshold figure of CI carries an error of that size, and the item stays on the pending list until the benches are fast enough for 5 ps and 1e-4.
+The benches in CI do not use the chosen setting. A 10 ns whole-ADC run at tt took 272 s at 20 ps and 1e-4 and 123 s at 20 ps and 1e-3 (both on a loaded machine), and by that count the linearity, trim and skew benches at 5 ps and 1e-4 would need several core-hours a CI run, which is an estimate and was not run. CI therefore runs at 20 ps and reltol 1e-3 (flashadc/bench.py and the start-up and power decks), which this comparison puts 0.066 LSB (rising) and 0.113 LSB (falling) below the 1 ps reference on slice 15 at ss_cold. Every threshold figure of CI carries an error of that size, and the item stays on the pending list until the benches are fast enough for 5 ps and 1e-4.
