@@ -14,8 +14,8 @@ xcomp_fall fall_n fall_p clk_b trim_fall_0 trim_fall_1 trim_fall_2 trim_fall_3 t
 + tap_fall_p tap_fall_n q_fall vdd vss time_comparator
 
 * FALLING-COMPARATOR ENABLE
-xclk_b_n clk_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u
-xclk_b_p clk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xclk_b_n clk_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u         $ drives two latch enables
+xclk_b_p clk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u           $ twice the nmos
 
 * WIRE ALLOWANCE
 * estimates until the slice is drawn

@@ -1,10 +1,10 @@
 .subckt trim_bank node code_0 code_1 code_2 code_3 code_4 vss
 * bottom-plate switches, width in step with the bit's charge so every bit settles alike
-xs0 b0 code_0 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xs1 b1 code_1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xs2 b2 code_2 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xs3 b3 code_3 vss vss sg13_lv_nmos w=1.2u l=0.13u
-xs4 b4 code_4 vss vss sg13_lv_nmos w=2.4u l=0.13u
+xs0 b0 code_0 vss vss sg13_lv_nmos w=0.15u l=0.13u             $ minimum width for one unit
+xs1 b1 code_1 vss vss sg13_lv_nmos w=0.3u l=0.13u              $ width follows the bit's charge
+xs2 b2 code_2 vss vss sg13_lv_nmos w=0.6u l=0.13u              $ width follows the bit's charge
+xs3 b3 code_3 vss vss sg13_lv_nmos w=1.2u l=0.13u              $ width follows the bit's charge
+xs4 b4 code_4 vss vss sg13_lv_nmos w=2.4u l=0.13u              $ width follows the bit's charge
 
 * UNIT CAPACITORS
 * one minimum MIM per unit, each its own instance for its own mismatch draw
