@@ -64,4 +64,4 @@ We take g as the ratio of the outer threshold (slice 15) at the corner to the sa
 
 The rising comparators track well. The falling comparators move outward at both extremes, so the pull-up VTC's gain falls relative to the tap delay there, and at ss_cold the error also grows faster than linearly towards the outer slices. Both falling values lie inside the 0.86 to 1.25 window of the trim budget (7 |g - 1| + 4 sigma <= 1.875 g with sigma = 0.15 LSB gives 2.18 <= 2.30 at ss_cold), but with little margin.
 
-After the SAR no code ended at 0 or 31 at any of the three corners. The trim codes reached 8 to 23 at ss_cold and 6 to 24 at ff_hot on the falling comparators, and the residual after trim was at most 0.16 LSB at tt and 0.18 LSB at ff_hot. The ss_cold residual of that run is recorded in the README with the CI figures.
+After the SAR no code ended at 0 or 31 at any of the three corners. The trim codes reached 8 to 23 at ss_cold and 6 to 24 at ff_hot on the falling comparators, and the residual after trim, bisected to 0.02 LSB, was at most 0.16 LSB at tt, 0.22 LSB at ss_cold and 0.18 LSB at ff_hot. Every residual is negative or near zero, because the SAR keeps a bit whenever the comparator still reads 1 and so stops up to one step below the reference.

@@ -25,10 +25,12 @@ Every figure above comes from the schematic (kit transistors and cap_cmim, plain
 |---|---|---|
 | vinp, vinn | in | differential input, 0.45 to 0.75 V each |
 | clk | in | 800 MHz main clock |
+| vdd, vss | supply | 1.2 V and ground |
 | trim_rise_K_B, trim_fall_K_B | in | trim code bit B of slice K's rising and falling comparator (code 16 is the design centre, a higher code raises the threshold) |
 | cal_rise, cal_fall | in | hold every mux on the rising (falling) comparators for calibration; both 0 in normal operation |
 | d_1 .. d_15 | out | thermometer code, retimed on the main clock |
-| vdd, vss | supply | 1.2 V |
+
+The supplies follow the clock in the port list, ahead of the 150 trim bits, because ngspice reads a port past the hundredth that shares its name with a parameter (vdd) as that parameter. For the same reason a testbench must not tie trim bits to a node named vdd.
 
 ## Repository
 
@@ -46,11 +48,11 @@ The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit unde
 
 ## Use
 
-On a fresh machine, two commands do the set-up and run:
+On a fresh machine with the kit and the tools above, two commands do the set-up and run:
 
 ```
-bash .ci/run                 # installs what it uses, runs the tests, signoff and prints signoff/pending
-make tone CORNER=tt          # the main job: the whole converter on a 390 MHz tone at tt, printing its codes
+python3 -m pip install numpy pytest && make tone CORNER=tt   # main job: the whole converter on a 390 MHz and a 210 MHz tone at tt, printing its codes
+bash .ci/run                                                 # tests: installs what it uses, runs pytest, signoff and prints signoff/pending
 ```
 
 `make check` is the test command (pytest, then `signoff run signoff/adc.toml`, then the pending list). Other targets: `make tables` (gm/ID and delay tables), `make taps` (fixed threshold imbalance), `make netlist` (top level), `make timestep` (time-step comparison, doc/timestep.rst) and `make pretrim` (pre-trim errors at three corners).
