@@ -49,3 +49,8 @@ Operating point hung at ss_cold
 -------------------------------
 
 The first slice-array run at ss_cold spent more than 30 minutes in gmin stepping without reaching an operating point, so every bench at that corner would have run out of time. The latches and the divider have no preferred state, which makes the DC solution hard to find and of no use. Every transient now starts from zero with uic, and the decisions and words of the first sub-clock periods are never read.
+
+Parallel runs rewrote .spiceinit
+--------------------------------
+
+In the rehearsal of CI, one of four ramp segments at ff_hot stopped with 'Unable to find definition of model' and the whole linearity run at that corner gave no figure. The four segments share a run folder, and each rewrote .spiceinit as it started, so one ngspice read a partly written file and loaded no OSDI model. The file is now written once, and replaced whole when it changes.

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -108,10 +109,17 @@ def setup(default_corner="tt", folder=None, corner=None):
 
 # RUNS
 def write_spiceinit(folder):
+    """Runs in one folder start in parallel, so the file is replaced whole, never rewritten in place."""
     osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {osdi / name}" for name in OSDI]
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    path = Path(folder) / ".spiceinit"
+    if path.is_file() and path.read_text() == text:
+        return
+    temporary = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
 
 
 class SimulationError(RuntimeError):
