@@ -97,9 +97,6 @@ def ramp_sources(start_time, stop, slope):
 def linearity(setup):
     trims = bench.sar(setup)
     show_trims(trims)
-    rise, fall = bench.bisect(setup, trims)
-    print("array thresholds rise (mV): " + " ".join(f"{value * 1e3:.2f}" for value in rise))
-    print("array thresholds fall (mV): " + " ".join(f"{value * 1e3:.2f}" for value in fall))
 
     period = 1.0 / setup.corner.fclk
     sub_period = 2 * period
@@ -129,12 +126,13 @@ def linearity(setup):
     result = measure.ramp_linearity(voltages, codes, edges)
     for edge in measure.EDGES:
         print(f"ramp transitions {edge} (mV): " + " ".join(f"{value * 1e3:.2f}" for value in result.transitions[edge]))
-    distance = measure.transition_difference(result.transitions, {"rise": rise, "fall": fall})
     show("codes_seen", result.codes_seen)
     show("missing_codes", result.missing_codes)
     show("dnl_max_lsb", result.dnl_max_lsb)
     show("inl_max_lsb", result.inl_max_lsb)
-    show("ramp_array_distance_lsb", max(distance.values()))
+    # The array thresholds that the model is compared with (bench.bisect to 0.02 LSB) come with the
+    # model bench; here they would add nine array runs a corner to CI.
+    print("linearity: array thresholds not bisected in this bench (model comparison pending)", flush=True)
 
 
 def trim(setup):
