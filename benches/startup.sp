@@ -41,9 +41,9 @@ xload_13 load_13 d_13 vdd_load 0 sg13g2_buf_1
 xload_14 load_14 d_14 vdd_load 0 sg13g2_buf_1
 xload_15 load_15 d_15 vdd_load 0 sg13g2_buf_1
 
-* 16 cycles past a run of 8 toggles, with room for a late start
+* 16 cycles past a run of 8 toggles, with room for a start of up to 4 cycles
 .options method=gear reltol=1e-3
-.tran 20p 50n
+.tran 20p 45n
 .control
 run
 wrdata startup.txt v(vdd) v(xadc.sub_1)

@@ -15,7 +15,26 @@ Full scale is 0.6 Vpp differential at 0.6 V common mode (one LSB is 37.5 mV), fr
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI rehearsal, a clean clone of this project run with `bash .ci/run` (schematic, ngspice at 20 ps and reltol 1e-3, fixed seeds), except where a row names another run.
+
+| Row (specification) | Limit | Figure | Corners | Status |
+|---|---|---|---|---|
+| conversion_typical: wrong codes, 390 MHz and 210 MHz tones | 0 | 0 | tt | met |
+| conversion: wrong codes, same tones | 0 | 0, 0, 0 | tt, ss_cold, ff_hot | met |
+| ramp_codes: codes seen on the ramp | 16 | 16 | tt | met on the schematic |
+| dnl: worst edge | 0.5 LSB | 0.25 LSB | tt | met on the schematic |
+| missing_codes | 0 | 0, 0, see below | tt, ss_cold, ff_hot | FF_STATUS |
+| inl: worst edge | 0.75 LSB | 0.33, 0.64 LSB, see below | tt, ss_cold, ff_hot | FF_STATUS |
+| fast_missing_codes (stretch), 1 GHz clock | 0 | 0 (INL 0.45 LSB) | tt | met |
+| residual_threshold after trim, 3 mismatch samples | 0.25 LSB | 0.18 to 0.25 LSB, worst 0.2531 | ss_cold, ff_hot | not met, pending |
+| pretrim_sigma (stretch) | reported | 0.15, 0.64, 0.80 LSB nominal (doc/pretrim.rst) | tt, ss_cold, ff_hot | not measured with mismatch |
+| sampling_skew, 3 mismatch samples | 20 ps | 116 to 135 ps | ss_cold | not met, pending |
+| power, calibration idle | 10 mW | 5.97 mW | tt | met |
+| startup: main-clock cycles | 4 | 0, 0 | tt, ff_hot | met; STARTUP_SS |
+| sndr, sndr_typical, model_inl_agreement | 22 dB, 24.5 dB, 0.2 LSB | no model yet | | pending |
+| calibration and flow rows | | not built | | pending |
+
+FF_NOTE
 
 Every figure above comes from the schematic (kit transistors and cap_cmim, plain wire-load estimates), simulated in ngspice. No block is drawn yet and there is no model yet, so no figure comes from an extracted layout or from the model. Rows that are not met are listed, with their reasons, in signoff/pending, which CI prints.
 
