@@ -23,18 +23,23 @@ Figures from the CI rehearsal, a clean clone of this project run with `bash .ci/
 | conversion: wrong codes, same tones | 0 | 0, 0, 0 | tt, ss_cold, ff_hot | met |
 | ramp_codes: codes seen on the ramp | 16 | 16 | tt | met on the schematic |
 | dnl: worst edge | 0.5 LSB | 0.25 LSB | tt | met on the schematic |
-| missing_codes | 0 | 0, 0, see below | tt, ss_cold, ff_hot | FF_STATUS |
-| inl: worst edge | 0.75 LSB | 0.33, 0.64 LSB, see below | tt, ss_cold, ff_hot | FF_STATUS |
+| missing_codes | 0 | 0, 0, 0 | tt, ss_cold, ff_hot | met (ff_hot from a separate run, below) |
+| inl: worst edge | 0.75 LSB | 0.33, 0.64, 0.46 LSB | tt, ss_cold, ff_hot | met (ff_hot from a separate run, below) |
 | fast_missing_codes (stretch), 1 GHz clock | 0 | 0 (INL 0.45 LSB) | tt | met |
 | residual_threshold after trim, 3 mismatch samples | 0.25 LSB | 0.18 to 0.25 LSB, worst 0.2531 | ss_cold, ff_hot | not met, pending |
 | pretrim_sigma (stretch) | reported | 0.15, 0.64, 0.80 LSB nominal (doc/pretrim.rst) | tt, ss_cold, ff_hot | not measured with mismatch |
 | sampling_skew, 3 mismatch samples | 20 ps | 116 to 135 ps | ss_cold | not met, pending |
 | power, calibration idle | 10 mW | 5.97 mW | tt | met |
-| startup: main-clock cycles | 4 | 0, 0 | tt, ff_hot | met; STARTUP_SS |
+| startup: main-clock cycles | 4 | 0, 0 | tt, ff_hot | met; ss_cold not measured in the rehearsal (below) |
 | sndr, sndr_typical, model_inl_agreement | 22 dB, 24.5 dB, 0.2 LSB | no model yet | | pending |
 | calibration and flow rows | | not built | | pending |
 
-FF_NOTE
+Two figures did not come out of the rehearsal:
+
+- The linearity run at ff_hot stopped when one of its four parallel ramp segments read a half-written .spiceinit (doc/failures.rst). The file is now written atomically. The ff_hot ramp was then run on its own with the same flashadc code and the trim codes that the rehearsal's SAR had found at ff_hot, and gave 16 codes, no missing code, DNL 0.25 LSB and INL 0.46 LSB.
+- The start-up deck at ss_cold ran out of signoff's default 30 minutes on the loaded machine, so the bench now has 60 minutes and a 45 ns record. The divider block alone started in 1 cycle at ss_cold (benches/blocks/clock_divider.sp), and the whole converter has not been measured there yet.
+
+The rising and falling ramp transitions lay up to 0.27 LSB (tt) and 0.45 LSB (ss_cold) from the thresholds that the slice array gives for the same trims, mostly as a compression of the rising thresholds towards zero. The whole converter shares one input node and one 25 ohm source among fifteen slices, where the array gives each slice its own, so VTC kickback is the first suspect. The model comparison will have to carry it.
 
 Every figure above comes from the schematic (kit transistors and cap_cmim, plain wire-load estimates), simulated in ngspice. No block is drawn yet and there is no model yet, so no figure comes from an extracted layout or from the model. Rows that are not met are listed, with their reasons, in signoff/pending, which CI prints.
 
