@@ -41,7 +41,7 @@ The plan was read by reviewers who had no part in it, with only the requirements
      - The linearity ramp clipped the outer transitions and was too coarse for the model comparison.
      - blocks
      - 128 sub-clock periods from -8 to +8 LSB, bracket midpoints, a transition outside the ramp fails, and array thresholds bisected to 0.02 LSB.
-     - tests/test_measure.py (transition past the ramp end, INL of -0.9 LSB, 0.13 LSB grid offset); linearity bench
+     - tests/test_measure.py (transition past the ramp end, INL of -0.9 LSB, 0.13 LSB grid offset); linearity bench for the ramp; the comparison with bisected array thresholds comes with the model bench and is on the pending list
    * - 7
      - The start-up figure could not meet its row, and the divider fault voided its run.
      - blocks
@@ -56,7 +56,7 @@ The plan was read by reviewers who had no part in it, with only the requirements
      - The CPU budget did not close (about 2000 transistors, 14 s per sub-clock period).
      - blocks
      - Long benches set minutes, bisection stops at 0.02 LSB, and the time step is chosen by a recorded comparison.
-     - make timestep (doc/timestep.rst); CI wall time in the README
+     - make timestep (doc/timestep.rst); CI wall time in the README. CI runs at a coarser setting than the comparison chose, which is on the pending list
    * - 10
      - Three SNDR figures were wrong.
      - cosmetic
