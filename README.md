@@ -81,4 +81,6 @@ bash .ci/run                                                 # tests: installs w
 
 `make check` is the test command (pytest, then `signoff run signoff/adc.toml`, then the pending list). Other targets: `make tables` (gm/ID and delay tables), `make taps` (fixed threshold imbalance), `make netlist` (top level), `make timestep` (time-step comparison, doc/timestep.rst) and `make pretrim` (pre-trim errors at three corners).
 
-CI_TIME
+## CI time
+
+The CI rehearsal (`bash .ci/run` on a clean clone with an empty HOME, eight cores) spent 3 minutes in pytest and 85 minutes in signoff's spec check, and its planted-fault check was still running its ss_cold start-up after another 15 minutes. Other simulations shared the machine during part of that run. Since then the linearity bench has dropped its array bisection and the start-up record is 10% shorter, and we estimate a whole run near 100 minutes on eight cores, which is over the 30-minute aim and is on the pending list. On two cores it would not finish within the 120-minute limit.
