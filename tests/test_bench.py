@@ -3,6 +3,8 @@ import re
 from types import SimpleNamespace
 
 import numpy as np
+
+from test_measure import startup_record
 import pytest
 
 from flashadc import bench, post, run, spice
@@ -351,13 +353,8 @@ def test_sine_sources(frequency, start, phase):
 
 # START-UP FIGURE
 def startup_file(folder, toggle_start, stop=45e-9, step=10 * PS):
-    time = np.arange(0.0, stop + step / 2, step)
-    supply = VDD * np.clip(time / 5e-9, 0.0, 1.0)
-    state = np.zeros(time.size, dtype=bool)
-    if toggle_start is not None:
-        edges = np.arange(toggle_start, stop + MAIN_PERIOD, MAIN_PERIOD)
-        state = np.searchsorted(edges, time, side="right") % 2 == 1
-    write_wrdata(folder / "startup.txt", time, [supply, supply * state])
+    time, supply, subclock = startup_record(toggle_start, stop, supply=VDD, step=step)
+    write_wrdata(folder / "startup.txt", time, [supply, subclock])
 
 
 def test_startup_of_a_healthy_divider(tmp_path, capsys):
