@@ -42,8 +42,9 @@ xload_14 load_14 d_14 vdd_load 0 sg13g2_buf_1
 xload_15 load_15 d_15 vdd_load 0 sg13g2_buf_1
 
 * 16 cycles past a run of 8 toggles, with room for a start of up to 4 cycles
+* uic matches the supply at 0 V and keeps ss_cold fast: without it a 12 ns record took 729 s there, against 60 s
 .options method=gear reltol=1e-3
-.tran 20p 45n
+.tran 20p 45n uic
 .control
 run
 wrdata startup.txt v(vdd) v(xadc.sub_1)

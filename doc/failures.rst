@@ -26,7 +26,7 @@ ngspice matches only the first 100 ports of a subcircuit call against parameter 
 Time step too coarse for thresholds
 -----------------------------------
 
-At ss_cold a 20 ps step moved slice 15's falling threshold by 0.074 LSB against a 1 ps reference (doc/timestep.rst). Runs that measure a threshold to 0.02 LSB use 5 ps.
+At ss_cold a 20 ps step moved slice 15's falling threshold by up to 0.11 LSB against a 1 ps reference (doc/timestep.rst), where 5 ps and reltol 1e-4 stay within 0.02 LSB. The CI benches still run at 20 ps and 1e-3 to fit the CI time, so their thresholds carry an error of that size, and the item stays on the pending list.
 
 Sub-clock leaf edges against power
 ----------------------------------
@@ -54,3 +54,8 @@ Parallel runs rewrote .spiceinit
 --------------------------------
 
 In the rehearsal of CI, one of four ramp segments at ff_hot stopped with 'Unable to find definition of model' and the whole linearity run at that corner gave no figure. The four segments share a run folder, and each rewrote .spiceinit as it started, so one ngspice read a partly written file and loaded no OSDI model. The file is now written once, and replaced whole when it changes.
+
+Start-up run outlived the CI limit
+----------------------------------
+
+The first CI run of the whole specification did not finish within its 120 minutes. The start-up deck was the only whole-converter run without uic, and at ss_cold each time step cost about twelve times more than from a zero start (729 s against 60 s for the first 12 ns), so that corner ran for most of an hour and ran again under the planted divider fault. The deck now starts from zero with uic, which matches its supply ramp from 0 V. The 210 MHz tone was also cut to 32 samples in one record and the 390 MHz tone to two records of 32, which shortens the tone bench by a third.

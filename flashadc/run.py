@@ -9,12 +9,10 @@ import numpy as np
 from flashadc import bench, measure, spice
 from flashadc.measure import LSB
 
-TONES = (  # name, frequency, differential peak amplitude
-    ("tone", 390e6, 7.55 * LSB),  # -0.5 dBFS
-    ("fullscale", 210e6, 8.0 * LSB),  # same-edge samples 189 degrees apart, so stale or swapped words show
+TONES = (  # name, frequency, differential peak amplitude, samples, segments
+    ("tone", 390e6, 7.55 * LSB, 64, 2),  # -0.5 dBFS
+    ("fullscale", 210e6, 8.0 * LSB, 32, 1),  # same-edge samples 189 degrees apart, so stale or swapped words show
 )
-TONE_SAMPLES = 64
-TONE_SEGMENTS = 4
 LEAD_PERIODS = 4  # main periods before the first word counted
 RAMP_SEGMENTS = 4
 RAMP_STEP = 0.125 * LSB  # per sub-clock period
@@ -51,22 +49,23 @@ def tone(setup):
     trims = bench.sar(setup)
     show_trims(trims)
     period = 1.0 / setup.corner.fclk
-    per_segment = TONE_SAMPLES // TONE_SEGMENTS
     lead = LEAD_PERIODS * period
-    stop = lead + (per_segment + 3) * period
     jobs = []
-    for index, (name, frequency, amplitude) in enumerate(TONES):
-        for segment in range(TONE_SEGMENTS):
+    for index, (name, frequency, amplitude, count, segments) in enumerate(TONES):
+        per_segment = count // segments
+        stop = lead + (per_segment + 3) * period
+        for segment in range(segments):
             start = segment * per_segment * period - lead
             jobs.append((f"{name}_{segment}", bench.sine_sources(amplitude, frequency, start), stop, lead,
                          seed() * 1000 + index * 10 + segment))
-    results = segment_runs(setup, trims, jobs)
+    results = iter(segment_runs(setup, trims, jobs))
 
     total = 0
-    for index, (name, frequency, amplitude) in enumerate(TONES):
+    for name, frequency, amplitude, count, segments in TONES:
+        per_segment = count // segments
         times, codes = [], []
-        for segment in range(TONE_SEGMENTS):
-            samples, words, _ = results[index * TONE_SEGMENTS + segment]
+        for segment in range(segments):
+            samples, words, _ = next(results)
             if samples.size < per_segment:
                 raise spice.SimulationError(f"{name} segment {segment} gave {samples.size} words")
             start = segment * per_segment * period - lead

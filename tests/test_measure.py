@@ -23,8 +23,10 @@ from flashadc.measure import (
     trim_residual_max_lsb,
     wrong_codes,
 )
+from flashadc.run import TONES
 
 SAMPLE_RATE = 800e6
+BENCH_SAMPLES = {name: count for name, _, _, count, _ in TONES}
 PS = 1e-12
 
 
@@ -244,11 +246,12 @@ def test_edge_delay_needs_fit_at_390mhz():
 
 
 @pytest.mark.parametrize("fault", ["swap", "stale"])
-def test_edge_faults_show_at_210mhz_only(fault):
-    times, codes, tone = tone_record(210e6, 8.0, 40 * PS, fault=fault)
+@pytest.mark.parametrize("count", [1024, BENCH_SAMPLES["fullscale"]])
+def test_edge_faults_show_at_210mhz_only(fault, count):
+    times, codes, tone = tone_record(210e6, 8.0, 40 * PS, fault=fault, count=count)
     assert wrong_codes(times, codes, tone).wrong_codes > 0
 
-    times, codes, tone = tone_record(390e6, 7.55, 40 * PS, fault=fault)
+    times, codes, tone = tone_record(390e6, 7.55, 40 * PS, fault=fault, count=count)
     assert wrong_codes(times, codes, tone).wrong_codes == 0
 
 
