@@ -59,3 +59,8 @@ Start-up run outlived the CI limit
 ----------------------------------
 
 The first CI run of the whole specification did not finish within its 120 minutes. The start-up deck was the only whole-converter run without uic, and at ss_cold each time step cost about twelve times more than from a zero start (729 s against 60 s for the first 12 ns), so that corner ran for most of an hour and ran again under the planted divider fault. The deck now starts from zero with uic, which matches its supply ramp from 0 V. The 210 MHz tone was also cut to 32 samples in one record and the 390 MHz tone to two records of 32, which shortens the tone bench by a third.
+
+Trim search truncated to a whole step
+-------------------------------------
+
+The SAR keeps a bit when the comparator reads 1 at its reference, so it ends on the highest code whose threshold lies below V_k and leaves up to one whole trim step of error. A trim unit moves a threshold by 0.15 to 0.18 LSB at tt and more at ss_cold, and the first CI rehearsal gave a worst residual of 0.2531 LSB (ss_cold, second mismatch sample) against the 0.25 LSB limit. The SAR now compares against V_k plus half a trim step, taken for each slice from the local slope of the tap table, so it rounds to the nearest code. The same six mismatch samples then gave 0.084 to 0.159 LSB (``signoff sim signoff/adc.toml trim --corner ss_cold,ff_hot --samples 3``, schematic, 20 ps and reltol 1e-3).

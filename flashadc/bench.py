@@ -143,15 +143,25 @@ def array_run(setup, name, levels, trims):
     return read_decisions(setup, name)
 
 
+def sar_levels(tap_table=None):
+    """Reference of each slice during the SAR: V_k plus half a trim step.
+
+    The SAR ends on the highest code whose threshold lies below its level, so at V_k it would
+    truncate, leaving up to a whole step below. Half a step higher it rounds to the nearest code.
+    """
+    return list(THRESHOLDS + taps.trim_half_steps(tap_table))
+
+
 def sar(setup):
-    """All 30 trim codes at once, two sub-clock periods a step, against the reference levels V_k."""
+    """All 30 trim codes at once, two sub-clock periods a step."""
     from flashadc.search import sar_trim
-    state = {"step": 0, "rise": None}
+    state = {"step": 0}
+    levels = sar_levels()
 
     def decide(codes):
         # codes holds the 15 rising trims then the 15 falling ones
         trims = list(zip(codes[:15], codes[15:]))
-        rise, fall = array_run(setup, f"sar_{state['step']}", list(THRESHOLDS), trims)
+        rise, fall = array_run(setup, f"sar_{state['step']}", levels, trims)
         state["step"] += 1
         return rise + fall
 

@@ -135,20 +135,19 @@ def linearity(setup):
 
 
 def trim(setup):
-    # Pre-trim thresholds, every code at the design centre, on nominal runs only: with mismatch
-    # samples this bisection would double the bench and push CI past its time limit.
-    if os.environ.get("SIGNOFF_SEED"):
-        print("pretrim: not measured in a mismatch sample (nominal runs only)", flush=True)
-    else:
-        centre = [(16, 16)] * 15
-        rise, fall = bench.bisect(setup, centre, half_range=2.5 * LSB, width=0.05 * LSB, prefix="pretrim")
-        errors = np.concatenate([rise - measure.THRESHOLDS, fall - measure.THRESHOLDS]) / LSB
-        print("pretrim error rise (LSB): " + " ".join(f"{value:+.3f}" for value in errors[:15]))
-        print("pretrim error fall (LSB): " + " ".join(f"{value:+.3f}" for value in errors[15:]))
-        show("pretrim_sigma_lsb", float(np.std(errors)))
-        show("pretrim_worst_lsb", float(np.max(np.abs(errors))))
+    # Pre-trim thresholds, every code at the design centre, beside the SAR
+    centre = [(16, 16)] * 15
+    with ThreadPoolExecutor(2) as pool:
+        pretrim = pool.submit(bench.bisect, setup, centre, half_range=3.0 * LSB, width=0.05 * LSB, prefix="pretrim")
+        search = pool.submit(bench.sar, setup)
+        rise, fall = pretrim.result()
+        trims = search.result()
+    errors = np.concatenate([rise - measure.THRESHOLDS, fall - measure.THRESHOLDS]) / LSB
+    print("pretrim error rise (LSB): " + " ".join(f"{value:+.3f}" for value in errors[:15]))
+    print("pretrim error fall (LSB): " + " ".join(f"{value:+.3f}" for value in errors[15:]))
+    show("pretrim_sigma_lsb", float(np.std(errors)))
+    show("pretrim_worst_lsb", float(np.max(np.abs(errors))))
 
-    trims = bench.sar(setup)
     show_trims(trims)
     codes = np.array(trims).T.ravel()
     show("codes_at_rail", int(np.sum((codes == 0) | (codes == 31))))

@@ -351,6 +351,51 @@ def test_sine_sources(frequency, start, phase):
         assert value == pytest.approx(wanted, abs=1e-5)
 
 
+# SAR REFERENCE
+def comparator_array(step_lsb, seed=7):
+    """Rising and falling thresholds that move by step_lsb a trim code, with a seeded offset at code 16.
+
+    The offsets stay two codes inside the trim range, so no code ends at a rail.
+    """
+    generator = np.random.default_rng(seed)
+    offsets = generator.uniform(-14.0, 14.0, 30) * step_lsb * LSB
+
+    def threshold(index, code):
+        return bench.THRESHOLDS[index % 15] + offsets[index] + step_lsb * LSB * (code - 16)
+
+    def fake_run(setup, name, levels, trims):
+        rise = [int(levels[k] > threshold(k, trims[k][0])) for k in range(15)]
+        fall = [int(levels[k] > threshold(15 + k, trims[k][1])) for k in range(15)]
+        return rise, fall
+
+    return threshold, fake_run
+
+
+@pytest.mark.parametrize("step_lsb", [0.10, 0.16, 0.25])
+def test_sar_rounds_to_the_nearest_code(monkeypatch, step_lsb):
+    threshold, fake_run = comparator_array(step_lsb)
+    monkeypatch.setattr(bench, "array_run", fake_run)
+    trims = bench.sar(None)
+    half = np.array(bench.sar_levels()) - bench.THRESHOLDS
+    assert np.all((half > 0.07 * LSB) & (half < 0.1 * LSB))
+
+    codes = [trims[k][0] for k in range(15)] + [trims[k][1] for k in range(15)]
+    residual = np.array([threshold(index, code) - bench.THRESHOLDS[index % 15]
+                         for index, code in enumerate(codes)])
+    half = np.concatenate([half, half])
+    assert np.all(residual > half - step_lsb * LSB) and np.all(residual < half)
+    # a truncating SAR would leave up to a whole step, a wrong-signed offset one and a half
+    assert np.max(np.abs(residual)) < max(0.1, step_lsb - 0.07) * LSB
+
+
+def test_sar_levels_need_a_rising_tap_table():
+    table = {k: (5.0 * (k - 8), 5.5 * (k - 8)) for k in range(1, 16)}
+    assert np.allclose(np.array(bench.sar_levels(table)) - bench.THRESHOLDS, 0.25 * LSB * (1 / 5.0 + 1 / 5.5))
+    table[9] = (table[7][0], table[9][1])
+    with pytest.raises(ValueError):
+        bench.sar_levels(table)
+
+
 # START-UP FIGURE
 def startup_file(folder, toggle_start, stop=45e-9, step=10 * PS):
     time, supply, subclock = startup_record(toggle_start, stop, supply=VDD, step=step)
