@@ -41,7 +41,7 @@ The plan was read by reviewers who had no part in it, with only the requirements
      - The linearity ramp clipped the outer transitions and was too coarse for the model comparison.
      - blocks
      - 128 sub-clock periods from -8 to +8 LSB, bracket midpoints, a transition outside the ramp fails, and array thresholds bisected to 0.02 LSB.
-     - tests/test_measure.py (transition past the ramp end, INL of -0.9 LSB, 0.13 LSB grid offset); linearity bench for the ramp; the comparison with bisected array thresholds comes with the model bench and is on the pending list
+     - tests/test_measure.py (transition past the ramp end, INL of -0.9 LSB, 0.13 LSB grid offset); linearity bench, which bisects the array thresholds beside the ramp and prints their distance; the model comparison itself is on the pending list
    * - 7
      - The start-up figure could not meet its row, and the divider fault voided its run.
      - blocks

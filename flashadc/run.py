@@ -108,7 +108,15 @@ def linearity(setup):
     for segment in range(RAMP_SEGMENTS):
         start = segment * length - lead
         jobs.append((f"ramp_{segment}", ramp_sources(start, stop, slope), stop, lead, None))
-    results = segment_runs(setup, [tuple(pair) for pair in trims], jobs)
+
+    # Array thresholds at the same trims, beside the ramp
+    with ThreadPoolExecutor(2) as pool:
+        ramp = pool.submit(segment_runs, setup, [tuple(pair) for pair in trims], jobs)
+        array = pool.submit(bench.bisect, setup, trims)
+        results = ramp.result()
+        rise, fall = array.result()
+    print("array thresholds rise (mV): " + " ".join(f"{value * 1e3:.2f}" for value in rise))
+    print("array thresholds fall (mV): " + " ".join(f"{value * 1e3:.2f}" for value in fall))
 
     voltages, codes, edges = [], [], []
     for segment, (samples, words, kinds) in enumerate(results):
@@ -129,9 +137,8 @@ def linearity(setup):
     show("missing_codes", result.missing_codes)
     show("dnl_max_lsb", result.dnl_max_lsb)
     show("inl_max_lsb", result.inl_max_lsb)
-    # The array thresholds that the model is compared with (bench.bisect to 0.02 LSB) come with the
-    # model bench; here they would add nine array runs a corner to CI.
-    print("linearity: array thresholds not bisected in this bench (model comparison pending)", flush=True)
+    distance = measure.transition_difference(result.transitions, {"rise": rise, "fall": fall})
+    show("ramp_array_distance_lsb", max(distance.values()))
 
 
 def trim(setup):

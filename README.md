@@ -15,7 +15,7 @@ Full scale is 0.6 Vpp differential at 0.6 V common mode (one LSB is 37.5 mV), fr
 
 ## Results
 
-Figures from the CI rehearsal, a clean clone of this project run with `bash .ci/run` (schematic, ngspice at 20 ps and reltol 1e-3, fixed seeds), except where a row names another run.
+Figures from the CI rehearsal of 20 December, a clean clone of this project run with `bash .ci/run` (schematic, ngspice at 20 ps and reltol 1e-3, fixed seeds).
 
 | Row (specification) | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -23,23 +23,20 @@ Figures from the CI rehearsal, a clean clone of this project run with `bash .ci/
 | conversion: wrong codes, same tones | 0 | 0, 0, 0 | tt, ss_cold, ff_hot | met |
 | ramp_codes: codes seen on the ramp | 16 | 16 | tt | met on the schematic |
 | dnl: worst edge | 0.5 LSB | 0.25 LSB | tt | met on the schematic |
-| missing_codes | 0 | 0, 0, 0 | tt, ss_cold, ff_hot | met (ff_hot from a separate run, below) |
-| inl: worst edge | 0.75 LSB | 0.33, 0.64, 0.46 LSB | tt, ss_cold, ff_hot | met (ff_hot from a separate run, below) |
-| fast_missing_codes (stretch), 1 GHz clock | 0 | 0 (INL 0.45 LSB) | tt | met |
-| residual_threshold after trim, 3 mismatch samples | 0.25 LSB | 0.18 to 0.25 LSB, worst 0.2531 | ss_cold, ff_hot | not met, pending |
-| pretrim_sigma (stretch) | reported | 0.15, 0.64, 0.80 LSB nominal (doc/pretrim.rst) | tt, ss_cold, ff_hot | not measured with mismatch |
-| sampling_skew, 3 mismatch samples | 20 ps | 116 to 135 ps | ss_cold | not met, pending |
+| missing_codes | 0 | 0, 0, 0 | tt, ss_cold, ff_hot | met |
+| inl: worst edge | 0.75 LSB | 0.33, 0.49, 0.41 LSB | tt, ss_cold, ff_hot | met |
+| fast_missing_codes (stretch), 1 GHz clock | 0 | 0 (INL 0.33 LSB) | tt | met |
+| residual_threshold after trim, 3 mismatch samples | 0.25 LSB | 0.10 to 0.16 LSB, 0.084 to 0.10 LSB | ss_cold, ff_hot | met |
+| pretrim_sigma (stretch), 3 mismatch samples | reported | 0.63 to 1.12 LSB, 0.76 to 1.13 LSB | ss_cold, ff_hot | reported |
+| sampling_skew, 3 mismatch samples | 20 ps | 114 to 135 ps | ss_cold | not met, pending |
 | power, calibration idle | 10 mW | 5.97 mW | tt | met |
-| startup: main-clock cycles | 4 | 0, 0 | tt, ff_hot | met; ss_cold not measured in the rehearsal (below) |
+| startup: main-clock cycles | 4 | 0, 1, 0 | tt, ss_cold, ff_hot | met |
 | sndr, sndr_typical, model_inl_agreement | 22 dB, 24.5 dB, 0.2 LSB | no model yet | | pending |
 | calibration and flow rows | | not built | | pending |
 
-Two figures did not come out of the rehearsal:
+The worst pre-trim error in those samples is 3.0 LSB (ff_hot). One comparator of the first ff_hot sample ended at a rail code, and that sample's residual was still 0.10 LSB. The nominal pre-trim errors and the factor g at three corners are in doc/pretrim.rst.
 
-- The linearity run at ff_hot stopped when one of its four parallel ramp segments read a half-written .spiceinit (doc/failures.rst). The file is now written atomically. The ff_hot ramp was then run on its own with the same flashadc code and the trim codes that the rehearsal's SAR had found at ff_hot, and gave 16 codes, no missing code, DNL 0.25 LSB and INL 0.46 LSB.
-- The start-up deck at ss_cold ran out of signoff's default 30 minutes on the loaded machine, so the bench now has 60 minutes and a 45 ns record. The divider block alone started in 1 cycle at ss_cold (benches/blocks/clock_divider.sp), and the whole converter has not been measured there yet.
-
-The rising and falling ramp transitions lay up to 0.27 LSB (tt) and 0.45 LSB (ss_cold) from the thresholds that the slice array gives for the same trims, mostly as a compression of the rising thresholds towards zero. The whole converter shares one input node and one 25 ohm source among fifteen slices, where the array gives each slice its own, so VTC kickback is the first suspect. The model comparison will have to carry it.
+In an earlier run with the same cells the rising and falling ramp transitions lay up to 0.27 LSB (tt) and 0.45 LSB (ss_cold) from the thresholds that the slice array gives for the same trims, mostly as a compression of the rising thresholds towards zero. The whole converter shares one input node and one 25 ohm source among fifteen slices, where the array gives each slice its own, so VTC kickback is the first suspect. The linearity bench no longer makes that comparison, and the model comparison will have to carry it.
 
 Every figure above comes from the schematic (kit transistors and cap_cmim, plain wire-load estimates), simulated in ngspice. No block is drawn yet and there is no model yet, so no figure comes from an extracted layout or from the model. Rows that are not met are listed, with their reasons, in signoff/pending, which CI prints.
 
@@ -83,4 +80,4 @@ bash .ci/run                                                 # tests: installs w
 
 ## CI time
 
-The CI rehearsal (`bash .ci/run` on a clean clone with an empty HOME, eight cores) spent 3 minutes in pytest and 85 minutes in signoff's spec check, and its planted-fault check was still running its ss_cold start-up after another 15 minutes. Other simulations shared the machine during part of that run. Since then the linearity bench has dropped its array bisection and the start-up record is 10% shorter, and we estimate a whole run near 100 minutes on eight cores, which is over the 30-minute aim and is on the pending list. On two cores it would not finish within the 120-minute limit.
+The CI rehearsal of 20 December (`bash .ci/run` on a clean clone with an empty HOME, eight cores, nothing else running) took 54 minutes: 2 minutes of pytest, 48 minutes in signoff's spec check and 4 minutes in its planted-fault check. The four linearity runs are the largest part, at about 25 minutes each on the loaded machine. This is over the 30-minute aim and is on the pending list. On two cores the same work would take more than three hours, well past the 120-minute limit.
