@@ -91,7 +91,8 @@ def load():
 def trim_half_steps(table=None):
     """Half a trim code in volts for each slice, from the local slope of the tap table.
 
-    A trim unit is a tap unit, so the table's units per volt near V_k give the trim step.
+    Trim and tap units have the same cap_cmim area, so the table's units per volt near V_k
+    give the trim step, less what the trim switches take off.
     Rising and falling steps differ by about 10%, and their mean is taken because both
     comparators of a slice see the same reference.
     """

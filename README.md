@@ -15,7 +15,7 @@ Full scale is 0.6 Vpp differential at 0.6 V common mode (one LSB is 37.5 mV), fr
 
 ## Results
 
-Figures from the CI rehearsal of 20 December, a clean clone of this project run with `bash .ci/run` (schematic, ngspice at 20 ps and reltol 1e-3, fixed seeds).
+Figures from the CI rehearsals of 20 December, a clean clone of this project run with `bash .ci/run` (schematic, ngspice at 20 ps and reltol 1e-3, fixed seeds).
 
 | Row (specification) | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ Figures from the CI rehearsal of 20 December, a clean clone of this project run 
 
 The worst pre-trim error in those samples is 3.0 LSB (ff_hot). One comparator of the first ff_hot sample ended at a rail code, and that sample's residual was still 0.10 LSB. The nominal pre-trim errors and the factor g at three corners are in doc/pretrim.rst.
 
-In an earlier run with the same cells the rising and falling ramp transitions lay up to 0.27 LSB (tt) and 0.45 LSB (ss_cold) from the thresholds that the slice array gives for the same trims, mostly as a compression of the rising thresholds towards zero. The whole converter shares one input node and one 25 ohm source among fifteen slices, where the array gives each slice its own, so VTC kickback is the first suspect. The linearity bench no longer makes that comparison, and the model comparison will have to carry it.
+The linearity bench also bisects the slice-array thresholds at the same trims. The ramp's transitions lay up to 0.27 LSB (tt), 0.45 LSB (ss_cold), 0.38 LSB (ff_hot) and 0.29 LSB (tt with a 1 GHz clock) from them. On the rising edge the ramp's transitions are compressed towards zero at every corner, by up to 5% of the threshold at the outer slices, and on the falling edge at ss_cold they are spread outwards by up to 6%. The whole converter shares one input node and one 25 ohm source among fifteen slices, where the array gives each slice its own, so VTC kickback is the first suspect. The model comparison will have to carry this difference.
 
 Every figure above comes from the schematic (kit transistors and cap_cmim, plain wire-load estimates), simulated in ngspice. No block is drawn yet and there is no model yet, so no figure comes from an extracted layout or from the model. Rows that are not met are listed, with their reasons, in signoff/pending, which CI prints.
 
@@ -80,4 +80,4 @@ bash .ci/run                                                 # tests: installs w
 
 ## CI time
 
-The CI rehearsal of 20 December (`bash .ci/run` on a clean clone with an empty HOME, eight cores, nothing else running) took 54 minutes: 2 minutes of pytest, 48 minutes in signoff's spec check and 4 minutes in its planted-fault check. The four linearity runs are the largest part, at about 25 minutes each on the loaded machine. This is over the 30-minute aim and is on the pending list. On two cores the same work would take more than three hours, well past the 120-minute limit.
+The last CI rehearsal of 20 December (`bash .ci/run` on a clean clone with an empty HOME, eight cores, nothing else running) took 62 minutes: 2 minutes of pytest, 57 minutes in signoff's spec check and 4 minutes in its planted-fault check. The four linearity runs are the largest part, at about 33 minutes each on the loaded machine. This is over the 30-minute aim and is on the pending list. On two cores the same work would take more than three hours, well past the 120-minute limit.
