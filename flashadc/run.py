@@ -142,10 +142,11 @@ def linearity(setup):
 
 
 def trim(setup):
-    # Pre-trim thresholds, every code at the design centre, beside the SAR
+    # Pre-trim thresholds, every code at the design centre, beside the SAR. Errors reach 3 LSB at
+    # ff_hot with mismatch, and a tighter bracket would send the search round again over 8 LSB.
     centre = [(16, 16)] * 15
     with ThreadPoolExecutor(2) as pool:
-        pretrim = pool.submit(bench.bisect, setup, centre, half_range=3.0 * LSB, width=0.05 * LSB, prefix="pretrim")
+        pretrim = pool.submit(bench.bisect, setup, centre, half_range=4.0 * LSB, width=0.05 * LSB, prefix="pretrim")
         search = pool.submit(bench.sar, setup)
         rise, fall = pretrim.result()
         trims = search.result()
