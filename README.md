@@ -34,7 +34,7 @@ Figures from the CI rehearsals of 20 December, a clean clone of this project run
 | sndr, sndr_typical, model_inl_agreement | 22 dB, 24.5 dB, 0.2 LSB | no model yet | | pending |
 | calibration and flow rows | | not built | | pending |
 
-The worst pre-trim error in those samples is 3.0 LSB (ff_hot). One comparator of the first ff_hot sample ended at a rail code, and that sample's residual was still 0.10 LSB. The nominal pre-trim errors and the factor g at three corners are in doc/pretrim.rst.
+The worst pre-trim error in those samples is 3.1 LSB (ff_hot, second sample), and 3.0 LSB at ss_cold. One comparator of the first ff_hot sample ended at a rail code, and that sample's residual was still 0.10 LSB. The nominal pre-trim errors and the factor g at three corners are in doc/pretrim.rst.
 
 The linearity bench also bisects the slice-array thresholds at the same trims. The ramp's transitions lay up to 0.27 LSB (tt), 0.45 LSB (ss_cold), 0.38 LSB (ff_hot) and 0.29 LSB (tt with a 1 GHz clock) from them. On the rising edge the ramp's transitions are compressed towards zero at every corner, by up to 5% of the threshold at the outer slices, and on the falling edge at ss_cold they are spread outwards by up to 6%. The whole converter shares one input node and one 25 ohm source among fifteen slices, where the array gives each slice its own, so VTC kickback is the first suspect. The model comparison will have to carry this difference.
 
@@ -80,4 +80,4 @@ bash .ci/run                                                 # tests: installs w
 
 ## CI time
 
-The last CI rehearsal of 20 December (`bash .ci/run` on a clean clone with an empty HOME, eight cores, nothing else running) took 62 minutes: 2 minutes of pytest, 57 minutes in signoff's spec check and 4 minutes in its planted-fault check. The four linearity runs are the largest part, at about 33 minutes each on the loaded machine. This is over the 30-minute aim and is on the pending list. On two cores the same work would take more than three hours, well past the 120-minute limit.
+The last CI rehearsal of 20 December (`bash .ci/run` on a clean clone with an empty HOME, eight cores, nothing else running) took 61 minutes: 2 minutes of pytest, 55 minutes in signoff's spec check and 4 minutes in its planted-fault check. That clone had no shared folder beside it, so its lock check was not applicable; an earlier rehearsal beside the shared folder passed the lock check with the same limits file. The four linearity runs are the largest part, at about 33 minutes each on the loaded machine. This is over the 30-minute aim and is on the pending list. On two cores the same work would take more than three hours, well past the 120-minute limit.
