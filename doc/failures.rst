@@ -58,7 +58,7 @@ In the rehearsal of CI, one of four ramp segments at ff_hot stopped with 'Unable
 Start-up run outlived the CI limit
 ----------------------------------
 
-The first CI run of the whole specification did not finish within its 120 minutes. The start-up deck was the only whole-converter run without uic, and at ss_cold each time step cost about twelve times more than from a zero start (729 s against 60 s for the first 12 ns), so that corner ran for most of an hour and ran again under the planted divider fault. The deck now starts from zero with uic, which matches its supply ramp from 0 V. The 210 MHz tone was also cut to 32 samples in one record and the 390 MHz tone to two records of 32, which shortens the tone bench by a third.
+The first CI run of the whole specification did not finish within its 120 minutes. The start-up deck was the only whole-converter run without uic, and at ss_cold each time step cost about twelve times more than from a zero start (729 s against 60 s for the first 12 ns of the schematic deck at ss_cold, run alone with and without uic), so that corner ran for most of an hour and ran again under the planted divider fault. The deck now starts from zero with uic, which matches its supply ramp from 0 V. The 210 MHz tone was also cut to 32 samples in one record and the 390 MHz tone to two records of 32, which shortens the tone bench by a third.
 
 Trim search truncated to a whole step
 -------------------------------------
