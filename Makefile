@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= /tmp/flashadc_$(CORNER)
 
-.PHONY: check test signoff tone tables taps netlist timestep pretrim clean
+.PHONY: check test signoff tone tables taps netlist timestep pretrim crossed pelgrom clean
 
 # TESTS AND SIGN-OFF
 check:
@@ -35,6 +35,12 @@ timestep:
 
 pretrim:
 	signoff sim signoff/adc.toml trim --corner tt,ss_cold,ff_hot --samples 0
+
+crossed:
+	$(PYTHON) -m flashadc.crossed --run-dir /tmp/run_crossed
+
+pelgrom:
+	$(PYTHON) -m flashadc.pelgrom --corner $(CORNER) --run-dir /tmp/run_pelgrom
 
 clean:
 	rm -rf build

@@ -1,5 +1,4 @@
 ADC supply power on a 390 MHz tone
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/adc.spice
 
 * SUPPLIES

@@ -1,5 +1,4 @@
 ADC start-up with the clock running
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/adc.spice
 
 * SUPPLY RAMP
