@@ -1,7 +1,7 @@
 Block testbenches at crossed corners
 ====================================
 
-The clock divider, the two clock trees and the output mux are held to their own block testbenches (benches/blocks) at the three locked corners. The specification allows any supply from 1.14 to 1.26 V, any temperature from -40 to 85 C and any process, MIM and resistor corner, so we also run each block testbench once at six crossings of those ranges. These runs are outside CI and gate nothing. A block that fails at a crossing is reported here with its figures, and the circuit is left to its owner.
+The clock divider, the two clock trees, the output mux and the slice are held to their own block testbenches at the three locked corners. The specification allows any supply from 1.14 to 1.26 V, any temperature from -40 to 85 C and any process, MIM and resistor corner, so we also run each block testbench once at six crossings of those ranges. These runs are outside CI and gate nothing. A block that fails at a crossing is reported here with its figures and listed in signoff/pending.
 
 Crossings
 ---------
@@ -263,11 +263,46 @@ Every figure below comes from the schematic (kit transistors, plain wire-load ca
      - 0.332
      - pass
 
+Slice
+-----
+
+The slice's shortest bench is its trim range (flashadc/slicebench.py, the bench of the drawn slice's configuration): one slice with the threshold caps of slices 1, 8 and 15, a static input at V_k, and every comparator read at trim code 0, where it must read 1, and at code 31, where it must read 0. ``python3 -m flashadc.crossed --block slice`` ran it at the six crossings and the three locked corners on the schematic, at 20 ps and reltol 1e-3, about 20 s a run.
+
+.. list-table:: slice
+   :header-rows: 1
+
+   * - Corner
+     - wrong_decisions
+     - Result
+   * - ss_cold_high
+     - 0
+     - pass
+   * - ff_hot_low
+     - 0
+     - pass
+   * - tt_low
+     - 0
+     - pass
+   * - tt_high
+     - 0
+     - pass
+   * - ss_cold_mim_bcs
+     - 0
+     - pass
+   * - ff_hot_mim_wcs
+     - 1
+     - fail
+   * - tt, ss_cold, ff_hot
+     - 0
+     - pass
+
+At ff transistors, 1.26 V and 85 C with the MIM 10% high (ff_hot_mim_wcs), slice 15's falling comparator still reads 0 at trim code 0, so its threshold lies above the trim range. The falling comparators' factor g is already about 1.2 at ff_hot (doc/pretrim.rst), and the high MIM corner scales the fixed imbalance further. This case is listed in signoff/pending. Its fix is the falling g, which belongs to the next VTC (doc/vtc_candidates.rst).
+
 Findings
 --------
 
-- Every block meets its testbench's criterion at all six crossings. No run failed and no figure was missing.
-- The two MIM crossings give exactly the figures of ss_cold and ff_hot. These blocks contain no cap_cmim and no kit resistor, so only the transistor corner, supply and temperature reach them. The MIM crossings will matter for the slice testbench.
+- The clock divider, the trees and the mux meet their testbenches' criteria at all six crossings. The slice misses its trim range at one crossing (above). No run failed and no figure was missing.
+- For the clock blocks and the mux the two MIM crossings give exactly the figures of ss_cold and ff_hot. These blocks contain no cap_cmim and no kit resistor, so only the transistor corner, supply and temperature reach them.
 - The slow end is set by the supply as much as by the process. At tt, going from 1.26 V to 1.14 V adds 50 ps to the sub-clock tree delay and 64 ps to the mux clock-to-d delay, while ss at 1.26 V and -40 C (ss_cold_high) is faster than tt at 1.14 V. The locked ss_cold corner stays the slowest case.
 - The divider starts within one main-clock cycle everywhere, and the sub-clock duty cycle stays between 49.90% and 50.17%.
 - The clock power (divider and both trees) is above the 1.5 mW clock budget at 1.26 V at every process, up to 1.675 mW at ff_hot. The power row of the specification is set at tt only, where it is 1.457 mW.

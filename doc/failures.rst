@@ -64,3 +64,18 @@ Trim search truncated to a whole step
 -------------------------------------
 
 The SAR keeps a bit when the comparator reads 1 at its reference, so it ends on the highest code whose threshold lies below V_k and leaves up to one whole trim step of error. A trim unit moves a threshold by 0.15 to 0.18 LSB at tt and more at ss_cold, and the first CI rehearsal gave a worst residual of 0.2531 LSB (ss_cold, second mismatch sample) against the 0.25 LSB limit. The SAR now compares against V_k plus half a trim step, taken for each slice from the local slope of the tap table, so it rounds to the nearest code. The same six mismatch samples then gave 0.084 to 0.159 LSB (``signoff sim signoff/adc.toml trim --corner ss_cold,ff_hot --samples 3``, schematic, 20 ps and reltol 1e-3).
+
+Sampling skew, attempt 1: pulse-gated input window
+---------------------------------------------------
+
+Each VTC's clocked switches were driven by a window cut from their own sub-clock edge by a three-inverter delay and a NAND or NOR in the slice, with the switch at x and the input device at the rail (NMOS 2/1 um, PMOS 6/1 um) and long-channel auxiliary inverters. At tt the rising comparators sampled 84 to 95 ps after their edge and the falling ones 23 to 38 ps before it, a skew of -111 to -123 ps (doc/vtc_candidates.rst, single-slice runs of the schematic). The window held the rising instants in place, but the PMOS input device's gate couples to the switch node while it is in the linear region, and that slope term moved the falling instant before the edge. A miss at tt, so the other corners were not run.
+
+Sampling skew, attempt 2: matched windows
+-----------------------------------------
+
+The same VTC without the window (switches on the sub-clock) gave -100 to -115 ps at tt. Shrinking the PMOS input device's gate area brought the edges together: with 4/0.5 um (matched C) the skew was within 5 ps at tt and ff_hot. At ss_cold the PMOS sits about 20 mV above threshold at the common mode, the falling gain at the outer thresholds fell to 0.22 ps/mV, the falling g reached 2.0 (an outer threshold 7.8 LSB away with the trims at 16), and slice 15's skew was -206 ps. A miss at ss_cold.
+
+Sampling skew, attempt 3: matched windows with a stronger PMOS
+--------------------------------------------------------------
+
+With an 8/0.25 um PMOS input device (matched D) the falling g at ss_cold came back to 0.95, but it rose to 1.52 at ff_hot, and the skew was -100 ps at slice 15, ss_cold, and -20.5 ps at slice 8, ff_hot. At ss_cold the long-channel auxiliary PMOS did not return x to the supply within the half period on the weak side. A stronger auxiliary PMOS (matched F) fixed that and moved the falling instants 40 to 70 ps earlier at tt (-75 ps at slice 15). Its Pelgrom sum also gave 1.0 LSB for slice 15's falling comparator, from the first buffer inverter on the slow x node. After three attempts the skew row stays on the pending list with the landed VTC's figure, and the converter keeps the landed VTC.

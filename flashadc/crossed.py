@@ -130,6 +130,7 @@ class Block:
     shown: tuple = ()  # figures in the summary, in this order; empty shows every one
     criterion: str = "every figure printed"
     passes: Callable = lambda values: True
+    measure: Callable | None = None  # (corner, folder) -> figures, for a bench that is not one deck
 
 
 def complete(values, stop_ns):
@@ -153,6 +154,20 @@ BLOCKS = (
 )
 
 
+def slice_trim_range(corner, folder):
+    from flashadc import slicebench
+    folder.mkdir(parents=True, exist_ok=True)
+    setup = spice.Setup(corner, header(corner), spice.own_netlist(folder), folder, False)
+    return {"wrong_decisions": float(len(slicebench.trim_range(setup)))}
+
+
+BLOCKS += (
+    Block("slice", None, ("wrong_decisions",),
+          "wrong_decisions = 0: every comparator reads 1 at trim code 0 and 0 at code 31, slices 1, 8, 15",
+          lambda values: values["wrong_decisions"] == 0, slice_trim_range),
+)
+
+
 @dataclass
 class Outcome:
     block: Block
@@ -172,7 +187,10 @@ def sweep(blocks, chosen, folder, parallel=PARALLEL_RUNS):
         start = time.monotonic()
         outcome = Outcome(block, corner)
         try:
-            outcome.values = run_block(block.name, block.build, corner, folder)
+            if block.measure:
+                outcome.values = block.measure(corner, Path(folder) / f"{block.name}_{corner.name}")
+            else:
+                outcome.values = run_block(block.name, block.build, corner, folder)
         except (spice.SimulationError, ValueError, OSError) as error:
             outcome.error = str(error)
         outcome.seconds = time.monotonic() - start
