@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= /tmp/flashadc_$(CORNER)
 
-.PHONY: check test signoff tone tables taps netlist timestep pretrim crossed pelgrom clean
+.PHONY: check test signoff tone tables taps netlist layout timestep pretrim crossed pelgrom candidates clean
 
 # TESTS AND SIGN-OFF
 check:
@@ -29,6 +29,9 @@ taps:
 netlist cells/adc.spice: flashadc/tables/threshold_taps.csv flashadc/toplevel.py
 	$(PYTHON) -m flashadc.toplevel
 
+layout:
+	$(PYTHON) layout/slice.py
+
 # RECORDED SWEEPS
 timestep:
 	$(PYTHON) -m flashadc.timestep --run-dir /tmp/run_timestep
@@ -41,6 +44,9 @@ crossed:
 
 pelgrom:
 	$(PYTHON) -m flashadc.pelgrom --corner $(CORNER) --run-dir /tmp/run_pelgrom
+
+candidates:
+	$(PYTHON) -m flashadc.candidates --corner $(CORNER) $(if $(CELLS),--cells $(CELLS) --label $(notdir $(CELLS)))
 
 clean:
 	rm -rf build

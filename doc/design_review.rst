@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand, and each fault below was shown by hand on a concrete case. A second reading added the last row. Every fix is in the design, and the covering test or run is part of the project.
+The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand, and each fault below was shown by hand on a concrete case. A second reading added row 11, and a reading of the plan revised after the first circuit added rows 12 to 16. Rows 1 to 11 are fixed in the design. Rows 12 to 16 name what has been run so far, and what stays open is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,28 @@ The plan was read by reviewers who had no part in it, with only the requirements
      - blocks
      - The tone bench also converts a full-scale 210 MHz tone at every corner, where same-edge samples are 189 degrees apart, and adds its wrong codes to the figure.
      - tests/test_measure.py (swapped and stale words fail at 210 MHz and pass at 390 MHz); tone bench
+   * - 12
+     - Mismatch is three times the trim window's assumption: the 0.3/0.13 um auxiliary inverter and the 1.6/0.13 um tap-driving nmos dominate, not the input pair.
+     - blocks residual_threshold and sampling_skew
+     - Pelgrom sum over every device in the race, at most 0.07 LSB a device and 0.2 LSB in all, with long-channel auxiliary and tap-driving inverters. Not yet in the converter: the sum on the landed slice gives 0.42 to 0.92 LSB, and the candidates tried so far do not lower it (doc/mismatch.rst).
+     - make pelgrom at tt, ss_cold and ff_hot (doc/mismatch.rst), against the mismatch part of the trim bench's pre-trim errors; trim bench at ss_cold and ff_hot with 3 samples; skew bench at ss_cold with 3 samples
+   * - 13
+     - Windows matched at ss_cold come apart at tt and ff_hot, 22 to 33 ps of skew at ff_hot.
+     - loses margin on sndr, blocks with 12
+     - Two candidate VTCs compared on one slice at all three corners before the converter changes. Both families were tried and none met 10 ps at every corner, so the landed VTC stays and sampling_skew is pending (doc/vtc_candidates.rst, three attempts in doc/failures.rst).
+     - python3 -m flashadc.candidates at tt, ss_cold and ff_hot for each candidate (doc/vtc_candidates.rst)
+   * - 14
+     - A wider pull-up multiplies kickback, and comparing the model with array thresholds would hide it.
+     - blocks inl and model_inl_agreement
+     - Input-to-x capacitance at or below the landed VTC's (6.4 fF, single-slice run), ramp-to-array distance of 0.1 LSB at most, model compared with the ramp. The distance is still 0.27 to 0.45 LSB with the landed VTC and is on the pending list.
+     - linearity bench's ramp_array_distance_lsb at every corner; the input capacitance printed by flashadc/candidates.py; model_inl_agreement once the model exists
+   * - 15
+     - The gain floor is already missed where it binds: about 0.28 ps/mV for the falling comparators at ff_hot.
+     - loses margin on model_inl_agreement and CI time
+     - Gain printed at every threshold and corner by the single-slice run. The landed VTC reads 0.20 ps/mV at slice 8's falling comparator at ff_hot, so the floor stays open with the VTC.
+     - python3 -m flashadc.candidates at ff_hot (doc/vtc_candidates.rst); make timestep when the VTC changes
+   * - 16
+     - The CPU budget did not close: about 630 core-minutes for the finished project.
+     - loses margin against the CI limit
+     - Multi-step searches in one ngspice run through a bench-side controller that steps trims and input levels between sub-clock periods, each bench priced from its run list, wall time and CPU minutes in the README.
+     - CI wall time and each bench's CPU minutes in the README

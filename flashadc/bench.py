@@ -1,114 +1,17 @@
 """Slice-array and whole-ADC runs behind the command benches."""
-from concurrent.futures import ThreadPoolExecutor
-
 import numpy as np
 
-from flashadc import spice, taps
+from flashadc import controller, spice, taptable
+from flashadc.array import (CLOCK_EDGE, CLOCK_RESISTANCE, COMMON_MODE, INPUT_RESISTANCE,  # other modules import these from bench
+                            JITTER_RMS, OPTIONS, SAMPLE_LEAD, SLICES, STEP, array_body, clock_source, crossings,
+                            spice_continued, trim_nodes)
 from flashadc.measure import LSB, THRESHOLDS
+from flashadc.search import bisect_thresholds, sar_trim
 
-SLICES = range(1, 16)
-BITS = range(5)
-COMMON_MODE = 0.6  # V
-INPUT_RESISTANCE = 25  # ohm, each side
-CLOCK_RESISTANCE = 50  # ohm
-CLOCK_EDGE = 30e-12  # s
-JITTER_RMS = 1e-12  # s
-# 20 ps and reltol 1e-3 keep a whole CI run near an hour on eight cores. The time-step comparison
-# (doc/timestep.rst) puts this setting up to 0.11 LSB from a 1 ps reference at ss_cold, where
-# 5 ps and 1e-4 stay within 0.02 LSB at about four times the run time.
-STEP = "20p"
-# Runs start from zero with uic: at ss_cold the operating point of the array had not converged
-# after half an hour of gmin stepping, and the first decisions are never read anyway.
-OPTIONS = ".options method=gear reltol=1e-3"
 PARALLEL_RUNS = 4
 
-# ARRAY RUN TIMING
-ARRAY_STOP = 6.4e-9  # s, two sub-clock decisions of each edge after start-up
-SAMPLE_LEAD = 30e-12  # s, before the next own edge
 
-
-def trim_nodes(code, high="vdd"):
-    if not 0 <= code <= 31:
-        raise ValueError(f"trim code {code} is outside 0..31")
-    return [high if code >> bit & 1 else "0" for bit in BITS]
-
-
-def clock_source(corner, stop, jitter_seed=None):
-    """Bench clock behind 50 ohm, optionally with seeded Gaussian edge jitter (PWL)."""
-    period = 1.0 / corner.fclk
-    lines = [f"rclk clk_source clk {CLOCK_RESISTANCE}"]
-    if jitter_seed is None:
-        lines.insert(0, f"vclk clk_source 0 pulse(0 {{vdd}} {period / 4:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} "
-                        f"{period / 2 - CLOCK_EDGE:.4e} {period:.4e})")
-        return lines
-    generator = np.random.default_rng(jitter_seed)
-    edges = int(stop / (period / 2)) + 2
-    points = ["0 0"]
-    for index in range(edges):
-        centre = period / 4 + index * period / 2 + generator.normal(0.0, JITTER_RMS)
-        low, high = ("0", f"{corner.vdd}") if index % 2 == 0 else (f"{corner.vdd}", "0")
-        points.append(f"{centre - CLOCK_EDGE / 2:.6e} {low}")
-        points.append(f"{centre + CLOCK_EDGE / 2:.6e} {high}")
-    lines.insert(0, spice_continued("vclk clk_source 0 pwl(", points, ")"))
-    return lines
-
-
-def spice_continued(head, words, tail, width=100):
-    lines, current = [], head
-    for word in words:
-        if len(current) + len(word) + 1 > width:
-            lines.append(current)
-            current = "+"
-        current += " " + word
-    lines.append(current + " " + tail)
-    return "\n".join(lines)
-
-
-# SLICE ARRAY
-def input_sources(k, level):
-    """A static differential level, or a list of (time, level) points for a PWL."""
-    if isinstance(level, (int, float, np.floating)):
-        return [f"vp{k} inp_source_{k} 0 {COMMON_MODE + level / 2:.6f}",
-                f"vn{k} inn_source_{k} 0 {COMMON_MODE - level / 2:.6f}"]
-    lines = []
-    for side, sign in (("p", 1), ("n", -1)):
-        points = [f"{time:.6e} {COMMON_MODE + sign * value / 2:.6f}" for time, value in level]
-        lines.append(spice_continued(f"v{side}{k} in{side}_source_{k} 0 pwl(", points, ")"))
-    return lines
-
-
-def array_body(corner, levels, trims, stop=ARRAY_STOP, tap_table=None, control=None):
-    """Fifteen slices with their taps, each with its own static input, on the divider and sub-clock tree."""
-    tap_table = tap_table or taps.load()
-    lines = ["vdd vdd 0 {vdd}"] + clock_source(corner, stop)
-    lines += ["xdivider clk clk_main clk_sub vdd 0 clock_divider",
-              spice_continued("xtree_sub clk_sub", [f"sub_{k}" for k in range(1, 17)], "vdd 0 clock_tree"),
-              "cw_clk_main clk_main 0 10f", "cw_clk_sub clk_sub 0 10f", "cdummy_sub sub_16 0 40f"]
-    for k in SLICES:
-        rise_code, fall_code = trims[k - 1]
-        level = levels[k - 1]
-        rise_tap, fall_tap = tap_table[k]
-        lines += input_sources(k, level)
-        lines += [f"rp{k} inp_source_{k} inp_{k} {INPUT_RESISTANCE}",
-                  f"rn{k} inn_source_{k} inn_{k} {INPUT_RESISTANCE}",
-                  spice_continued(f"xs{k} inp_{k} inn_{k} sub_{k}",
-                                  trim_nodes(rise_code) + trim_nodes(fall_code)
-                                  + [f"trp_{k} trn_{k} tfp_{k} tfn_{k} q_rise_{k} q_fall_{k}"], "vdd 0 slice"),
-                  f"xt{k} trp_{k} trn_{k} tfp_{k} tfn_{k} 0 threshold_caps rise={rise_tap:.2f} fall={fall_tap:.2f}",
-                  f"cw_sub_{k} sub_{k} 0 8f"]
-    saved = ["v(sub_1)"] + [f"v(q_rise_{k})" for k in SLICES] + [f"v(q_fall_{k})" for k in SLICES]
-    control = control or [spice_continued("wrdata decisions.txt", saved, "")]
-    lines += [OPTIONS, f".tran {STEP} {stop:.4e} uic", ".control", "run"] + control + [".endc"]
-    return "\n".join(lines)
-
-
-def crossings(time, wave, level, rising=True):
-    above = wave >= level
-    index = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
+# FRESH ARRAY RUNS
 def sub_clock_edges(setup, name):
     """Waveforms of an array run with the rising and falling edges of its sub-clock leaf; two of each at least."""
     time, waves = spice.read_table(setup.folder / f"{name}_decisions.txt", 31)
@@ -143,32 +46,6 @@ def array_run(setup, name, levels, trims):
     return read_decisions(setup, name)
 
 
-def sar_levels(tap_table=None):
-    """Reference of each slice during the SAR: V_k plus half a trim step.
-
-    The SAR ends on the highest code whose threshold lies below its level, so at V_k it would
-    truncate, leaving up to a whole step below. Half a step higher it rounds to the nearest code.
-    """
-    return list(THRESHOLDS + taps.trim_half_steps(tap_table))
-
-
-def sar(setup):
-    """All 30 trim codes at once, two sub-clock periods a step."""
-    from flashadc.search import sar_trim
-    state = {"step": 0}
-    levels = sar_levels()
-
-    def decide(codes):
-        # codes holds the 15 rising trims then the 15 falling ones
-        trims = list(zip(codes[:15], codes[15:]))
-        rise, fall = array_run(setup, f"sar_{state['step']}", levels, trims)
-        state["step"] += 1
-        return rise + fall
-
-    codes = sar_trim(decide, 30)
-    return list(zip(codes[:15], codes[15:]))
-
-
 def edge_levels(edges, levels):
     """PWL points that hold each edge's own level over that edge; edges are (time, level) pairs."""
     (first_edge, first_level), (second_edge, second_level) = sorted(zip(edges, levels))
@@ -201,12 +78,24 @@ class SplitArray:
         return reads
 
 
-WIDE_RANGE = 8 * LSB
+def sar_fresh(setup):
+    """All 30 trim codes at once, one fresh array run a step."""
+    state = {"step": 0}
+    levels = sar_levels()
+
+    def decide(codes):
+        # codes holds the 15 rising trims then the 15 falling ones
+        trims = list(zip(codes[:15], codes[15:]))
+        rise, fall = array_run(setup, f"sar_{state['step']}", levels, trims)
+        state["step"] += 1
+        return rise + fall
+
+    codes = sar_trim(decide, 30)
+    return list(zip(codes[:15], codes[15:]))
 
 
-def bisect(setup, trims, half_range=0.6 * LSB, width=0.02 * LSB, prefix="bisect"):
-    """Every comparator's threshold (V) at the given trims; rising and falling levels share each run."""
-    from flashadc.search import bisect_thresholds
+def bisect_fresh(setup, trims, half_range=0.6 * LSB, width=0.02 * LSB, prefix="bisect"):
+    """Every comparator's threshold (V) at the given trims, one fresh array run a step."""
     array = SplitArray(setup, trims, prefix)
 
     def decide(levels):
@@ -217,10 +106,86 @@ def bisect(setup, trims, half_range=0.6 * LSB, width=0.02 * LSB, prefix="bisect"
     try:
         found = bisect_thresholds(decide, centre - half_range, centre + half_range, width)
     except ValueError as error:
-        # a threshold outside the bracket still gets its figure, from a bracket as wide as the input range
         print(f"{prefix}: {error}; searching again over +-{WIDE_RANGE / LSB:.0f} LSB", flush=True)
         found = bisect_thresholds(decide, centre - WIDE_RANGE, centre + WIDE_RANGE, width)
     return found[:15], found[15:]
+
+
+# CONTROLLED ARRAY RUNS
+WIDE_RANGE = 8 * LSB
+PRETRIM_RANGE = 4.0 * LSB  # errors reach 3 LSB at ff_hot with mismatch
+PRETRIM_WIDTH = 0.05 * LSB
+CENTRE_CODE = 16
+
+
+def sar_levels(tap_table=None):
+    """Reference of each slice during the SAR: V_k plus half a trim step.
+
+    The SAR ends on the highest code whose threshold lies below its level, so at V_k it would
+    truncate, leaving up to a whole step below. Half a step higher it rounds to the nearest code.
+    """
+    return list(THRESHOLDS + taptable.trim_half_steps(tap_table))
+
+
+def lane_sar(lane, levels):
+    return sar_trim(lambda codes: lane.decide(zip(levels, codes)), len(SLICES))
+
+
+def lane_bisect(lane, codes, half_range=0.6 * LSB, width=0.02 * LSB, prefix="bisect"):
+    """One edge kind's thresholds (V) at the given codes."""
+    def decide(levels):
+        return lane.decide(zip(levels, codes))
+
+    try:
+        return bisect_thresholds(decide, THRESHOLDS - half_range, THRESHOLDS + half_range, width)
+    except ValueError as error:
+        # a threshold outside the bracket still gets its figure, from a bracket as wide as the input range
+        print(f"{prefix} {lane.kind}: {error}; searching again over +-{WIDE_RANGE / LSB:.0f} LSB", flush=True)
+        return bisect_thresholds(decide, THRESHOLDS - WIDE_RANGE, THRESHOLDS + WIDE_RANGE, width)
+
+
+def controlled(setup, name, program, periods=controller.PERIODS):
+    """One controlled run with the same program on both edge kinds; returns the outcome."""
+    outcome = controller.run(setup, name, {edge: program for edge in ("rise", "fall")}, periods)
+    counts = outcome.comparison(setup)
+    steps = {edge: sum(entry.kind == edge for entry in outcome.steps) for edge in ("rise", "fall")}
+    print(f"{name}: one controlled run, {steps['rise']} rising and {steps['fall']} falling steps over "
+          f"{max(entry.index for entry in outcome.steps) + 1} sub-clock periods; {counts['late']} of "
+          f"{counts['decisions']} decisions changed by the next own edge", flush=True)
+    return outcome
+
+
+def sar(setup, periods=controller.PERIODS):
+    """All 30 trim codes, as (rise, fall) pairs, from one controlled run."""
+    levels = sar_levels()
+    outcome = controlled(setup, "sar", lambda lane: lane_sar(lane, levels), periods)
+    return list(zip(outcome.rise, outcome.fall))
+
+
+def bisect(setup, trims, half_range=0.6 * LSB, width=0.02 * LSB, prefix="bisect", periods=controller.PERIODS):
+    """Every comparator's threshold (V) at the given trims, from one controlled run."""
+    codes = {"rise": [pair[0] for pair in trims], "fall": [pair[1] for pair in trims]}
+    outcome = controlled(setup, prefix,
+                         lambda lane: lane_bisect(lane, codes[lane.kind], half_range, width, prefix), periods)
+    return np.asarray(outcome.rise), np.asarray(outcome.fall)
+
+
+def trim_searches(setup, periods=controller.PERIODS):
+    """Pre-trim thresholds at the centre code, the SAR and the residual thresholds at the codes found,
+    in sequence in one controlled run. Returns the pre-trim thresholds, the trims and the residual
+    thresholds, each as (rise, fall)."""
+    levels = sar_levels()
+
+    def program(lane):
+        pretrim = lane_bisect(lane, [CENTRE_CODE] * len(SLICES), PRETRIM_RANGE, PRETRIM_WIDTH, "pretrim")
+        codes = lane_sar(lane, levels)
+        residual = lane_bisect(lane, codes, prefix="residual")
+        return pretrim, codes, residual
+
+    outcome = controlled(setup, "trim", program, periods)
+    (rise_pretrim, rise_codes, rise_residual), (fall_pretrim, fall_codes, fall_residual) = outcome.rise, outcome.fall
+    return ((np.asarray(rise_pretrim), np.asarray(fall_pretrim)), list(zip(rise_codes, fall_codes)),
+            (np.asarray(rise_residual), np.asarray(fall_residual)))
 
 
 # WHOLE ADC

@@ -8,6 +8,7 @@ import numpy as np
 
 from flashadc import bench, measure, spice
 from flashadc.measure import LSB
+from flashadc.search import bisect_thresholds
 
 TONES = (  # name, frequency, differential peak amplitude, samples, segments
     ("tone", 390e6, 7.55 * LSB, 64, 2),  # -0.5 dBFS
@@ -142,14 +143,9 @@ def linearity(setup):
 
 
 def trim(setup):
-    # Pre-trim thresholds, every code at the design centre, beside the SAR. Errors reach 3 LSB at
-    # ff_hot with mismatch, and a tighter bracket would send the search round again over 8 LSB.
-    centre = [(16, 16)] * 15
-    with ThreadPoolExecutor(2) as pool:
-        pretrim = pool.submit(bench.bisect, setup, centre, half_range=4.0 * LSB, width=0.05 * LSB, prefix="pretrim")
-        search = pool.submit(bench.sar, setup)
-        rise, fall = pretrim.result()
-        trims = search.result()
+    # Pre-trim thresholds with every code at the design centre, the SAR, then the residual thresholds,
+    # all in one controlled run. Errors reach 3 LSB at ff_hot with mismatch, so the pre-trim bracket is 4 LSB.
+    (rise, fall), trims, (rise_residual, fall_residual) = bench.trim_searches(setup)
     errors = np.concatenate([rise - measure.THRESHOLDS, fall - measure.THRESHOLDS]) / LSB
     print("pretrim error rise (LSB): " + " ".join(f"{value:+.3f}" for value in errors[:15]))
     print("pretrim error fall (LSB): " + " ".join(f"{value:+.3f}" for value in errors[15:]))
@@ -159,8 +155,7 @@ def trim(setup):
     show_trims(trims)
     codes = np.array(trims).T.ravel()
     show("codes_at_rail", int(np.sum((codes == 0) | (codes == 31))))
-    rise, fall = bench.bisect(setup, trims)
-    residual = np.concatenate([rise - measure.THRESHOLDS, fall - measure.THRESHOLDS]) / LSB
+    residual = np.concatenate([rise_residual - measure.THRESHOLDS, fall_residual - measure.THRESHOLDS]) / LSB
     print("residual rise (LSB): " + " ".join(f"{value:+.3f}" for value in residual[:15]))
     print("residual fall (LSB): " + " ".join(f"{value:+.3f}" for value in residual[15:]))
     show("residual_max_lsb", float(np.max(np.abs(residual))))
@@ -172,46 +167,43 @@ SKEW_WINDOW = (-150e-12, 350e-12)  # s, sampling instant search about each edge
 SKEW_WIDTH = 1e-12  # s
 
 
-def skew_levels(edges, thresholds, offsets):
-    """PWL points for one slice: a ramp of the tone's slope through each comparator's own threshold."""
+def skew_ramp(threshold, offset):
+    """Input points, in time after the comparator's own edge, of a ramp with the tone's slope that
+    crosses the threshold `offset` after the edge."""
     ramp = SKEW_SPAN / SKEW_SLOPE
-    (first_edge, first_threshold, first_offset), (second_edge, second_threshold, second_offset) = sorted(
-        zip(edges, thresholds, offsets))
-    crossing = first_edge + first_offset
-    points = [(0.0, first_threshold - SKEW_SPAN), (crossing - ramp, first_threshold - SKEW_SPAN),
-              (crossing + ramp, first_threshold + SKEW_SPAN)]
-    reset = 0.5 * (first_edge + second_edge) + 0.1e-9
-    points += [(reset, first_threshold + SKEW_SPAN), (reset + 50e-12, second_threshold - SKEW_SPAN)]
-    crossing = second_edge + second_offset
-    points += [(crossing - ramp, second_threshold - SKEW_SPAN), (crossing + ramp, second_threshold + SKEW_SPAN)]
-    return points
+    return ((offset - ramp, threshold - SKEW_SPAN), (offset + ramp, threshold + SKEW_SPAN))
 
 
 def skew(setup):
-    from flashadc.search import bisect_thresholds
-    trims = bench.sar(setup)
-    show_trims(trims)
-    rise, fall = bench.bisect(setup, trims)
+    levels = bench.sar_levels()
 
-    array = bench.SplitArray(setup, trims, "skew")
-    rise_edge, fall_edge = array.edges
+    # SAR, thresholds at its codes, then each comparator's sampling instant, in one controlled run
+    def program(lane):
+        codes = bench.lane_sar(lane, levels)
+        thresholds = bench.lane_bisect(lane, codes, prefix="skew")
+
+        def decide(offsets):
+            # 1 when the crossing came after the sampling instant
+            probe = [(skew_ramp(threshold, offset), code) for threshold, offset, code in zip(thresholds, offsets, codes)]
+            return [1 - value for value in lane.decide(probe)]
+
+        low = np.full(len(codes), SKEW_WINDOW[0])
+        high = np.full(len(codes), SKEW_WINDOW[1])
+        return codes, bisect_thresholds(decide, low, high, SKEW_WIDTH)
+
+    outcome = bench.controlled(setup, "skew", program)
+    (rise_codes, rise_offsets), (fall_codes, fall_offsets) = outcome.rise, outcome.fall
+    show_trims(list(zip(rise_codes, fall_codes)))
+
+    # Instants against the rising edge and the falling edge that follows it
+    schedule = outcome.schedule
     period = 1.0 / setup.corner.fclk
-    spacing = round((fall_edge - rise_edge) / period)
-
-    def decide(offsets):
-        # offsets: 15 rising then 15 falling crossing times after their edges; 1 when the crossing came late
-        levels = [skew_levels((rise_edge, fall_edge), (rise[k], fall[k]), (offsets[k], offsets[15 + k]))
-                  for k in range(15)]
-        reads_rise, reads_fall = array.run_levels(levels)
-        return [1 - value for value in reads_rise + reads_fall]
-
-    low = np.full(30, SKEW_WINDOW[0])
-    high = np.full(30, SKEW_WINDOW[1])
-    instants = bisect_thresholds(decide, low, high, SKEW_WIDTH)
-    rise_instants = rise_edge + instants[:15]
-    fall_instants = fall_edge + instants[15:] - (spacing - 1) * period
-    print("sampling instant rise, after its edge (ps): " + " ".join(f"{value * 1e12:.1f}" for value in instants[:15]))
-    print("sampling instant fall, after its edge (ps): " + " ".join(f"{value * 1e12:.1f}" for value in instants[15:]))
+    rise_edge = schedule.rise
+    fall_edge = schedule.fall + schedule.period * np.ceil((schedule.rise - schedule.fall) / schedule.period)
+    rise_instants = rise_edge + rise_offsets
+    fall_instants = fall_edge + fall_offsets - (round((fall_edge - rise_edge) / period) - 1) * period
+    print("sampling instant rise, after its edge (ps): " + " ".join(f"{value * 1e12:.1f}" for value in rise_offsets))
+    print("sampling instant fall, after its edge (ps): " + " ".join(f"{value * 1e12:.1f}" for value in fall_offsets))
     result = measure.sampling_skew(rise_instants, fall_instants, period)
     print("skew per slice (ps): " + " ".join(f"{value * 1e12:.1f}" for value in result.skews))
     show("skew_max_ps", abs(result.worst) * 1e12)

@@ -1,14 +1,11 @@
 """Fixed threshold imbalance of each slice, found by simulation (make taps)."""
 import argparse
 import csv
-from pathlib import Path
 
-import numpy as np
-
-from flashadc import spice
+from flashadc import array, spice
 from flashadc.measure import THRESHOLDS
+from flashadc.taptable import TABLE, load, trim_half_steps  # callers still reach these through taps
 
-TABLE = spice.ROOT / "flashadc" / "tables" / "threshold_taps.csv"
 SLICES = range(1, 16)
 FIRST_GUESS_PS_PER_UNIT = 1.9
 TOLERANCE_PS = 0.3
@@ -21,7 +18,6 @@ def deck(corner, taps):
     The requests are timed after the second inverter, not at the tap nodes, because the loaded side's
     slower edge crosses that inverter's threshold later than its own half-supply point.
     """
-    from flashadc import bench
     half = corner.half
     control = []
     for k in SLICES:
@@ -30,7 +26,7 @@ def deck(corner, taps):
                     f"meas tran c when v({fall}.req_p)={half} rise=2", f"meas tran d when v({fall}.req_n)={half} rise=2",
                     "let dr = (a - b) * 1e12", "let df = (c - d) * 1e12",
                     f'echo "rise_{k} = $&dr"', f'echo "fall_{k} = $&df"']
-    return bench.array_body(corner, list(THRESHOLDS), [(16, 16)] * 15, tap_table=taps, control=control)
+    return array.array_body(corner, list(THRESHOLDS), [(16, 16)] * 15, tap_table=taps, control=control)
 
 
 def residuals(setup, taps, round_number):
@@ -78,34 +74,6 @@ def write(taps, measured, corner):
         for k in SLICES:
             writer.writerow([k, f"{THRESHOLDS[k - 1] * 1e3:.1f}", f"{taps[k][0]:.2f}", f"{taps[k][1]:.2f}",
                              f"{measured[k][0]:.2f}", f"{measured[k][1]:.2f}"])
-
-
-def load():
-    rows = [row for row in csv.reader(line for line in TABLE.read_text().splitlines() if not line.startswith("#"))]
-    header, body = rows[0], rows[1:]
-    if header[:4] != ["slice", "threshold_mV", "rise_units", "fall_units"] or len(body) != 15:
-        raise ValueError(f"{TABLE} is not a tap table")
-    return {int(row[0]): (float(row[2]), float(row[3])) for row in body}
-
-
-def trim_half_steps(table=None):
-    """Half a trim code in volts for each slice, from the local slope of the tap table.
-
-    Trim and tap units have the same cap_cmim area, so the table's units per volt near V_k
-    give the trim step, less what the trim switches take off.
-    Rising and falling steps differ by about 10%, and their mean is taken because both
-    comparators of a slice see the same reference.
-    """
-    table = table or load()
-    levels = np.asarray(THRESHOLDS)
-    steps = []
-    for edge in (0, 1):
-        units = np.array([table[k][edge] for k in SLICES])
-        slope = np.gradient(units, levels)  # units per volt
-        if np.any(slope <= 0):
-            raise ValueError("tap units do not rise with the threshold")
-        steps.append(1.0 / slope)
-    return 0.25 * (steps[0] + steps[1])
 
 
 def main():

@@ -7,7 +7,7 @@ import numpy as np
 from test_measure import startup_record
 import pytest
 
-from flashadc import bench, post, run, spice
+from flashadc import bench, controller, post, run, spice
 from flashadc.measure import LSB, MAIN_PERIOD
 
 CORNER = spice.CORNERS["tt"]
@@ -172,18 +172,19 @@ def test_edge_levels_hold_each_edge_level(edges):
             assert np.interp(edge + shift, times, values) == pytest.approx(level)
 
 
-@pytest.mark.parametrize("edges", [(3.0e-9, 4.25e-9), (4.25e-9, 3.0e-9)])
-@pytest.mark.parametrize("offsets", [(20 * PS, 80 * PS), run.SKEW_WINDOW, run.SKEW_WINDOW[::-1]])
-def test_skew_ramps_cross_each_threshold_at_its_offset(edges, offsets):
-    thresholds = (0.15, -0.1125)
-    points = run.skew_levels(edges, thresholds, offsets)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("offset", [20 * PS, *run.SKEW_WINDOW])
+def test_skew_ramp_crosses_the_threshold_at_its_offset(edge, offset):
+    schedule = controller.Schedule.after(3.75e-9, 2.10e-9, 3.35e-9, 2 * MAIN_PERIOD)
+    threshold = -0.1125
+    moment = schedule.edge(edge, 1)
+    points = controller.level_points(schedule.switch(edge, 1), moment, 0.15, run.skew_ramp(threshold, offset))
     times, values = zip(*points)
     assert np.all(np.diff(times) > 0)
-    for edge, threshold, offset in zip(edges, thresholds, offsets):
-        crossing = edge + offset
-        assert np.interp(crossing, times, values) == pytest.approx(threshold, abs=1e-9)
-        slope = (np.interp(crossing + PS, times, values) - np.interp(crossing - PS, times, values)) / (2 * PS)
-        assert slope == pytest.approx(run.SKEW_SLOPE, rel=1e-6)
+    crossing = moment + offset
+    assert np.interp(crossing, times, values) == pytest.approx(threshold, abs=1e-9)
+    slope = (np.interp(crossing + PS, times, values) - np.interp(crossing - PS, times, values)) / (2 * PS)
+    assert slope == pytest.approx(run.SKEW_SLOPE, rel=1e-6)
 
 
 # WORDS
@@ -371,11 +372,30 @@ def comparator_array(step_lsb, seed=7):
     return threshold, fake_run
 
 
+def controlled_array(threshold):
+    """A stand-in for the controlled run: each lane's program sees comparators with the given thresholds."""
+    def fake_run(setup, name, programs, periods=1):
+        results = {}
+        for edge, first in (("rise", 0), ("fall", 15)):
+            def decide(probe, first=first):
+                return [int(level > threshold(first + k, code)) for k, (level, code) in enumerate(list(probe))]
+            results[edge] = programs[edge](SimpleNamespace(kind=edge, decide=decide))
+        return SimpleNamespace(rise=results["rise"], fall=results["fall"], steps=[SimpleNamespace(kind="rise", index=9)],
+                               comparison=lambda setup: {"decisions": 150, "late": 0})
+
+    return fake_run
+
+
+@pytest.mark.parametrize("path", ["fresh", "controlled"])
 @pytest.mark.parametrize("step_lsb", [0.10, 0.16, 0.25])
-def test_sar_rounds_to_the_nearest_code(monkeypatch, step_lsb):
+def test_sar_rounds_to_the_nearest_code(monkeypatch, step_lsb, path):
     threshold, fake_run = comparator_array(step_lsb)
-    monkeypatch.setattr(bench, "array_run", fake_run)
-    trims = bench.sar(None)
+    if path == "fresh":
+        monkeypatch.setattr(bench, "array_run", fake_run)
+        trims = bench.sar_fresh(None)
+    else:
+        monkeypatch.setattr(controller, "run", controlled_array(threshold))
+        trims = bench.sar(None)
     half = np.array(bench.sar_levels()) - bench.THRESHOLDS
     assert np.all((half > 0.07 * LSB) & (half < 0.1 * LSB))
 
