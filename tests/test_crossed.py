@@ -75,7 +75,8 @@ def test_resistor_corner_can_differ_from_cap(kit):
 
 
 # DECK COPIES
-@pytest.mark.parametrize("block", crossed.BLOCKS, ids=lambda block: block.name)
+@pytest.mark.parametrize("block", [block for block in crossed.BLOCKS if block.build],
+                         ids=lambda block: block.name)
 def test_block_deck_takes_the_corner(kit, block):
     corner = crossed.corners(["ff_hot_low"])[0]
     text = block.build(corner)
@@ -151,3 +152,9 @@ def test_block_needs_only_a_name_and_a_deck_builder(kit, monkeypatch, tmp_path, 
     [outcome] = crossed.sweep([crossed.Block("tiny", tiny_deck)], crossed.corners(["tt_low"]), tmp_path / "run")
     assert outcome.passed and outcome.values == {"alpha_ps": 0.0, "beta": 2.0}
     assert "tiny tt_low: alpha_ps = 0, beta = 2; pass" in capsys.readouterr().out
+
+
+def test_slice_bench_is_measured_not_built():
+    block = next(block for block in crossed.BLOCKS if block.name == "slice")
+    assert block.build is None and block.measure is not None
+    assert block.passes({"wrong_decisions": 0.0}) and not block.passes({"wrong_decisions": 1.0})
