@@ -7,13 +7,15 @@ RUN ?= /tmp/flashadc_$(CORNER)
 # TESTS AND SIGN-OFF
 check:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
-	signoff run signoff/adc.toml; status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; signoff run signoff/adc.toml || status=$$?; signoff run signoff/slice.toml || status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff:
 	signoff run signoff/adc.toml
+	signoff run signoff/slice.toml
 
 # MAIN JOB
 tone: cells/adc.spice

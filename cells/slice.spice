@@ -16,12 +16,4 @@ xcomp_fall fall_n fall_p clk_b trim_fall_0 trim_fall_1 trim_fall_2 trim_fall_3 t
 * FALLING-COMPARATOR ENABLE
 xclk_b_n clk_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u         $ drives two latch enables
 xclk_b_p clk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u           $ twice the nmos
-
-* WIRE ALLOWANCE
-* estimates until the slice is drawn
-cw_rise_p rise_p vss 2f
-cw_rise_n rise_n vss 2f
-cw_fall_p fall_p vss 2f
-cw_fall_n fall_n vss 2f
-cw_clk_b clk_b vss 1f
 .ends

@@ -79,3 +79,8 @@ Sampling skew, attempt 3: matched windows with a stronger PMOS
 --------------------------------------------------------------
 
 With an 8/0.25 um PMOS input device (matched D) the falling g at ss_cold came back to 0.95, but it rose to 1.52 at ff_hot, and the skew was -100 ps at slice 15, ss_cold, and -20.5 ps at slice 8, ff_hot. At ss_cold the long-channel auxiliary PMOS did not return x to the supply within the half period on the weak side. A stronger auxiliary PMOS (matched F) fixed that and moved the falling instants 40 to 70 ps earlier at tt (-75 ps at slice 15). Its Pelgrom sum also gave 1.0 LSB for slice 15's falling comparator, from the first buffer inverter on the slow x node. After three attempts the skew row stays on the pending list with the landed VTC's figure, and the converter keeps the landed VTC.
+
+Drawn slice misses its trim range
+---------------------------------
+
+The first drawing of the slice (layout/slice.py) is DRC-clean and matches the schematic in LVS, but its extracted netlist makes 6, 7 and 1 wrong decisions at tt, ss_cold and ff_hot in the trim-range bench, where the schematic makes none (``signoff run signoff/slice.toml``). At tt every comparator reads 1 at both trim codes. The extraction puts 584 fF of wiring on the slice, about 21 fF on each NAND output and 11 fF on each filter output of the comparators, where the mutex was sized for a few fF of device load. Runs of the bench on copies of the extracted netlist passed with every wiring capacitance halved and still failed at 70%, and removing the caps of the NAND outputs or of the filter outputs alone left 2 wrong decisions. Four floorplan revisions took the NAND outputs from about 87 fF to 21 fF. The next revision puts each NAND pair's tracks in one shared channel. Until then the converter benches simulate the slice schematic.

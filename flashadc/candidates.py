@@ -54,8 +54,12 @@ class Bench:
 
     def __init__(self, setup, cells, copies, codes=None):
         self.setup, self.copies = setup, copies
-        # under signoff the cells come from its netlist, which may be the extracted slice
+        # under signoff the cells come from its netlist, which may be the extracted slice alone
         self.netlist = setup.netlist if setup.under_signoff else netlist(setup.folder, cells)
+        self.includes = [self.netlist]
+        if ".subckt threshold_caps" not in Path(self.netlist).read_text().lower():
+            # the threshold caps stay a schematic column beside the drawn slice, so the bench loads them itself
+            self.includes.append(spice.ROOT / "cells" / "threshold_caps.spice")
         self.codes = codes or [TRIM_CODE] * len(copies)
         self.period = 2.0 / setup.corner.fclk
         table = load_taps()
@@ -95,7 +99,7 @@ class Bench:
 
     def run(self, levels, control, name):
         self.count += 1
-        deck = f"{self.setup.header}\n.include {self.netlist}\n"
+        deck = self.setup.header + "\n" + "".join(f".include {path}\n" for path in self.includes)
         folder = self.setup.folder
         spice.write_spiceinit(folder)
         path = folder / f"{name}.sp"
