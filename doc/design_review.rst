@@ -80,7 +80,7 @@ The plan was read by reviewers who had no part in it, with only the requirements
    * - 14
      - A wider pull-up multiplies kickback, and comparing the model with array thresholds would hide it.
      - blocks inl and model_inl_agreement
-     - Input-to-x capacitance at or below the landed VTC's (6.4 fF, single-slice run), ramp-to-array distance of 0.1 LSB at most, model compared with the ramp. The distance is still 0.27 to 0.45 LSB with the landed VTC and is on the pending list.
+     - Input-to-x capacitance at or below the landed VTC's (6.4 fF, single-slice run), ramp-to-array distance of 0.1 LSB at most, model compared with the ramp. The distance is still 0.29 to 0.50 LSB with the landed VTC (CI rehearsal) and is on the pending list.
      - linearity bench's ramp_array_distance_lsb at every corner; the input capacitance printed by flashadc/candidates.py; model_inl_agreement once the model exists
    * - 15
      - The gain floor is already missed where it binds: about 0.28 ps/mV for the falling comparators at ff_hot.

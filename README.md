@@ -15,7 +15,7 @@ Full scale is 0.6 Vpp differential at 0.6 V common mode (one LSB is 37.5 mV), fr
 
 ## Results
 
-Figures from the CI rehearsals of 20 December before the slice was drawn, a clean clone of this project run with `bash .ci/run` (schematic, ngspice at 20 ps and reltol 1e-3, fixed seeds).
+Figures from the CI rehearsal of 20 December, a clean clone of this project run with `bash .ci/run` with an empty HOME (schematic of the converter, ngspice at 20 ps and reltol 1e-3, fixed seeds). The slice schematic no longer carries its wire allowance, which went when the slice was drawn.
 
 | Row (specification) | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -24,19 +24,20 @@ Figures from the CI rehearsals of 20 December before the slice was drawn, a clea
 | ramp_codes: codes seen on the ramp | 16 | 16 | tt | met on the schematic |
 | dnl: worst edge | 0.5 LSB | 0.25 LSB | tt | met on the schematic |
 | missing_codes | 0 | 0, 0, 0 | tt, ss_cold, ff_hot | met |
-| inl: worst edge | 0.75 LSB | 0.33, 0.49, 0.41 LSB | tt, ss_cold, ff_hot | met |
+| inl: worst edge | 0.75 LSB | 0.33, 0.51, 0.46 LSB | tt, ss_cold, ff_hot | met |
 | fast_missing_codes (stretch), 1 GHz clock | 0 | 0 (INL 0.33 LSB) | tt | met |
-| residual_threshold after trim, 3 mismatch samples | 0.25 LSB | 0.10 to 0.16 LSB, 0.084 to 0.10 LSB | ss_cold, ff_hot | met |
-| pretrim_sigma (stretch), 3 mismatch samples | reported | 0.63 to 1.12 LSB, 0.76 to 1.13 LSB | ss_cold, ff_hot | reported |
-| sampling_skew, 3 mismatch samples | 20 ps | 114 to 135 ps | ss_cold | not met after three VTC attempts, pending |
-| power, calibration idle | 10 mW | 5.97 mW | tt | met |
+| residual_threshold after trim, 3 mismatch samples | 0.25 LSB | 0.14 LSB, 0.084 to 0.12 LSB | ss_cold, ff_hot | met |
+| pretrim_sigma (stretch), 3 mismatch samples | reported | 0.63 to 1.07 LSB, 0.75 to 1.10 LSB | ss_cold, ff_hot | reported |
+| sampling_skew, 3 mismatch samples | 20 ps | 107 to 135 ps | ss_cold | not met after three VTC attempts, pending |
+| power, calibration idle | 10 mW | 5.88 mW | tt | met |
 | startup: main-clock cycles | 4 | 0, 1, 0 | tt, ss_cold, ff_hot | met |
+| slice_trim_range, drawn slice (extracted) | 0 decisions | 6, 7, 1 | tt, ss_cold, ff_hot | not met, pending |
 | sndr, sndr_typical, model_inl_agreement | 22 dB, 24.5 dB, 0.2 LSB | no model yet | | pending |
 | calibration and flow rows | | not built | | pending |
 
-The worst pre-trim error in those samples is 3.1 LSB (ff_hot, second sample), and 3.0 LSB at ss_cold. One comparator of the first ff_hot sample ended at a rail code, and that sample's residual was still 0.10 LSB. The nominal pre-trim errors and the factor g at three corners are in doc/pretrim.rst.
+The worst pre-trim error in those samples is 3.0 LSB (ss_cold, second sample, and ff_hot), and one comparator of the second ff_hot sample ended at a rail code with that sample's residual still 0.12 LSB. The nominal pre-trim errors and the factor g at three corners are in doc/pretrim.rst.
 
-The linearity bench also bisects the slice-array thresholds at the same trims. The ramp's transitions lay up to 0.27 LSB (tt), 0.45 LSB (ss_cold), 0.38 LSB (ff_hot) and 0.29 LSB (tt with a 1 GHz clock) from them. On the rising edge the ramp's transitions are compressed towards zero at every corner, by up to 5% of the threshold at the outer slices, and on the falling edge at ss_cold they are spread outwards by up to 6%. The whole converter shares one input node and one 25 ohm source among fifteen slices, where the array gives each slice its own, so VTC kickback is the first suspect. The model comparison will have to carry this difference.
+The linearity bench also bisects the slice-array thresholds at the same trims. The ramp's transitions lay up to 0.29 LSB (tt), 0.50 LSB (ss_cold), 0.40 LSB (ff_hot) and 0.29 LSB (tt with a 1 GHz clock) from them. In the earlier rehearsal with the wire allowance they lay 0.27, 0.45 and 0.38 LSB away, compressed towards zero on the rising edge at every corner, by up to 5% of the threshold at the outer slices, and spread outwards on the falling edge at ss_cold by up to 6%. The whole converter shares one input node and one 25 ohm source among fifteen slices, where the array gives each slice its own, so VTC kickback is the first suspect. The model comparison will have to carry this difference.
 
 One slice is drawn (layout/slice.py, `make layout`): every transistor and MIM is a kit PCell made by KLayout, placed and wired by gdstk, with the P and N halves mirrored about the clock spine and the inputs on the outer edges. signoff/slice.toml judges it alone. The drawing is DRC-clean, matches the schematic in LVS, and its swapped-input fault is caught, but the extracted slice misses its trim range (6, 7 and 1 wrong decisions at tt, ss_cold and ff_hot) because of the wiring on the comparators' mutex nodes (doc/failures.rst). Until the next drawing passes, the converter benches simulate the slice schematic, whose wire allowance went when the slice was drawn.
 
@@ -89,4 +90,18 @@ The trim, skew, tone and linearity benches search trim codes and thresholds thro
 
 ## CI time
 
-The last CI rehearsal of 20 December (`bash .ci/run` on a clean clone with an empty HOME, eight cores, nothing else running) took 61 minutes: 2 minutes of pytest, 55 minutes in signoff's spec check and 4 minutes in its planted-fault check. That clone had no shared folder beside it, so its lock check was not applicable; an earlier rehearsal beside the shared folder passed the lock check with the same limits file. The four linearity runs are the largest part, at about 33 minutes each on the loaded machine. This is over the 30-minute aim and is on the pending list. On two cores the same work would take more than three hours, well past the 120-minute limit.
+The last CI rehearsal of 20 December (`bash .ci/run` on a clean clone with an empty HOME, eight cores, nothing else running) took 46 minutes: 2 minutes of pytest, 38 minutes in the converter's spec check, 5 minutes in its planted-fault check and under a minute for the drawn slice's configuration. That clone had no shared folder beside it, so its lock check was not applicable. The rehearsal before the search controller took 61 minutes.
+
+signoff runs the benches side by side, so the machine was loaded with 13 to 22 runnable processes, and the wall time of each run below is longer than it would be alone. The core-minutes are priced from each bench's run list at the rates of single runs on an unloaded machine (a 6.4 ns array or whole-converter run takes about 34 s, of which 7 s is model loading), so they are estimates, not measurements.
+
+| Bench | Runs in CI | Wall time of each run in the rehearsal (min) | Priced core-minutes each |
+|---|---|---|---|
+| linearity | tt, ss_cold, ff_hot, tt at 1 GHz | 27.5, 27.0, 28.0, 24.1 | about 33 (four ramp segments, SAR and bisection) |
+| trim | ss_cold and ff_hot, 3 samples each | 12.9 to 15.6 | about 5 (one controlled run) |
+| skew | ss_cold, 3 samples | 10.2 to 15.5 | about 5 (one controlled run) |
+| tone | tt, ss_cold, ff_hot | 9.6 to 10.1 | about 11 |
+| startup | tt, ss_cold, ff_hot, and again under the divider fault | 5.4 to 6.7 | about 3.5 |
+| power | tt | 1.5 | about 1.2 |
+| slice (drawn) | tt, ss_cold, ff_hot | under 0.5 | under 0.5 |
+
+That is about 230 core-minutes in all. The four whole-converter ramps are now most of it. On two cores the same work would take about two hours, at the 120-minute limit, so the aim of 30 minutes stays on the pending list.
