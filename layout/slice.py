@@ -21,8 +21,8 @@ LABEL = 25
 WIRE = 0.2                 # Metal2 to Metal4 width
 VIA = 0.19
 TRACK_PITCH = 0.6
-OUTER_PITCH = 0.9
-INNER_PITCH = 0.6
+OUTER_PITCH = 1.5
+SPINE_PITCH = 0.45         # Metal4 space 0.21 um
 DEVICE_GAP = 0.5
 CHANNEL_GAP = 0.6          # row edge to its first track
 MIN_LENGTH = 0.8           # Metal2 to Metal4 minimum area is 0.144 um2
@@ -39,8 +39,8 @@ BANK_COLUMNS = 6
 BANK_ROWS = 6
 TOPMETAL_SPACE = 1.8
 
-# SWITCH ROW INDEX, BOTTOM UP
-SWITCH_ROW = 6
+# SWITCH ROW, THE TOP ONE
+SWITCH_ROW = -1
 
 # DEVICE VARIANTS
 # name: (PCell, parameters); every MOS is one finger
@@ -76,23 +76,33 @@ def snap(value):
 # Every terminal names a role; a half maps its roles to nets. Roles set the mirrored
 # track and trunk positions, so matched devices are wired alike on both halves.
 # Nets that switch against each other (x and xb, tap and req) are kept apart in this
-# order, because adjacent tracks run for tens of um.
-ROLES = ["clk", "x", "vdd", "xb", "clk_b", "out_rise", "vss", "out_fall", "in", "pd", "pu"]
+# order, because adjacent tracks run for tens of um. In a channel the comparator nets
+# come first, nearest the devices. The two grants, and q and qb, are split by a net that
+# is quiet while they resolve, since a coupling between them counts twice.
+BASE_ROLES = ["clk", "x", "vdd", "xb", "clk_b", "out_rise", "vss", "out_fall", "in", "pd", "pu"]
+ROLES = list(BASE_ROLES)
 for _edge in ("rise", "fall"):
-    ROLES += [f"{_edge}.{name}" for name in ("own", "req", "out", "win", "tap", "set", "other", "set_mid",
-                                              "out_other", "mid", "out_mid")]
+    ROLES += [f"{_edge}.{name}" for name in ("own", "req", "other", "win", "mid", "set_mid", "out", "set", "tap",
+                                              "out_other", "out_mid")]
     ROLES += [f"{_edge}.code{bit}" for bit in range(5)] + [f"{_edge}.b{bit}" for bit in range(5)]
 
 DUMMY_CODES = ["vss", "vss", "vss", "vss", "vdd"]   # code 16
 
-# Nets that cross the spine, by their role in the P half, from the axis outwards and
-# alternately right and left of it. The two grants of a comparator lie on opposite sides.
-SPINE_ORDER = ["clk", "clk_b", "rise.own", "rise.other", "fall.own", "fall.other",
-               "rise.out", "rise.out_other", "fall.out", "fall.out_other", "vdd", "vss"]
+# In a crossing pair (the two grants of a mutex, q and qb of its latch) the nearer track
+# changes sides between the pmos and nmos rows, so each net of the pair has the same
+# neighbours and the same spine trunk length.
+CROSSING_PAIRS = [("own", "other"), ("out", "out_other")]
 
-# Latch inputs, trunked between the devices and the spine. Neighbours belong to different
-# comparators, which decide on opposite clock edges.
-INNER_ORDER = ["rise.set", "fall.win", "rise.win", "fall.set"]
+# Nets that cross the spine, by their role in the P half, from the axis outwards and
+# alternately right and left of it. The two grants of a comparator lie on opposite sides,
+# between the supplies and trunks of the other comparator, so no clock runs beside them.
+SPINE_ORDER = ["vdd", "vss", "rise.own", "rise.other", "fall.own", "fall.other",
+               "clk", "clk_b", "rise.out", "rise.out_other", "fall.out", "fall.out_other"]
+
+# Trunks over the devices, by an offset from the left edge of a device that the net
+# serves. Metal4 is free there, so the tracks of these nets stay between their own devices.
+INNER_TRUNKS = {"x": ("ma_n", -0.3), "xb": ("bf1_n", 0.9), "out_rise": ("br_n", 0.9), "out_fall": ("bf2_n", 0.85),
+                "set": ("l_n1", -0.55), "req": ("l_n1", 0.05), "win": ("l_n2", 0.4)}
 
 
 def comparator_side(edge, side):
@@ -126,53 +136,50 @@ def half_nets(side):
 
 # ROWS
 # (instance, variant, drain, gate, source); ties have one terminal. Rows run from the
-# outer edge towards the spine and are stacked from the bottom up.
-def latch_devices(edge, side):
-    clock = "clk" if edge == "rise" else "clk_b"
-    e = edge + "."
-    output = "p500_130" if side == "p" else "p300_130"
-    nmos = [("l_n1", "n500_130", e + "set", e + "win", e + "set_mid"),
-            ("l_n2", "n500_130", e + "set_mid", clock, "vss"),
-            ("o_n1", "n500_130", e + "out", e + "set", e + "out_mid"),
-            ("o_n2", "n500_130", e + "out_mid", e + "out_other", "vss")]
-    pmos = [("l_p1", "p300_130", e + "set", e + "win", "vdd"),
-            ("l_p2", "p300_130", e + "set", clock, "vdd"),
-            ("o_p1", output, e + "out", e + "set", "vdd"),
-            ("o_p2", output, e + "out", e + "out_other", "vdd")]
-    return nmos, pmos
-
-
+# outer edge towards the spine and are stacked from the bottom up. A row is (kind,
+# devices, split), and the devices from split on are packed against the spine.
 def comparator_rows(edge, side):
+    """Input and output rows, then mutex rows, of one comparator side, each as (nmos, pmos)."""
     e = edge + "."
-    latch_n, latch_p = latch_devices(edge, side)
+    clock = "clk" if edge == "rise" else "clk_b"
     source = "out_" + edge
-    # the NAND halves sit next to the spine, since their outputs cross it
-    nmos = [("i1_n", "n1600_130", e + "tap", source, "vss"),
-            ("i2_n", "n500_130", e + "req", e + "tap", "vss")] + latch_n + [
-            ("f_n", "n300_130", e + "win", e + "own", "vss"),
-            ("a4", "n1000_130", e + "mid", e + "other", "vss"),
-            ("a3", "n1000_130", e + "own", e + "req", e + "mid")]
-    pmos = [("i1_p", "p4000_130", e + "tap", source, "vdd"),
-            ("i2_p", "p1500_130", e + "req", e + "tap", "vdd")] + latch_p + [
-            ("f_p", "p500_130", e + "win", e + "own", e + "other"),
-            ("a2", "p500_130", e + "own", e + "other", "vdd"),
-            ("a1", "p500_130", e + "own", e + "req", "vdd")]
+    output = "p500_130" if side == "p" else "p300_130"
+    body_n = [("i1_n", "n1600_130", e + "tap", source, "vss"),
+              ("o_n1", "n500_130", e + "out", e + "set", e + "out_mid"),
+              ("o_n2", "n500_130", e + "out_mid", e + "out_other", "vss")]
+    body_p = [("i1_p", "p4000_130", e + "tap", source, "vdd"),
+              ("o_p1", output, e + "out", e + "set", "vdd"),
+              ("o_p2", output, e + "out", e + "out_other", "vdd")]
+
+    # second inverter, gated set and filter beside the NAND pair, whose outputs cross the spine
+    mutex_n = [("i2_n", "n500_130", e + "req", e + "tap", "vss"),
+               ("l_n1", "n500_130", e + "set", e + "win", e + "set_mid"),
+               ("l_n2", "n500_130", e + "set_mid", clock, "vss"),
+               ("f_n", "n300_130", e + "win", e + "own", "vss"),
+               ("a4", "n1000_130", e + "mid", e + "other", "vss"),
+               ("a3", "n1000_130", e + "own", e + "req", e + "mid")]
+    mutex_p = [("i2_p", "p1500_130", e + "req", e + "tap", "vdd"),
+               ("l_p1", "p300_130", e + "set", e + "win", "vdd"),
+               ("l_p2", "p300_130", e + "set", clock, "vdd"),
+               ("f_p", "p500_130", e + "win", e + "own", e + "other"),
+               ("a2", "p500_130", e + "own", e + "other", "vdd"),
+               ("a1", "p500_130", e + "own", e + "req", "vdd")]
     prefix = f"{edge}_{side}_"
-    return ([(prefix + name, *rest) for name, *rest in nmos],
-            [(prefix + name, *rest) for name, *rest in pmos])
+    return [[(prefix + name, *rest) for name, *rest in devices] for devices in (body_n, body_p, mutex_n, mutex_p)]
 
 
 def half_rows(side):
-    """The rows of one half, bottom up: (kind, devices). The switch row is on top, under the banks."""
+    """The rows of one half, bottom up: the VTC in the middle, a comparator on either side
+    of it and the switch row on top, under the banks."""
     rows = []
     switches = []
     for edge in ("rise", "fall"):
         switches += [(f"{edge}_s{bit}", f"n{150 * 2 ** bit}_130", f"{edge}.b{bit}", f"{edge}.code{bit}", "vss")
                      for bit in range(5)]
-    rows.append(("n", switches))
-    fall_n, fall_p = comparator_rows("fall", "n" if side == "p" else "p")
-    rise_n, rise_p = comparator_rows("rise", side)
-    rows += [("n", fall_n), ("p", fall_p), ("p", rise_p), ("n", rise_n)]
+    rows.append(("n", switches, len(switches)))
+
+    fall_body_n, fall_body_p, fall_mutex_n, fall_mutex_p = comparator_rows("fall", "n" if side == "p" else "p")
+    rows += [("p", fall_mutex_p, 0), ("n", fall_mutex_n, 0), ("n", fall_body_n, 0), ("p", fall_body_p, 0)]
 
     # the clk_b inverter sits in the P half; the N half holds shorted dummies in its place
     inverter = ([("clk_b_n", "n500_130", "clk_b", "clk", "vss")], [("clk_b_p", "p1000_130", "clk_b", "clk", "vdd")])
@@ -195,7 +202,11 @@ def half_rows(side):
              ("br_n", "n500_130", "out_rise", "x", "vss"),
              ("bf1_n", "n500_130", "xb", "x", "vss"),
              ("bf2_n", "n500_130", "out_fall", "xb", "vss")] + inverter[0]
-    rows += [("p", vtc_p), ("n", vtc_n)]
+    rows += [("p", vtc_p, len(vtc_p)), ("n", vtc_n, len(vtc_n))]
+
+    # the first inverters sit next to the VTC and under its outputs
+    rise_body_n, rise_body_p, rise_mutex_n, rise_mutex_p = comparator_rows("rise", side)
+    rows += [("n", rise_body_n, 0), ("p", rise_body_p, 0), ("p", rise_mutex_p, 0), ("n", rise_mutex_n, 0)]
     return rows[::-1]
 
 
@@ -296,53 +307,75 @@ class Floorplan:
         self.rows = []
         v = 0.0
         tie_width = 1.0
-        for index, ((kind, devices_p), (_, devices_n)) in enumerate(zip(self.halves["p"], self.halves["n"])):
+        for index, ((kind, devices_p, split), (_, devices_n, _)) in enumerate(zip(self.halves["p"], self.halves["n"])):
             widths = [max(self.span(a[1]), self.span(b[1])) for a, b in zip(devices_p, devices_n)]
             height = max(variants[d[1]].top for d in devices_p + devices_n)
             supply = "@" + ("vdd" if kind == "p" else "vss")
             gate_keys = self.ordered({self.key(side, d[3]) for side in ("p", "n") for d in self.halves[side][index][1]})
             channel_keys = self.ordered({self.key(side, role) for side in ("p", "n") for d in self.halves[side][index][1]
                                          for role in (d[2], d[4])} | {supply})
+            if kind == "n":
+                gate_keys, channel_keys = self.swapped(gate_keys), self.swapped(channel_keys)
             v += CHANNEL_GAP + TRACK_PITCH * (len(gate_keys) - 1) + 0.8
             gate_tracks = {key: v - 0.8 - TRACK_PITCH * n for n, key in enumerate(gate_keys)}
             base = v
             v += height + CHANNEL_GAP
             sd_tracks = {key: v + TRACK_PITCH * n for n, key in enumerate(channel_keys)}
             v += TRACK_PITCH * (len(channel_keys) - 1) + 0.6
-            self.rows.append({"kind": kind, "base": base, "height": height, "widths": widths, "supply": supply,
-                              "gate": gate_tracks, "channel": sd_tracks})
+            self.rows.append({"kind": kind, "base": base, "height": height, "widths": widths, "split": split,
+                              "supply": supply, "gate": gate_tracks, "channel": sd_tracks})
         self.rows_top = v
 
-        # trunks of one half: the input outermost, then the nets of one half, and the
-        # latch inputs between the devices and the spine
+        # trunks of one half: the input and the taps at the outer edge, the rest over
+        # their own devices
         roles = [role for role in ROLES if role != "in" and self.needs_trunk(role)]
-        inner = [role for role in INNER_ORDER if role in roles]
+        inner = [role for role in roles if role.rpartition(".")[2] in INNER_TRUNKS]
         outer = [role for role in roles if role not in inner]
         self.trunk_u = {"in": 0.8}
         self.trunk_u |= {role: 1.8 + OUTER_PITCH * n for n, role in enumerate(outer)}
         self.tie_u = 1.8 + OUTER_PITCH * len(outer) + 0.6
+
+        # device slots, from the tie towards the spine or packed against the spine edge
         for row in self.rows:
             row["slots"], u = [], self.tie_u + tie_width + 1.0
-            for width in row["widths"]:
+            for width in row["widths"][:row["split"]]:
                 row["slots"].append(u)
                 u += width + DEVICE_GAP
             row["end"] = u
-        start = max(row["end"] for row in self.rows) + 0.8
-        self.trunk_u |= {role: start + INNER_PITCH * n for n, role in enumerate(inner[::-1])}
-        self.width = start + INNER_PITCH * len(inner) - INNER_PITCH / 2
+            row["packed"] = sum(width + DEVICE_GAP for width in row["widths"][row["split"]:])
+        self.width = max(row["end"] + row["packed"] for row in self.rows)
+        for row in self.rows:
+            if row["packed"]:
+                u = self.width - row["packed"]
+                for width in row["widths"][row["split"]:]:
+                    row["slots"].append(u)
+                    u += width + DEVICE_GAP
+                row["end"] = self.width
+        for role in inner:
+            edge, _, name = role.rpartition(".")
+            device, offset = INNER_TRUNKS[name]
+            self.trunk_u[role] = self.slot_of(edge, device) + offset
 
         # spine trunks, alternately left and right of the axis
         order = [self.nets["p"][role] for role in SPINE_ORDER]
         if set(order) != self.shared:
             raise SystemExit(f"SPINE_ORDER does not list the nets that cross the spine: {sorted(self.shared ^ set(order))}")
-        self.spine_x = {net: (-1) ** n * (INNER_PITCH / 2 + INNER_PITCH * (n // 2)) for n, net in enumerate(order)}
-        self.spine_gap = INNER_PITCH * (len(order) + 1) / 2 + 0.3
+        self.spine_x = {net: (-1) ** n * (SPINE_PITCH / 2 + SPINE_PITCH * (n // 2)) for n, net in enumerate(order)}
+        self.spine_gap = SPINE_PITCH * (len(order) + 1) / 2 + 0.3
 
         # banks above the switch row, trim bank of the rising comparator below
         self.bank_u = self.tie_u
         self.bank_height = BANK_ROWS * MIM_PITCH - 0.26
         bank_v = self.rows_top + 1.0
         self.banks = {"rise": bank_v, "fall": bank_v + self.bank_height + TOPMETAL_SPACE + 1.0}
+
+    def slot_of(self, edge, device):
+        """Left edge of a device of the P half, by its name within a comparator or the VTC."""
+        for (_, devices, _), row in zip(self.halves["p"], self.rows):
+            for (name, *_), slot in zip(devices, row["slots"]):
+                if name == device or edge and name.startswith(edge + "_") and name.endswith("_" + device):
+                    return slot
+        raise KeyError(f"{edge} {device}")
 
     def span(self, variant):
         v = self.variants[variant]
@@ -353,10 +386,22 @@ class Floorplan:
         return "@" + net if net in self.shared else role
 
     def rank(self, key):
-        return ROLES.index(self.first_role("p", key[1:]) if key.startswith("@") else key)
+        role = self.first_role("p", key[1:]) if key.startswith("@") else key
+        return role in BASE_ROLES, ROLES.index(role)
 
     def ordered(self, keys):
         return sorted(keys, key=self.rank)
+
+    def swapped(self, keys):
+        """Keys with each crossing pair in the other order, as used in the nmos rows."""
+        keys = list(keys)
+        for edge in ("rise", "fall"):
+            for first, second in CROSSING_PAIRS:
+                pair = [self.key("p", f"{edge}.{first}"), self.key("p", f"{edge}.{second}")]
+                if all(key in keys for key in pair):
+                    a, b = (keys.index(key) for key in pair)
+                    keys[a], keys[b] = keys[b], keys[a]
+        return keys
 
     def channels_of(self, side, net):
         """(row, kind, key) of every track that carries net in a half."""
@@ -372,7 +417,7 @@ class Floorplan:
         return key[1:] if key.startswith("@") else self.nets[side][key]
 
     def has_terminal(self, side, index, kind, key):
-        _, devices = self.halves[side][index]
+        _, devices, _ = self.halves[side][index]
         if kind == "gate":
             return any(self.key(side, d[3]) == key for d in devices)
         return any(key in (self.key(side, d[2]), self.key(side, d[4])) for d in devices) or key == self.rows[index]["supply"]
@@ -427,7 +472,7 @@ def draw_half(top, plan, side, variants):
     # (v of track, key) -> [u of vias]
     tracks = {}
 
-    for index, ((kind, devices), row) in enumerate(zip(plan.halves[side], plan.rows)):
+    for index, ((kind, devices, _), row) in enumerate(zip(plan.halves[side], plan.rows)):
         base = row["base"]
 
         # well tie at the outer end
