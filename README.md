@@ -31,7 +31,7 @@ Figures from the CI rehearsal of 20 December, a clean clone of this project run 
 | sampling_skew, 3 mismatch samples | 20 ps | 107 to 135 ps | ss_cold | not met after three VTC attempts, pending |
 | power, calibration idle | 10 mW | 5.88 mW | tt | met |
 | startup: main-clock cycles | 4 | 0, 1, 0 | tt, ss_cold, ff_hot | met |
-| slice_trim_range, drawn slice (extracted) | 0 decisions | 6, 7, 1 | tt, ss_cold, ff_hot | not met, pending |
+| slice_trim_range, drawn slice (extracted) | 0 decisions | 0, 4, 0 | tt, ss_cold, ff_hot | not met, pending |
 | sndr, sndr_typical, model_inl_agreement | 22 dB, 24.5 dB, 0.2 LSB | no model yet | | pending |
 | calibration and flow rows | | not built | | pending |
 
@@ -39,7 +39,7 @@ The worst pre-trim error in those samples is 3.0 LSB (ss_cold, second sample, an
 
 The linearity bench also bisects the slice-array thresholds at the same trims. The ramp's transitions lay up to 0.29 LSB (tt), 0.50 LSB (ss_cold), 0.40 LSB (ff_hot) and 0.29 LSB (tt with a 1 GHz clock) from them. In the earlier rehearsal with the wire allowance they lay 0.27, 0.45 and 0.38 LSB away, compressed towards zero on the rising edge at every corner, by up to 5% of the threshold at the outer slices, and spread outwards on the falling edge at ss_cold by up to 6%. The whole converter shares one input node and one 25 ohm source among fifteen slices, where the array gives each slice its own, so VTC kickback is the first suspect. The model comparison will have to carry this difference.
 
-One slice is drawn (layout/slice.py, `make layout`): every transistor and MIM is a kit PCell made by KLayout, placed and wired by gdstk, with the P and N halves mirrored about the clock spine and the inputs on the outer edges. signoff/slice.toml judges it alone. The drawing is DRC-clean, matches the schematic in LVS, and its swapped-input fault is caught, but the extracted slice misses its trim range (6, 7 and 1 wrong decisions at tt, ss_cold and ff_hot) because of the wiring on the comparators' mutex nodes (doc/failures.rst). Until the next drawing passes, the converter benches simulate the slice schematic, whose wire allowance went when the slice was drawn.
+One slice is drawn (layout/slice.py, `make layout`): every transistor and MIM is a kit PCell made by KLayout, placed and wired by gdstk, with the P and N halves mirrored about the clock spine and the inputs on the outer edges. signoff/slice.toml judges it alone. The drawing is DRC-clean, matches the schematic in LVS, and its swapped-input fault is caught, but the extracted slice still misses its trim range at ss_cold (0, 4 and 0 wrong decisions at tt, ss_cold and ff_hot, from signoff run signoff/slice.toml on the second drawing) because its wiring slows the decision path by about 0.6 ns (doc/failures.rst). Until the next drawing passes, the converter benches simulate the slice schematic, whose wire allowance went when the slice was drawn.
 
 ![Slice layout](doc/slice_layout.png)
 
