@@ -85,4 +85,4 @@ Drawn slice misses its trim range
 
 The first drawing of the slice (layout/slice.py) is DRC-clean and matches the schematic in LVS, but its extracted netlist makes 6, 7 and 1 wrong decisions at tt, ss_cold and ff_hot in the trim-range bench, where the schematic makes none (``signoff run signoff/slice.toml``). At tt every comparator reads 1 at both trim codes. The extraction puts 584 fF of wiring on the slice, about 21 fF on each NAND output and 11 fF on each filter output of the comparators, where the mutex was sized for a few fF of device load. Runs of the bench on copies of the extracted netlist passed with every wiring capacitance halved and still failed at 70%, and removing the caps of the NAND outputs or of the filter outputs alone left 2 wrong decisions. Four floorplan revisions took the NAND outputs from about 87 fF to 21 fF.
 
-The second drawing packs each comparator's second inverters, gated set stage, filter and NAND pair in a row pair beside the clock spine, runs their nets over their own devices, and puts a quiet track between the two grants. The NAND outputs fell to 9.5 to 11.6 fF, the filter outputs to 4.7 fF, the slice's wiring to 484 fF and its area from 9183 to 7415 um2, and the wrong decisions to 0, 4 and 0 at tt, ss_cold and ff_hot. At ss_cold the filter output now reaches the gated latch as its clock closes it, so the latch keeps its state from start-up. The bench passes at ss_cold on copies of the extracted netlist with every wiring capacitance scaled to 70%, makes one wrong decision at 75%, and still fails with the grants alone cut to 25%, so about 27% has to come off the whole decision path. The next drawing crosses the spine with one track per grant and lifts the tap trunks to a higher metal. Until then the converter benches simulate the slice schematic.
+The second drawing packs each comparator's second inverters, gated set stage, filter and NAND pair in a row pair beside the clock spine, runs their nets over their own devices, and puts a quiet track between the two grants. The NAND outputs fell to 9.5 to 11.6 fF, the filter outputs to 4.7 fF, the slice's wiring to 484 fF and its area from 9183 to 7415 um2, and the wrong decisions to 0, 4 and 0 at tt, ss_cold and ff_hot. At ss_cold the filter output now reaches the gated latch as its clock closes it, so the latch keeps its state from start-up. The bench passes at ss_cold on copies of the extracted netlist with every wiring capacitance scaled to 70%, makes one wrong decision at 75%, and still fails with the grants alone cut to 25%, so about 27% has to come off the whole decision path. A third revision moved the rising comparator's banks below the rows, which cut its tap trunk from about 95 to 50 um and the taps to 18 to 19 fF, and lifted the tap trunks to Metal5, which changed nothing measurable. The slice's wiring fell to 459 fF, but the rising grants picked up 4.5 fF from vdd in the new row order and the wrong decisions stayed at 0, 4 and 0, so that revision was not kept. The next drawing crosses the spine with one track per grant and moves the clock tracks away from the grants and q_rise, which still pick up 1.6 to 3 fF from clk and clk_b. Until then the converter benches simulate the slice schematic.
