@@ -90,7 +90,7 @@ The trim, skew, tone and linearity benches search trim codes and thresholds thro
 
 ## CI time
 
-The last CI rehearsal of 20 December (`bash .ci/run` on a clean clone with an empty HOME, eight cores, nothing else running) took 46 minutes: 2 minutes of pytest, 38 minutes in the converter's spec check, 5 minutes in its planted-fault check and under a minute for the drawn slice's configuration. That clone had no shared folder beside it, so its lock check was not applicable. The rehearsal before the search controller took 61 minutes.
+The CI rehearsals of 20 December (`bash .ci/run` on a clean clone with an empty HOME, eight cores) took 46 and 43 minutes. In the first, with nothing else running, that was 2 minutes of pytest, 38 minutes in the converter's spec check, 5 minutes in its planted-fault check and under a minute for the drawn slice's configuration; the second ran beside layout work and took 36 minutes in the spec check. That clone had no shared folder beside it, so its lock check was not applicable. The rehearsal before the search controller took 61 minutes.
 
 signoff runs the benches side by side, so the machine was loaded with 13 to 22 runnable processes, and the wall time of each run below is longer than it would be alone. The core-minutes are priced from each bench's run list at the rates of single runs on an unloaded machine (a 6.4 ns array or whole-converter run takes about 34 s, of which 7 s is model loading), so they are estimates, not measurements.
 
