@@ -2,6 +2,7 @@
 import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -97,22 +98,10 @@ class Bench:
                   f".tran 20p {self.stop():.4e} uic", ".control", "run"] + control + [".endc"]
         return "\n".join(lines)
 
-    def run(self, levels, control, name):
+    def run(self, levels, control, name, expect=()):
         self.count += 1
-        deck = self.setup.header + "\n" + "".join(f".include {path}\n" for path in self.includes)
-        folder = self.setup.folder
-        spice.write_spiceinit(folder)
-        path = folder / f"{name}.sp"
-        path.write_text(f"{name}\n{deck}{self.body(levels, control)}\n.end\n")
-        import subprocess
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise spice.SimulationError(f"ngspice exited {result.returncode} on {path}")
-        for line in (result.stdout + result.stderr).splitlines():
-            if spice.FAILURES.search(line.strip()):
-                raise spice.SimulationError(f"{path}: {line.strip()}")
-        return result.stdout
+        extra = "".join(f".include {path}\n" for path in self.includes[1:])
+        return spice.run(replace(self.setup, netlist=self.netlist), name, extra + self.body(levels, control), expect)
 
     def decisions(self, levels, name):
         saved = []
@@ -171,8 +160,7 @@ def arrivals(bench, levels, name):
         control += [f"meas tran a{index} when v({comparator}.req_p)={half} rise=1 td={start:.4e}",
                     f"meas tran b{index} when v({comparator}.req_n)={half} rise=1 td={start:.4e}",
                     f"let d{index} = (a{index} - b{index}) * 1e12", f'echo "delta_{index} = $&d{index}"']
-    out = bench.run(levels, control, name)
-    values = spice.values(out, [f"delta_{index}" for index in range(len(bench.copies))], name)
+    values = bench.run(levels, control, name, [f"delta_{index}" for index in range(len(bench.copies))])
     return np.array([values[f"delta_{index}"] for index in range(len(bench.copies))])
 
 
@@ -241,20 +229,14 @@ def input_capacitance(setup, cells):
     # clocked switches on, x held at half supply, input at the common mode
     nodes = {"in": "in", "in_other": "in", "vdd": "vdd", "vss": "0", "clk": "half", "clk_b": "half", "window_r": "vdd", "window_fb": "0"}
     call = " ".join(nodes.get(port, f"free_{port}") for port in header.split()[2:])
-    deck = "\n".join([
-        "input capacitance", setup.header, f".include {path}", "vdd vdd 0 {vdd}", "vhalf half 0 {vdd/2}",
-        f"vin in 0 {COMMON_MODE}", "vx xvtc.x 0 {vdd/2}", f"xvtc {call} vtc",
+    names = ["cgd_n", "cgdol_n", "cgd_p", "cgdol_p"]
+    body = "\n".join([
+        "vdd vdd 0 {vdd}", "vhalf half 0 {vdd/2}", f"vin in 0 {COMMON_MODE}", "vx xvtc.x 0 {vdd/2}", f"xvtc {call} vtc",
         ".control", "op",
         'echo "cgd_n = $&@n.xvtc.xm1.nsg13_lv_nmos[cgd]"', 'echo "cgdol_n = $&@n.xvtc.xm1.nsg13_lv_nmos[cgdol]"',
         'echo "cgd_p = $&@n.xvtc.xm4.nsg13_lv_pmos[cgd]"', 'echo "cgdol_p = $&@n.xvtc.xm4.nsg13_lv_pmos[cgdol]"',
-        ".endc", ".end"])
-    spice.write_spiceinit(setup.folder)
-    deck_path = setup.folder / "input_capacitance.sp"
-    deck_path.write_text(deck + "\n")
-    import subprocess
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=setup.folder, capture_output=True, text=True)
-    names = ["cgd_n", "cgdol_n", "cgd_p", "cgdol_p"]
-    values = spice.values(result.stdout, names, deck_path)
+        ".endc"])
+    values = spice.run(replace(setup, netlist=path), "input_capacitance", body, names)
     return sum(abs(values[name]) for name in names)
 
 
