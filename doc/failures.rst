@@ -86,3 +86,7 @@ Drawn slice misses its trim range
 The first drawing of the slice (layout/slice.py) is DRC-clean and matches the schematic in LVS, but its extracted netlist makes 6, 7 and 1 wrong decisions at tt, ss_cold and ff_hot in the trim-range bench, where the schematic makes none (``signoff run signoff/slice.toml``). At tt every comparator reads 1 at both trim codes. The extraction puts 584 fF of wiring on the slice, about 21 fF on each NAND output and 11 fF on each filter output of the comparators, where the mutex was sized for a few fF of device load. Runs of the bench on copies of the extracted netlist passed with every wiring capacitance halved and still failed at 70%, and removing the caps of the NAND outputs or of the filter outputs alone left 2 wrong decisions. Four floorplan revisions took the NAND outputs from about 87 fF to 21 fF.
 
 The second drawing packs each comparator's second inverters, gated set stage, filter and NAND pair in a row pair beside the clock spine, runs their nets over their own devices, and puts a quiet track between the two grants. The NAND outputs fell to 9.5 to 11.6 fF, the filter outputs to 4.7 fF, the slice's wiring to 484 fF and its area from 9183 to 7415 um2, and the wrong decisions to 0, 4 and 0 at tt, ss_cold and ff_hot. At ss_cold the filter output now reaches the gated latch as its clock closes it, so the latch keeps its state from start-up. The bench passes at ss_cold on copies of the extracted netlist with every wiring capacitance scaled to 70%, makes one wrong decision at 75%, and still fails with the grants alone cut to 25%, so about 27% has to come off the whole decision path. A third revision moved the rising comparator's banks below the rows, which cut its tap trunk from about 95 to 50 um and the taps to 18 to 19 fF, and lifted the tap trunks to Metal5, which changed nothing measurable. The slice's wiring fell to 459 fF, but the rising grants picked up 4.5 fF from vdd in the new row order and the wrong decisions stayed at 0, 4 and 0, so that revision was not kept. The next drawing crosses the spine with one track per grant and moves the clock tracks away from the grants and q_rise, which still pick up 1.6 to 3 fF from clk and clk_b. Until then the converter benches simulate the slice schematic.
+
+The extracted slice was also put into the converter once, outside CI, by giving the slice its layout key in signoff/adc.toml (``signoff sim signoff/adc.toml tone --corner ss_cold --samples 0``, extracted slice, every other block schematic). The tone bench gave 49 wrong codes on the 390 MHz tone and 29 on the 210 MHz full-scale tone at ss_cold, 78 in all, where the schematic gives none, so the layout key was taken out again and the converter stays on the schematic.
+
+Waveforms of the failing trim-range cases at ss_cold show where the half period goes. For slice 15's falling comparator at code 31 the clock falls at 1.68 ns, the local inverted clock rises 117 ps later, the VTC outputs rise 425 and 620 ps after the clock edge, the tap nodes add 267 and 481 ps, and the requests reach the mutex 18 ps apart. The filter output rises 247 ps after the grant, at 2.92 ns, only 144 ps before the inverted clock falls at 3.06 ns, and the gated reset stage (0.5 um stacked NMOS) does not pull its node down in that time. Slice 1's rising comparator at code 0 misses the same way, with its set node low for only 190 ps before the clock closes the latch. The requests withdraw 460 to 560 ps after the closing edge, so the latch window can end later than it does. Two changes were tried on copies of the extracted netlist at ss_cold: the latch enables taken from a two-inverter delay of the slice clock (0.5/1 um inverters) left 3 wrong decisions, and that delay together with the hold latch's devices at twice their width left 1 (slice 15's rising comparator at code 31, whose requests arrive 5 ps apart, so its threshold sits at the end of the trim range at ss_cold). Neither is in the schematic or the drawing yet, because the row has had its three recorded drawings and waits for the rest of the specification.
