@@ -1,0 +1,65 @@
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from flashadc import figures
+from flashadc.measure import LSB, THRESHOLDS
+
+CASE = figures.Path(__file__).resolve().parent / "cases" / "figures_spec"
+
+
+def test_transitions_read_per_edge():
+    found = figures.transitions(CASE / "linearity" / "tt" / "command.log")
+    inl_rise = (found["rise"] - THRESHOLDS) / LSB
+    inl_fall = (found["fall"] - THRESHOLDS) / LSB
+    assert inl_rise[0] == pytest.approx(0.1, abs=1e-3)
+    assert inl_fall[14] == pytest.approx(-0.2, abs=1e-3)
+    assert np.max(np.abs(inl_rise[1:])) < 1e-3
+
+
+def test_budget_terms_follow_the_skew():
+    row, = figures.budget(CASE)
+    assert row["skew_rms_ps"] == pytest.approx(20.0)
+    assert row["residual_rms_lsb"] == pytest.approx(0.1)
+    # two channels 20 ps apart, each 10 ps from the mean, at the tone's rms slope
+    slope = 2 * math.pi * 390e6 * 7.55 / math.sqrt(2)
+    assert row["skew_error_rms_lsb"] == pytest.approx(slope * 10e-12, rel=1e-6)
+
+
+def test_doubled_skew_doubles_its_term(tmp_path):
+    copy = tmp_path / "spec"
+    shutil.copytree(CASE, copy)
+    log = copy / "skew" / "ss_cold_sample_1" / "command.log"
+    log.write_text(log.read_text().replace("-20.0", "-40.0"))
+    single, = figures.budget(CASE)
+    double, = figures.budget(copy)
+    assert double["skew_error_rms_lsb"] == pytest.approx(2 * single["skew_error_rms_lsb"])
+
+
+def test_missing_line_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("ramp transitions rise (mV): " + " ".join(["0"] * 15) + "\n")
+    with pytest.raises(ValueError):
+        figures.transitions(log)
+
+
+def test_garbled_line_fails(tmp_path):
+    log = tmp_path / "command.log"
+    text = (CASE / "linearity" / "tt" / "command.log").read_text().replace("-262.50", "-262.5x")
+    log.write_text(text)
+    with pytest.raises(ValueError):
+        figures.transitions(log)
+
+
+def test_short_line_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("ramp transitions rise (mV): 1 2 3\nramp transitions fall (mV): 1 2 3\n")
+    with pytest.raises(ValueError):
+        figures.transitions(log)
+
+
+def test_no_skew_runs_fail(tmp_path):
+    with pytest.raises(ValueError):
+        figures.budget(tmp_path)
