@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= /tmp/flashadc_$(CORNER)
 
-.PHONY: check test signoff tone tables taps netlist layout timestep pretrim crossed pelgrom candidates clean
+.PHONY: check test signoff tone model model-params tables taps netlist layout timestep pretrim crossed pelgrom candidates clean
 
 # TESTS AND SIGN-OFF
 check:
@@ -21,7 +21,22 @@ signoff:
 tone: cells/adc.spice
 	CORNER=$(CORNER) $(PYTHON) -m flashadc.run tone --run-dir $(RUN)
 
+model:
+	CORNER=$(CORNER) $(PYTHON) -m flashadc.model sndr --run-dir $(RUN)_model
+
+# CALIBRATION LOGIC
+.PHONY: calibration
+calibration:
+	$(PYTHON) -m flashadc.calibration --run-dir /tmp/run_calibration
+
+.PHONY: flow
+flow:
+	$(PYTHON) flow/flow.py
+
 # GENERATED DESIGN DATA
+model-params:
+	$(PYTHON) -m flashadc.model params --run-dir /tmp/flashadc_model
+
 tables:
 	$(PYTHON) -m flashadc.sizing --run-dir /tmp/run_tables
 

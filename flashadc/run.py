@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from flashadc import bench, measure, spice
+from flashadc import bench, measure, model, spice
 from flashadc.measure import LSB
 from flashadc.search import bisect_thresholds
 
@@ -140,6 +140,14 @@ def linearity(setup):
     show("inl_max_lsb", result.inl_max_lsb)
     distance = measure.transition_difference(result.transitions, {"rise": rise, "fall": fall})
     show("ramp_array_distance_lsb", max(distance.values()))
+
+    # Model at the same codes, after the ramp so that no more than two block runs are added at once
+    predicted, agreement = model.inl_error(setup, trims, result.transitions)
+    for edge in measure.EDGES:
+        print(f"model thresholds {edge} (mV): " + " ".join(f"{value * 1e3:.2f}" for value in predicted[edge]))
+    show("model_inl_error_lsb", max(agreement.values()))
+    print(f"ramp bracket: each transition lies within +-{RAMP_STEP / 2 / LSB:.4f} LSB of the transistors' own, "
+          "because the ramp moves 0.125 LSB between samples of one edge", flush=True)
 
 
 def trim(setup):

@@ -1,0 +1,183 @@
+Real-number model
+=================
+
+The model (rtl/adc_model.sv) converts like the circuit: fifteen slices, each with a p and an n VTC side and a rising and a falling time comparator, a 2:1 mux per slice and a retiming latch on the main clock. It is built only from block runs at the corner it stands for, and it is never given a measured threshold, so its thresholds, its INL and its sampling instants are predictions.
+
+Equations
+---------
+
+On every sub-clock leaf edge each of the 30 VTC sides integrates its own current over time, with the input as it arrives:
+
+.. math::
+
+   Q_s = \int_0^{t_s} I_s\bigl(v_s(\tau) + k_s(V, \tau) + n_s\bigr)\, d\tau
+
+where I_s is the side's current against its gate voltage (pull-down on the rising edge, pull-up on the falling edge), v_s the pin voltage, k_s the kickback on the shared input at differential level V and time tau after the edge, n_s a Gaussian gate noise drawn once per conversion, and Q_s the charge that takes x to half supply. The integral runs in 5 ps steps, each taking the input at its midpoint, and the last step is cut at the crossing. The buffer's delay falls as x slews faster, so the VTC output arrives at
+
+.. math::
+
+   a_s = t_s + \tau_s + Q_{b,s}\,\frac{t_s}{Q_s}
+
+where Q_s / t_s is the conversion's mean current.
+
+The comparator adds each first inverter's delay up to the mutex input,
+
+.. math::
+
+   d_p = t_0 + k_p\,(C_p + c\,C_u), \qquad d_n = t_0 + k_n\,C_n + o
+
+with C_p the fixed imbalance of that slice (threshold_caps with its base unit), c the trim code, C_u one trim unit, C_n the n tap with its dummy bank at code 16, and o the offset of the second inverters and NAND inputs. The comparator reads 1 when the in_p side arrives first. The falling comparator takes the n-side VTC on in_p, as in the slice. The decision is stored when every side has arrived, or 1.15 ns after the edge.
+
+The sub-clock leaf follows every rising edge of clk after its measured delay, with Gaussian jitter, and the model starts in the low phase. The mux select is the leaf itself, cal_rise and cal_fall hold it as in the output mux, and d follows the mux while the main-clock leaf is high.
+
+Parameters
+----------
+
+Every parameter comes from a fresh run at the corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST under signoff. With a sample's mismatch loaded, every VTC side and every comparator gets its own figures, because all of them come from one deck in which each is its own instance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Run
+   * - I_s, 21 points from 0.40 to 0.80 V
+     - A
+     - staircase of the gate voltage with clk static and x held by a source through 1 milliohm (0.75 vdd for the pull-down, 0.25 vdd for the pull-up), every side of the 15-slice array
+   * - Q_s
+     - fC
+     - I_s times the time from the leaf edge to x at half supply, in a transient of the same array with each slice at its own V_k
+   * - tau_s, Q_b,s
+     - ps, fC
+     - same transient, x crossing to the VTC output crossing at V_k and at 2 LSB from V_k towards the centre
+   * - t_0, k_p, k_n
+     - ps, ps/fF
+     - same transient, VTC output to mutex input at trim codes 8 and 24 (p side) and the dummy bank (n side), counted from the side's mean output time
+   * - C_p, C_n, C_u
+     - fF
+     - cap_cmim area and perimeter terms of the corner, at the sizes that cells/adc.spice gives threshold_caps
+   * - k_s, 41 points at 25 ps
+     - mV
+     - whole converter at -5.5, 0 and +5.5 LSB with the centre codes, input pin less its source
+   * - leaf delays
+     - ps
+     - same run, clk to the sub-clock and main-clock leaves
+   * - o
+     - ps
+     - drawn with the row's seed from the kit's Pelgrom threshold terms, over the tap and request slews of the transient
+   * - VTC noise
+     - mV rms
+     - .noise of one VTC with x held, input-referred, up to 1/(2 x mean conversion)
+   * - comparator noise
+     - ps rms
+     - .noise of the first inverter at its trip point up to 1/(2 x mean tap delay), over the VTC output's slew
+   * - jitter
+     - ps rms
+     - the bench's 1 ps and 0.5 ps for the tree, taken from the SNDR budget and not simulated here
+
+We take the staircase as a transient because the array's operating point at ss_cold did not converge in a DC sweep within minutes. The x node is brought out of copies of vtc and slice that the runner writes from the netlist, so the hold source can reach it. The tap delay runs to the mutex input because the second inverter trips well above half supply and the two taps fall at different rates. Delays to the tap's own half-supply crossing put the model's outer thresholds 1.2 LSB from the transistors at tt. The trim chord is taken between codes 8 and 24, because the tap delay bends with its capacitance and a chord between codes 0 and 31 left 0.1 to 0.2 LSB at code 16.
+
+Ports and files
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port or parameter
+     - Meaning
+   * - PARAMETERS
+     - parameter file, the model's view of one corner and mismatch draw
+   * - NOISE
+     - 0 turns jitter and noise off
+   * - SEED
+     - seed of the jitter and noise draws
+   * - vinp, vinn
+     - real, V, each 0.45 to 0.75 V about 0.6 V
+   * - clk
+     - main clock, 800 MHz
+   * - trim_rise, trim_fall
+     - comparator k reads bits [5k-1 -: 5], code 16 is the centre
+   * - cal_rise, cal_fall
+     - hold every mux on the rising or the falling comparators
+   * - d[15:1]
+     - thermometer word, retimed on the main clock
+
+The files under rtl/params are written by ``make model-params`` (tt, ss_cold and ff_hot, nominal and seeds 1 to 3) and committed. Their first line names the generator. Each entry is one line: grid, clock delays, jitter, noise, trim unit, kickback tables, one line per VTC side (Q_s, tau_s, Q_b,s and the logarithm of the current on the grid) and one per comparator (t_0, k_p, k_n, o, C_p, C_n). The model stops with $fatal on a missing or short file, and flashadc.model.read_parameters raises on the same faults.
+
+Model bench
+-----------
+
+``python3 -m flashadc.model sndr`` is the command bench named model. It makes the parameters, trims all 30 comparators with the SAR of the transistor benches (start at 16, five steps from the MSB, keep a bit when the comparator reads 1 at V_k plus half a trim step, with cal_rise or cal_fall holding the edge) on a noise-free copy of the model, and converts a 390.04 MHz tone at 7.55 LSB peak with noise on. The SNDR comes from a coherent FFT of 4096 words (1997 cycles). The bench also prints the model's pre-trim errors and their sigma, and each comparator's sampling instant after its leaf edge, found as the skew bench does with a ramp of the tone's slope.
+
+Figures
+-------
+
+The model bench was run with ``signoff sim signoff/adc.toml model --corner C --samples 0`` on the slice schematic, and at ss_cold and ff_hot also with ``--samples 2 --seed 1``. The CPU time covers the block runs (two ngspice processes), the Icarus run and the FFT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR (dB)
+     - Model pre-trim sigma (LSB)
+     - Largest residual after the SAR (LSB)
+     - CPU (core-minutes)
+   * - tt
+     - 25.09
+     - 0.09
+     - 0.14
+     - 2.7
+   * - ff_hot
+     - 25.51
+     - 0.56
+     - 0.12
+     - 2.8
+   * - ss_cold, samples 10001 and 10002
+     - 24.54, 24.23
+     - 1.44, 1.71
+     - 0.22, 0.19
+     - 2.9 each
+   * - ff_hot, samples 10001 and 10002
+     - 25.57, 25.57
+     - 0.85, 1.27
+     - 0.11, 0.11
+     - 2.9 each
+
+With the planted fault (the p-side tap-driving nmos of every comparator at half width) the bench gave 15.3 dB at tt, with the SAR codes of slices 10 to 15 at 0.
+
+The committed files with seeds 1 to 3 are draws of the kit's mismatch sections with those seeds in the project's own header, so they are not the draws of the CI samples, which signoff seeds itself.
+
+The model's noise terms are .noise estimates: 0.41, 0.31 and 0.52 mV rms at a VTC's gate (tt, ss_cold, ff_hot) and 0.03 to 0.04 ps rms on a comparator's race, against the 3 mV the SNDR budget allows. The tree's jitter is the budget's 0.5 ps and was not simulated.
+
+Without the kickback term, the model's pre-trim errors at ss_cold run from -1.80 to +1.76 LSB on the falling comparators, where the slice array gave -1.93 to +1.93 LSB (Pre-trim errors, Errors by slice), and from +0.09 to -0.14 LSB on the rising ones against -0.22 to +0.22 LSB. The kickback term spreads the falling thresholds by another 0.8 LSB at the outer slices, against about 0.5 LSB between the ramp and the array thresholds in the transistor runs at ss_cold, so the model's ss_cold figures may be pessimistic about the trim range.
+
+Agreement with the ramp
+-----------------------
+
+The linearity bench now prints model_inl_error_lsb, the largest distance between the model's static thresholds at the transistors' trim codes and the ramp's transitions, with the ramp's bracket of +-0.0625 LSB beside it. That bench was not run here. Against the transitions and trim codes that the linearity bench printed at tt in an earlier CI rehearsal on the same cells (schematic), the tt parameter file gives 0.08 LSB on the rising edge and 0.21 LSB on the falling edge (slice 11). The kickback term alone moves the model's thresholds by up to 0.22 LSB on the rising edge and 0.20 LSB on the falling edge, close to the ramp's own distance from the array thresholds (0.29 and 0.16 LSB), so the shared-input effect is carried by the model. Without the buffer's slope term the falling distance was 0.29 LSB.
+
+Sampling instants
+-----------------
+
+The model's instants at ss_cold, nominal parameters, code 16, after the sub-clock leaf edge, against the skew bench's on the schematic (earlier runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparators
+     - Model (ps)
+     - Skew bench (ps)
+   * - rising, all slices
+     - 66 at the centre to 84 at the ends
+     - 73 to 100, nearly flat
+   * - falling, centre
+     - 100
+     - 70
+   * - falling, slices 1, 2, 14 and 15
+     - 63 to 72
+     - 0 to 12
+   * - worst skew, fall minus rise
+     - +33 at the centre, -19 at slice 15
+     - -8 at the centre, -79 and -102 at the ends
+
+The rising instants agree within about 20 ps. The falling ones do not. The model weighs the input over each side's integration from the leaf's half-supply crossing, while in the circuit the strong PMOS side at the outer thresholds starts pulling up early in the falling clock edge and decides within a few ps of it. The model therefore understates the skew at the outer slices by 60 to 85 ps, and its SNDR does not carry the sampling_skew miss. A model that tracks it needs the pull-up's current against the clock's voltage as well as the input's, which these block runs do not give.

@@ -1,0 +1,159 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from flashadc import bench, measure, model
+from flashadc.measure import LSB
+
+NOMINAL = model.PARAMS / "tt_nominal.txt"
+CASES = Path(__file__).parent / "cases"
+FREQUENCY = model.TONE_BINS / model.RECORD * measure.SAMPLE_RATE
+
+
+def quantised_tone(amplitude, count=model.RECORD):
+    time = np.arange(count) / measure.SAMPLE_RATE
+    return measure.ideal_code(amplitude * np.sin(2 * np.pi * FREQUENCY * time + 0.3))
+
+
+def write_record(path, codes, first="rise"):
+    edges = model.EDGES if first == "rise" else model.EDGES[::-1]
+    lines = [f"// adc_model record, {len(codes)} words"]
+    for index, code in enumerate(codes):
+        bits = "0" * (15 - code) + "1" * code
+        lines.append(f"word {index} {1250.0 * (index + 20):.1f} {edges[index % 2]} {bits}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+# FFT
+def test_quantised_tone_gives_the_quantisation_limit():
+    assert measure.sndr_db(quantised_tone(model.TONE_AMPLITUDE), FREQUENCY) == pytest.approx(25.9, abs=0.3)
+
+
+def test_half_amplitude_costs_six_db():
+    full = measure.sndr_db(quantised_tone(model.TONE_AMPLITUDE), FREQUENCY)
+    half = measure.sndr_db(quantised_tone(model.TONE_AMPLITUDE / 2), FREQUENCY)
+    assert full - half == pytest.approx(6.0, abs=0.8)
+
+
+def test_tone_bin_is_coherent_near_390_mhz():
+    assert abs(FREQUENCY - 390e6) < 0.5e6
+    assert np.gcd(model.TONE_BINS, model.RECORD) == 1
+
+
+# RECORDS
+def test_record_reads_back(tmp_path):
+    codes = quantised_tone(model.TONE_AMPLITUDE)
+    write_record(tmp_path / "record.txt", codes)
+    record = model.read_record(tmp_path / "record.txt", model.RECORD)
+    assert np.array_equal(record.codes, codes)
+    assert record.edges[:2] == ["rise", "fall"]
+
+
+def test_swapped_edges_change_the_answer(tmp_path):
+    codes = quantised_tone(model.TONE_AMPLITUDE)
+    swapped = codes.reshape(-1, 2)[:, ::-1].ravel()
+    write_record(tmp_path / "record.txt", swapped, first="fall")
+    record = model.read_record(tmp_path / "record.txt")
+    # the tone lies 10 MHz below Nyquist, so a swap within each pair reads as a 1.25 ns skew
+    assert measure.sndr_db(record.codes, FREQUENCY) < measure.sndr_db(codes, FREQUENCY) - 3
+
+
+def test_edges_out_of_turn_raise(tmp_path):
+    path = tmp_path / "record.txt"
+    write_record(path, quantised_tone(model.TONE_AMPLITUDE, 64))
+    lines = path.read_text().splitlines()
+    lines[2] = lines[2].replace(" fall ", " rise ")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="alternate"):
+        model.read_record(path)
+
+
+@pytest.mark.parametrize("change", ["missing", "header", "short", "bits", "number"])
+def test_bad_record_raises(tmp_path, change):
+    path = tmp_path / "record.txt"
+    shutil.copy(CASES / "model_record_short.txt", path)
+    lines = path.read_text().splitlines()
+    if change == "missing":
+        path.unlink()
+    elif change == "header":
+        path.write_text("\n".join(lines[1:]) + "\n")
+    elif change == "short":
+        path.write_text("\n".join(lines[:-3]) + "\n")
+    elif change == "bits":
+        lines[5] = lines[5][:-2] + "x1"
+        path.write_text("\n".join(lines) + "\n")
+    else:
+        lines[5] = lines[5].replace("word 4", "word 7")
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        model.read_record(path, 32)
+
+
+def test_short_case_record_is_good():
+    record = model.read_record(CASES / "model_record_short.txt", 32)
+    assert record.codes.size == 32
+
+
+# PARAMETER FILES
+def test_parameter_file_round_trip(tmp_path):
+    parameters = model.read_parameters(NOMINAL)
+    model.write_parameters(parameters, tmp_path / "again.txt")
+    again = model.read_parameters(tmp_path / "again.txt")
+    key = ("fall", 15, "n")
+    assert np.allclose(again.log_current[key], parameters.log_current[key], atol=1e-3)
+    assert again.vtc[key].charge == pytest.approx(parameters.vtc[key].charge, rel=1e-3)
+    assert again.vtc[key].buffer_charge == pytest.approx(parameters.vtc[key].buffer_charge, rel=1e-3, abs=1e-19)
+    assert again.comparator["rise", 3] == pytest.approx(parameters.comparator["rise", 3], rel=1e-3, abs=1e-15)
+
+
+@pytest.mark.parametrize("change", ["missing", "generator", "cut", "number", "entry", "vtc"])
+def test_bad_parameter_file_raises(tmp_path, change):
+    path = tmp_path / "params.txt"
+    lines = NOMINAL.read_text().splitlines()
+    if change == "missing":
+        path = tmp_path / "none.txt"
+    elif change == "generator":
+        path.write_text("\n".join(lines[1:]) + "\n")
+    elif change == "cut":
+        path.write_text("\n".join(lines[:-5]) + "\n")
+    elif change == "number":
+        index = next(i for i, line in enumerate(lines) if line.startswith("comparator 4 "))
+        words = lines[index].split()
+        words[3] = "abc"
+        lines[index] = " ".join(words)
+        path.write_text("\n".join(lines) + "\n")
+    elif change == "entry":
+        path.write_text("\n".join(lines[:-1] + ["gain 3", "end"]) + "\n")
+    else:
+        path.write_text("\n".join(line for line in lines if not line.startswith("vtc 7 1 0 ")) + "\n")
+    with pytest.raises(ValueError):
+        model.read_parameters(path)
+
+
+# EQUATIONS AND THE SYSTEMVERILOG MODEL
+def test_centre_slice_without_kickback_sits_near_zero():
+    # the trim's chord between codes 8 and 24 leaves about 0.1 LSB at code 16 on the falling edge
+    parameters = model.read_parameters(NOMINAL)
+    for key in parameters.kick:
+        parameters.kick[key] = np.zeros_like(parameters.kick[key])
+    for edge in model.EDGES:
+        assert abs(model.static_threshold(parameters, edge, 8, 16)) < 0.15 * LSB
+
+
+def test_higher_code_raises_the_threshold():
+    parameters = model.read_parameters(NOMINAL)
+    for edge in model.EDGES:
+        assert model.static_threshold(parameters, edge, 12, 20) > model.static_threshold(parameters, edge, 12, 12)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+def test_icarus_sar_matches_the_equations(tmp_path):
+    parameters = model.read_parameters(NOMINAL)
+    codes, record_path = model.icarus(tmp_path, NOMINAL, 1, False, 64, FREQUENCY, model.TONE_AMPLITUDE)
+    expected = model.equation_sar(parameters, bench.sar_levels())
+    agree = sum(a == b for pair, other in zip(codes, expected) for a, b in zip(pair, other))
+    assert agree >= 28, (codes, expected)
+    record = model.read_record(record_path, 64)
+    assert record.codes.min() <= 1 and record.codes.max() >= 14
