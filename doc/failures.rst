@@ -90,3 +90,13 @@ The second drawing packs each comparator's second inverters, gated set stage, fi
 The extracted slice was also put into the converter once, outside CI, by giving the slice its layout key in signoff/adc.toml (``signoff sim signoff/adc.toml tone --corner ss_cold --samples 0``, extracted slice, every other block schematic). The tone bench gave 49 wrong codes on the 390 MHz tone and 29 on the 210 MHz full-scale tone at ss_cold, 78 in all, where the schematic gives none, so the layout key was taken out again and the converter stays on the schematic.
 
 Waveforms of the failing trim-range cases at ss_cold show where the half period goes. For slice 15's falling comparator at code 31 the clock falls at 1.68 ns, the local inverted clock rises 117 ps later, the VTC outputs rise 425 and 620 ps after the clock edge, the tap nodes add 267 and 481 ps, and the requests reach the mutex 18 ps apart. The filter output rises 247 ps after the grant, at 2.92 ns, only 144 ps before the inverted clock falls at 3.06 ns, and the gated reset stage (0.5 um stacked NMOS) does not pull its node down in that time. Slice 1's rising comparator at code 0 misses the same way, with its set node low for only 190 ps before the clock closes the latch. The requests withdraw 460 to 560 ps after the closing edge, so the latch window can end later than it does. Two changes were tried on copies of the extracted netlist at ss_cold: the latch enables taken from a two-inverter delay of the slice clock (0.5/1 um inverters) left 3 wrong decisions, and that delay together with the hold latch's devices at twice their width left 1 (slice 15's rising comparator at code 31, whose requests arrive 5 ps apart, so its threshold sits at the end of the trim range at ss_cold). Neither is in the schematic or the drawing yet, because the row has had its three recorded drawings and waits for the rest of the specification.
+
+Model thresholds miss the ramp
+------------------------------
+
+The model's thresholds lay 0.21, 0.43 and 0.43 LSB from the transistors' ramp transitions at tt, ss_cold and ff_hot (linearity bench, CI rehearsal of 20 December, model with format 2 parameters) against 0.2 LSB. Two causes were found by comparing the model without its kickback term with the array thresholds, and its kickback term with the ramp-to-array distance. The outer thresholds lie 0.3 to 0.7 LSB inside the array's at ss_cold and ff_hot even without kickback, because the request race at half supply does not say when the mutex decides a near tie, and the kickback term is about 1.6 times the transistors' on the falling edge at ss_cold. Three attempts are recorded in doc/model.rst. The best of them, a charge to threshold that moves with the gate voltage, gave 0.20, 0.35 and 0.42 LSB offline but an SNDR of 19.41 dB on one ff_hot mismatch sample, so it was not kept either. The model stays at its first parameter format and the row stays on the pending list.
+
+Model edges shifted by a start-up glitch
+----------------------------------------
+
+In the CI rehearsal of 20 December the model bench gave 22.85 dB on the second ff_hot mismatch sample, against 25.5 dB on the others, with one comparator left at a rail code. The planted tap fault then stopped the same sample's run with "the trim does not slow its tap", so signoff counted no value and the fault check failed. In that sample the sub-clock leaf of the characterisation transient passed through half supply at 0 ns as the run started from zero, and the extraction took its edges by index, so it read the low trim code twice and the second input level at the wrong edge. Edges before the bench clock's first edge are now dropped. The same sample then gave 25.5 dB, and the fault gave 15.1 to 15.8 dB at ff_hot on all three samples (``signoff sim signoff/adc.toml model --corner ff_hot --samples 3``, on the project and on a patched copy).

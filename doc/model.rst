@@ -109,6 +109,8 @@ Model bench
 
 ``python3 -m flashadc.model sndr`` is the command bench named model. It makes the parameters, trims all 30 comparators with the SAR of the transistor benches (start at 16, five steps from the MSB, keep a bit when the comparator reads 1 at V_k plus half a trim step, with cal_rise or cal_fall holding the edge) on a noise-free copy of the model, and converts a 390.04 MHz tone at 7.55 LSB peak with noise on. The SNDR comes from a coherent FFT of 4096 words (1997 cycles). The bench also prints the model's pre-trim errors and their sigma, and each comparator's sampling instant after its leaf edge, found as the skew bench does with a ramp of the tone's slope.
 
+With NOISE at 0 the model keeps the arrivals of the last conversion of each edge kind and reuses them while the input stays at the level they were taken at, because the trim codes act only after the integration. A level change during a reused conversion integrates the steps so far at the kept level and goes on live. The calibration testbench gave the same lines on all 12 parameter files with and without the reuse, and its run over them went from about 10 minutes to under a minute.
+
 Figures
 -------
 
@@ -154,7 +156,14 @@ Without the kickback term, the model's pre-trim errors at ss_cold run from -1.80
 Agreement with the ramp
 -----------------------
 
-The linearity bench now prints model_inl_error_lsb, the largest distance between the model's static thresholds at the transistors' trim codes and the ramp's transitions, with the ramp's bracket of +-0.0625 LSB beside it. That bench was not run here. Against the transitions and trim codes that the linearity bench printed at tt in an earlier CI rehearsal on the same cells (schematic), the tt parameter file gives 0.08 LSB on the rising edge and 0.21 LSB on the falling edge (slice 11). The kickback term alone moves the model's thresholds by up to 0.22 LSB on the rising edge and 0.20 LSB on the falling edge, close to the ramp's own distance from the array thresholds (0.29 and 0.16 LSB), so the shared-input effect is carried by the model. Without the buffer's slope term the falling distance was 0.29 LSB.
+The linearity bench prints model_inl_error_lsb, the largest distance between the model's static thresholds at the transistors' trim codes and the ramp's transitions, with the ramp's bracket of +-0.0625 LSB beside it. In the CI rehearsal of 20 December on commit 07d3183 it gave 0.21, 0.43 and 0.43 LSB at tt, ss_cold and ff_hot. The rest of this section and the figures under Agreement attempts are offline: the model's equations in Python with a nominal parameter file, at the trim codes, against the ramp transitions and array thresholds that the linearity bench printed in one CI run on the schematic at tt, ss_cold and ff_hot. With the parameter files of format 2 they were 0.21, 0.43 and 0.43 LSB, all three on the falling edge (rising edge 0.08, 0.27 and 0.21 LSB).
+
+Two terms carry most of that distance:
+
+- Without the kickback term the model's outer thresholds already lie 0.3 to 0.7 LSB inside the array's at ss_cold and ff_hot, and about 0.2 LSB at tt. At V_k and trim codes 8 and 24 the model reproduces the request race of its own characterisation transient within 1 ps, so the equations are not at fault there. That transient and the array's bisection disagree by 5 to 10 ps at the outer comparators at ss_cold, with the heavy tap's side deciding later in the array than the half-supply crossings of the requests say.
+- The kickback term moves the falling thresholds at ss_cold by -0.80 to +0.80 LSB, where the ramp lies -0.45 to +0.50 LSB from the array. The term acts through each side's current against its gate voltage, and on the slow side that current moves far less with the gate than the conversion does (see Equations).
+
+Timing the requests at 0.65 vdd instead of half supply removes most of the first term at ss_cold and ff_hot and raises tt to 0.26 LSB. A level chosen that way would be fitted to the array, so it is not used, and the mutex's decision level in a near tie remains open.
 
 Sampling instants
 -----------------
@@ -181,3 +190,40 @@ The model's instants at ss_cold, nominal parameters, code 16, after the sub-cloc
      - -8 at the centre, -79 and -102 at the ends
 
 The rising instants agree within about 20 ps. The falling ones do not. The model weighs the input over each side's integration from the leaf's half-supply crossing, while in the circuit the strong PMOS side at the outer thresholds starts pulling up early in the falling clock edge and decides within a few ps of it. The model therefore understates the skew at the outer slices by 60 to 85 ps, and its SNDR does not carry the sampling_skew miss. A model that tracks it needs the pull-up's current against the clock's voltage as well as the input's, which these block runs do not give.
+
+Agreement attempts
+------------------
+
+Every figure below is model_inl_error_lsb from the offline check described under Agreement with the ramp, against that one CI run's ramp (schematic), larger edge first and the other edge in parentheses. No parameter was fitted to the ramp or to the array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - tt (LSB)
+     - ss_cold (LSB)
+     - ff_hot (LSB)
+   * - format 2, before the attempts
+     - 0.21 (0.08)
+     - 0.43 (0.27)
+     - 0.43 (0.21)
+   * - 1, requests timed at the winning NAND's half-supply crossing
+     - not run
+     - 1.40 (0.52)
+     - not run
+   * - 2, charge that moves with the gate voltage (format 3, not kept)
+     - 0.20 (0.11)
+     - 0.35 (0.33)
+     - 0.42 (0.19)
+   * - 3, kickback less the slice's own share
+     - 0.20 (0.09)
+     - 0.39 (0.32)
+     - 0.40 (0.18)
+
+Attempt 1 took the request level at which the mutex decides from the characterisation transient itself, with the NAND outputs saved: the winning request's voltage as its own NAND output falls through half supply, averaged over the 60 decisions. That level came out at 0.961 vdd at ss_cold and moved the outer thresholds the other way, past the array's. A straight-line fit of the winner's NAND delay against the request's inverse slew over the same decisions gives the equivalent of 0.85 vdd. The uncontested NAND delay therefore overstates how late a slow request decides in a near tie. The attempt was reverted after the ss_cold run.
+
+Attempt 2 let the charge to threshold move with the gate voltage u_s of the first step, Q_s = Q_0,s + C_s (u_s - g_s), with C_s taken from the conversions at the two levels of the characterisation transient, which were already simulated. On the slow side of an outer slice the transistors' conversion moves about ten times further with the gate than the staircase current alone gives (falling edge, slice 1, n side, ss_cold: 247 to 236 ps for a 37.5 mV gate step, against 247 to 246 ps from the current), and C_s came out near 23 fF there. It brought the falling kickback part at ss_cold from about ±0.80 to ±0.60 LSB, against ±0.45 to 0.50 LSB between the ramp and the array, and left the gain error without kickback nearly as it was, so the rising edge at ss_cold moved from 0.27 to 0.33 LSB. The SAR codes of the Icarus model and of the Python equations agreed on all 30 comparators at tt, ss_cold and ff_hot. With mismatch it did not hold up: the model bench at ff_hot with three samples (``signoff sim signoff/adc.toml model --corner ff_hot --samples 3``) gave 19.41 dB on the second sample, where format 2 gives 22.85 dB, with a pre-trim sigma of 2.07 LSB and one comparator left outside the trim range. Why that sample fails was not examined. The attempt was not kept, and the parameter files stay at format 2.
+
+Attempt 3 scaled the kickback tables by 14/15 in the Python equations only, because the characterisation transient already holds each slice's own kickback through its own 25 Ω source. It did not help at ss_cold and was not carried into the SystemVerilog model.
+
+The model does not meet 0.2 LSB at ss_cold and ff_hot. The remaining distance is mostly the mutex's decision in a near tie, which neither the half-supply request race nor an uncontested NAND delay gives.

@@ -1,5 +1,6 @@
 """Datasheet curves and budget terms from a signoff run folder: python3 -m flashadc.figures RUN_FOLDER."""
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -12,6 +13,7 @@ from flashadc.measure import LSB, THRESHOLDS
 TONE = 390e6
 AMPLITUDE_LSB = 7.55
 JITTER_BENCH = 1e-12  # s rms, the clock source's
+JITTER_TREE = 0.5e-12  # s rms, the tree's estimate in the SNDR budget
 DOC = Path(__file__).resolve().parent.parent / "doc"
 
 
@@ -53,11 +55,24 @@ def instants(log):
     return rise, fall, skew
 
 
+def vtc_noise_volts(log):
+    """The model bench's .noise estimate at one VTC gate, in V rms."""
+    match = re.findall(r"^VTC noise (\S+) mV rms", Path(log).read_text(), re.MULTILINE)
+    if len(match) != 1:
+        raise ValueError(f"{log}: {len(match)} VTC noise lines, expected one")
+    return float(match[0]) * 1e-3
+
+
 def residuals(log):
     return np.concatenate([numbers(log, "residual rise (LSB)"), numbers(log, "residual fall (LSB)")])
 
 
 # BUDGET TERMS
+def jitter_rms_lsb():
+    jitter = math.hypot(JITTER_BENCH, JITTER_TREE)
+    return 2 * math.pi * TONE * AMPLITUDE_LSB * jitter / math.sqrt(2)
+
+
 def budget(folder):
     """Rms terms in LSB at ss_cold from the trim and skew runs of the folder, one per mismatch sample."""
     spec = Path(folder)
@@ -68,12 +83,19 @@ def budget(folder):
         _, _, skew = instants(sample / "command.log")
         skew_rms = float(np.sqrt(np.mean(skew**2))) * 1e-12
         residual = residuals(trim)
+        noise = vtc_noise_volts(spec / "model" / f"ss_cold_sample_{number}" / "command.log")
         rows.append({
             "sample": int(number),
             "residual_rms_lsb": float(np.sqrt(np.mean(residual**2))),
             "skew_rms_ps": skew_rms * 1e12,
             "skew_error_rms_lsb": measure.skew_error_rms_lsb(skew_rms, TONE, AMPLITUDE_LSB),
+            # the two sides of a VTC pair are independent, so their noise adds in power
+            "noise_rms_lsb": math.sqrt(2) * noise / LSB,
+            "jitter_rms_lsb": jitter_rms_lsb(),
         })
+        terms = [rows[-1][key] for key in ("residual_rms_lsb", "skew_error_rms_lsb", "noise_rms_lsb", "jitter_rms_lsb")]
+        rows[-1]["total_rms_lsb"] = math.sqrt(measure.quantization_rms_lsb(AMPLITUDE_LSB) ** 2 + sum(t * t for t in terms))
+        rows[-1]["budget_sndr_db"] = measure.sndr_budget_db(AMPLITUDE_LSB, terms)
     if not rows:
         raise ValueError(f"{folder}: no skew runs at ss_cold")
     return rows
@@ -126,6 +148,34 @@ def plot_instants(logs, path):
     plt.close(figure)
 
 
+def plot_spectrum(record_path, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from flashadc import model
+
+    record = model.read_record(record_path)
+    voltage = (record.codes - 7.5) * LSB
+    voltage = voltage - voltage.mean()
+    power = np.abs(np.fft.rfft(voltage)) ** 2
+    power[1:] *= 2
+    decibels = 10 * np.log10(power / power.max() + 1e-30)
+    frequency = np.arange(power.size) * measure.SAMPLE_RATE / record.codes.size
+    sndr = measure.sndr_db(record.codes, model.TONE_BINS / record.codes.size * measure.SAMPLE_RATE)
+
+    figure, axis = plt.subplots(figsize=(5.0, 3.0))
+    axis.plot(frequency[1:] / 1e6, decibels[1:], linewidth=0.6)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("power (dB, tone at 0)")
+    axis.set_ylim(-90, 5)
+    axis.set_title(f"{record.codes.size} words, SNDR {sndr:.2f} dB", fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    return sndr
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", help="signoff's spec folder of a converter run (build/signoff/adc/spec)")
@@ -135,6 +185,10 @@ def main(argv=None):
     try:
         plot_linearity(spec / "linearity" / "tt" / "command.log", doc / "ramp_inl_dnl.png")
         plot_instants(sorted(spec.glob("skew/ss_cold_sample_*/command.log")), doc / "sampling_instants.png")
+        records = sorted(spec.glob("model/ss_cold_sample_*/model_record.txt"))
+        if not records:
+            raise ValueError(f"{spec}: no model record at ss_cold")
+        print(f"model spectrum from {records[0]}: sndr {plot_spectrum(records[0], doc / 'model_spectrum.png'):.2f} dB")
         for row in budget(spec):
             print(" ".join(f"{key}={value:.4g}" if isinstance(value, float) else f"{key}={value}"
                            for key, value in row.items()))

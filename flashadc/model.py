@@ -664,8 +664,10 @@ def characterise(setup, netlist_text, notes):
     vtc, buffer, comparator, conversions, tap_times, slews = {}, {}, {}, [], [], {"tap": [], "req": [], "in": []}
     caps, unit = tap_capacitances(setup.corner, netlist_text)
     for k in SLICES:
+        # a leaf can glitch through half supply as the run starts from zero, so edges before the clock's are dropped
         rises = crossings(time, wave[k, "sub"], half, True)
         falls = crossings(time, wave[k, "sub"], half, False)
+        rises, falls = rises[rises > CLOCK_DELAY], falls[falls > CLOCK_DELAY]
         if rises.size < SECOND_LEVEL + 1 or falls.size < SECOND_LEVEL + 1:
             raise spice.SimulationError(f"slice {k}: the sub-clock leaf made {rises.size} rising and {falls.size} "
                                         f"falling edges, {SECOND_LEVEL + 1} of each are needed")

@@ -214,55 +214,99 @@ module adc_model #(
 
   // Every side integrates its current from the leaf edge until it has moved the charge to its buffer's
   // threshold; the comparator then adds each first inverter's tap delay and the earlier input wins.
+  real accumulated[0:59], arrival[0:59], gate_noise[0:59];  // by kind and side
+  int  remaining[0:1];
+
+  // Without noise a static input gives the same arrivals on every edge of a kind, so they are kept and reused
+  // while the input stays at the level they were taken at. The calibration testbench holds each level for
+  // thousands of edges.
+  bit  cache_valid[0:1] = '{1'b0, 1'b0};
+  real cache_vinp[0:1], cache_vinn[0:1];
+  real cache_arrival[0:59];
+  int  cache_steps[0:1];
+
+  task automatic integrate(input int kind, input real tau, input real in_p, input real in_n);
+    real level, vp, vn, position, flow, target;
+    int  index, side, table_index, low;
+
+    // each step takes its input and kickback at its midpoint
+    level = in_p - in_n;
+    vp = in_p + kick_at(kind, 0, level, tau + STEP / 2);
+    vn = in_n + kick_at(kind, 1, level, tau + STEP / 2);
+    for (index = 0; index < 30; index++) begin
+      side = kind * 30 + index;
+      if (arrival[side] < 0.0) begin
+        table_index = side_index(kind, index / 2 + 1, index % 2);
+        position = ((index % 2 == 0 ? vp : vn) + gate_noise[side] - grid_first) / grid_step;
+        if (position < 0.0) position = 0.0;
+        if (position > grid_count - 1) position = grid_count - 1;
+        low = $rtoi(position);
+        if (low > grid_count - 2) low = grid_count - 2;
+        position = position - low;
+        low = table_index * GRID_MAX + low;
+        flow = $exp(log_current[low] * (1.0 - position) + log_current[low + 1] * position);
+        accumulated[side] += flow * STEP * 1e3;  // fC, current in A over STEP ps
+        target = charge[table_index];
+        if (accumulated[side] >= target) begin
+          // the buffer's slope term takes the conversion's mean current, so it moves smoothly with the input
+          arrival[side] = tau + STEP - (accumulated[side] - target) / (flow * 1e3);
+          arrival[side] = arrival[side] * (1.0 + buffer_charge[table_index] / target) + buffer[table_index];
+          remaining[kind]--;
+        end
+      end
+    end
+  endtask
+
   task automatic convert(input int kind);
-    real accumulated[0:29], arrival[0:29], gate_noise[0:29];
-    real tau, level, vp, vn, position, flow, target, race_p, race_n, cap_p;
-    int  remaining, k, index, table_index, low, code, first, second;
+    real tau, first_p, first_n, race_p, race_n, cap_p;
+    int  k, index, code, first, second, steps, replay;
+    bit  reuse, constant;
     logic [15:1] decisions;
 
     for (index = 0; index < 30; index++) begin
-      accumulated[index] = 0.0;
-      arrival[index] = -1.0;
-      gate_noise[index] = NOISE ? noise_vtc * gaussian() : 0.0;
+      accumulated[kind * 30 + index] = 0.0;
+      arrival[kind * 30 + index] = -1.0;
+      gate_noise[kind * 30 + index] = NOISE ? noise_vtc * gaussian() : 0.0;
     end
-    remaining = 30;
+    remaining[kind] = 30;
     tau = 0.0;
-    // each step takes its input and kickback at its midpoint
-    while (remaining > 0 && tau < WINDOW) begin
+    steps = 0;
+    reuse = !NOISE && cache_valid[kind];
+    constant = 1'b1;
+    while ((reuse ? steps < cache_steps[kind] : remaining[kind] > 0) && tau < WINDOW) begin
       #(STEP / 2);
-      level = vinp - vinn;
-      vp = vinp + kick_at(kind, 0, level, tau + STEP / 2);
-      vn = vinn + kick_at(kind, 1, level, tau + STEP / 2);
-      for (index = 0; index < 30; index++) begin
-        if (arrival[index] < 0.0) begin
-          table_index = side_index(kind, index / 2 + 1, index % 2);
-          position = ((index % 2 == 0 ? vp : vn) + gate_noise[index] - grid_first) / grid_step;
-          if (position < 0.0) position = 0.0;
-          if (position > grid_count - 1) position = grid_count - 1;
-          low = $rtoi(position);
-          if (low > grid_count - 2) low = grid_count - 2;
-          position = position - low;
-          low = table_index * GRID_MAX + low;
-          flow = $exp(log_current[low] * (1.0 - position) + log_current[low + 1] * position);
-          accumulated[index] += flow * STEP * 1e3;  // fC, current in A over STEP ps
-          target = charge[table_index];
-          if (accumulated[index] >= target) begin
-            // the buffer's slope term takes the conversion's mean current, so it moves smoothly with the input
-            arrival[index] = tau + STEP - (accumulated[index] - target) / (flow * 1e3);
-            arrival[index] = arrival[index] * (1.0 + buffer_charge[table_index] / target) + buffer[table_index];
-            remaining--;
-          end
-        end
+      if (steps == 0) begin
+        first_p = vinp;
+        first_n = vinn;
       end
+      if (vinp != first_p || vinn != first_n) constant = 1'b0;
+      if (reuse && (vinp != cache_vinp[kind] || vinn != cache_vinn[kind])) begin
+        // the input left the kept level, so catch up on the steps so far at that level and go on live
+        reuse = 1'b0;
+        for (replay = 0; replay < steps; replay++)
+          integrate(kind, replay * STEP, cache_vinp[kind], cache_vinn[kind]);
+      end
+      if (!reuse) integrate(kind, tau, vinp, vinn);
       #(STEP / 2);
       tau += STEP;
+      steps++;
+    end
+
+    if (reuse) begin
+      for (index = 0; index < 30; index++) arrival[kind * 30 + index] = cache_arrival[kind * 30 + index];
+    end else if (!NOISE && constant) begin
+      cache_valid[kind] = 1'b1;
+      cache_vinp[kind] = first_p;
+      cache_vinn[kind] = first_n;
+      cache_steps[kind] = steps;
+      for (index = 0; index < 30; index++) cache_arrival[kind * 30 + index] = arrival[kind * 30 + index];
     end
 
     decisions = (kind == 0) ? q_rise : q_fall;
     for (k = 1; k <= SLICES; k++) begin
       // the falling comparator's in_p comes from the n-side VTC
-      first = (k - 1) * 2 + (kind == 0 ? 0 : 1);
-      second = (k - 1) * 2 + (kind == 0 ? 1 : 0);
+      first = kind * 30 + (k - 1) * 2 + (kind == 0 ? 0 : 1);
+      second = kind * 30 + (k - 1) * 2 + (kind == 0 ? 1 : 0);
       code = (kind == 0) ? trim_rise[5*k-1 -: 5] : trim_fall[5*k-1 -: 5];
       index = comparator_index(kind, k);
       cap_p = tap_cap_p[index] + code * unit_cap;

@@ -26,6 +26,16 @@ def test_budget_terms_follow_the_skew():
     # two channels 20 ps apart, each 10 ps from the mean, at the tone's rms slope
     slope = 2 * math.pi * 390e6 * 7.55 / math.sqrt(2)
     assert row["skew_error_rms_lsb"] == pytest.approx(slope * 10e-12, rel=1e-6)
+    assert row["noise_rms_lsb"] == pytest.approx(math.sqrt(2) * 0.3e-3 / LSB)
+    assert row["budget_sndr_db"] < 25.9
+
+
+def test_missing_noise_line_fails(tmp_path):
+    copy = tmp_path / "spec"
+    shutil.copytree(CASE, copy)
+    (copy / "model" / "ss_cold_sample_1" / "command.log").write_text("sndr_db = 24.5\n")
+    with pytest.raises(ValueError):
+        figures.budget(copy)
 
 
 def test_doubled_skew_doubles_its_term(tmp_path):

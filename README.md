@@ -15,7 +15,7 @@ Full scale is 0.6 Vpp differential at 0.6 V common mode (one LSB is 37.5 mV), fr
 
 ## Results
 
-Figures from the CI rehearsal of 20 December, a clean clone of this project run with `bash .ci/run` with an empty HOME (schematic of the converter, ngspice at 20 ps and reltol 1e-3, fixed seeds). The slice schematic no longer carries its wire allowance, which went when the slice was drawn.
+Figures from the CI rehearsal of 20 December on commit 07d3183, a clean clone of this project run with `bash .ci/run` with an empty HOME (schematic of the converter, ngspice at 20 ps and reltol 1e-3, fixed seeds; the model with its format 2 parameters). The slice schematic no longer carries its wire allowance, which went when the slice was drawn. doc/datasheet.rst gives the same figures with the SNDR budget and the main curves.
 
 | Row (specification) | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -32,8 +32,11 @@ Figures from the CI rehearsal of 20 December, a clean clone of this project run 
 | power, calibration idle | 10 mW | 5.88 mW | tt | met |
 | startup: main-clock cycles | 4 | 0, 1, 0 | tt, ss_cold, ff_hot | met |
 | slice_trim_range, drawn slice (extracted) | 0 decisions | 0, 4, 0 | tt, ss_cold, ff_hot | not met, pending |
-| sndr, sndr_typical, model_inl_agreement | 22 dB, 24.5 dB, 0.2 LSB | no model yet | | pending |
-| calibration and flow rows | | not built | | pending |
+| sndr: model, 390 MHz tone, 3 mismatch samples | 22 dB | 24.65 to 25.25, 23.99 to 24.63, 22.85 to 25.57 dB | tt, ss_cold, ff_hot | met on the model, which understates the outer slices' skew (see below) |
+| sndr_typical (stretch) | 24.5 dB | 24.65 to 25.25 dB | tt | met on the model |
+| model_inl_agreement: model against the transistor ramp | 0.2 LSB | 0.21, 0.43, 0.43 LSB | tt, ss_cold, ff_hot | not met, pending |
+| calibration_errors, calibration_step, calibration_reset | 0, 1 step, 0 | 0, 0, 0 over 12 parameter files | Icarus | met |
+| logic_setup_slack, logic_hold_slack, logic_route_violations | 0 ns, 0 ns, 0 | 0.64 ns, 0.116 ns, 0 | slow and fast Liberty, 5% derate | met |
 
 The worst pre-trim error in those samples is 3.0 LSB (ss_cold, second sample, and ff_hot), and one comparator of the second ff_hot sample ended at a rail code with that sample's residual still 0.12 LSB. The nominal pre-trim errors and the factor g at three corners are in doc/pretrim.rst.
 
@@ -45,7 +48,7 @@ One slice is drawn (layout/slice.py, `make layout`): every transistor and MIM is
 
 The VTC was not changed. Two families of replacement VTC, pulse-gated input windows and matched conversion windows, were compared on one slice at tt, ss_cold and ff_hot, and none kept the skew within 10 ps at every corner together with the falling comparators' factor g and the gain floor (doc/vtc_candidates.rst, with the three recorded attempts in doc/failures.rst). The Pelgrom sum over the slice (doc/mismatch.rst) puts the pre-trim mismatch at 0.42 to 0.92 LSB per comparator, led by the minimum auxiliary inverters and the comparators' input inverters, which agrees with the trim bench's samples. The clock blocks, the output mux and the slice were run at six crossings of the supply, temperature, process and MIM ranges (doc/crossed_corners.rst), and the slice misses its trim range at one of them.
 
-Every figure above comes from the schematic (kit transistors and cap_cmim, plain wire-load estimates), simulated in ngspice. No block is drawn yet and there is no model yet, so no figure comes from an extracted layout or from the model. Rows that are not met are listed, with their reasons, in signoff/pending, which CI prints.
+The transistor figures above come from the schematic (kit transistors and cap_cmim, plain wire-load estimates), simulated in ngspice, and the SNDR and agreement figures from the real-number model (rtl/adc_model.sv, doc/model.rst), whose parameters come from block runs on the same schematic at each corner. No converter figure comes from an extracted layout yet. The model's SNDR meets 22 dB, but its falling comparators sample 60 to 85 ps later than the transistors' at the outer slices, so it carries only part of the sampling_skew miss. The budget with the transistors' skew at ss_cold gives 19.8 to 21.0 dB (doc/datasheet.rst), and that is the figure to design against. The calibration logic (rtl/calibration.sv, doc/calibration.rst) sets all 30 codes in 1380 cycles at 200 MHz, and its codes equal an exhaustive search on the model at every parameter file. Rows that are not met are listed, with their reasons, in signoff/pending, which CI prints.
 
 ## Ports of the top level (cells/adc.spice)
 
@@ -68,12 +71,15 @@ The supplies follow the clock in the port list, ahead of the 150 trim bits, beca
 | benches/ | plain ngspice decks (start-up, power) and block testbenches |
 | flashadc/ | measurements, searches, bench runner and its search controller, sizing and tap tables, single-slice candidate runs, Pelgrom sum, crossed corners (pytest in tests/) |
 | layout/ | the slice's layout script (gdstk, with the kit's PCells through KLayout) |
+| rtl/ | the real-number model (adc_model.sv) with its per-corner parameter files (rtl/params, generated by `make model-params`), and the calibration logic (calibration.sv) |
+| tb/ | the calibration testbench around the model and the calibration reset test, in Icarus |
+| flow/ | the OpenROAD flow script for the calibration logic, with its configuration, constraints and hooks |
 | signoff/ | adc.toml (the converter), slice.toml (the drawn slice), the locked limits and the pending list |
-| doc/ | design review, failure notes, time-step, pre-trim, VTC candidate, mismatch and crossed-corner notes |
+| doc/ | datasheet, design review, failure notes, model and calibration notes, time-step, pre-trim, VTC candidate, mismatch and crossed-corner notes, and the datasheet's plots (generated by `python3 -m flashadc.figures` from a CI run folder) |
 
 ## Tools
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under PDK_ROOT, KLayout (for the kit's PCells), Python 3 with numpy, pytest and gdstk, and `signoff`, the sign-off command installed on these machines. signoff runs every bench at its corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under PDK_ROOT, KLayout (for the kit's PCells), Icarus Verilog 13 (the model and the calibration testbenches), Yosys with read_slang and OpenROAD with the OpenROAD flow scripts under FLOW_HOME (the calibration logic's flow), Python 3 with numpy, pytest and gdstk (matplotlib only for the datasheet's plots), and `signoff`, the sign-off command installed on these machines. signoff runs every bench at its corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ## Use
 
@@ -84,7 +90,7 @@ python3 -m pip install numpy pytest gdstk && make tone CORNER=tt   # main job: t
 bash .ci/run                                                 # tests: installs what it uses, runs pytest, signoff and prints signoff/pending
 ```
 
-`make check` is the test command (pytest, then `signoff run` on signoff/adc.toml and signoff/slice.toml, then the pending list). Other targets: `make tables` (gm/ID and delay tables), `make taps` (fixed threshold imbalance), `make netlist` (top level), `make timestep` (time-step comparison, doc/timestep.rst), `make pretrim` (pre-trim errors at three corners), `make candidates CELLS=folder CORNER=name` (one slice's thresholds, sampling instants, skew and gain with the cell files of a folder in place of the project's), `make pelgrom CORNER=name` (mismatch sum, doc/mismatch.rst) and `make crossed` (block testbenches at crossed corners, doc/crossed_corners.rst).
+`make check` is the test command (pytest, then `signoff run` on signoff/adc.toml and signoff/slice.toml, then the pending list). Other targets: `make tables` (gm/ID and delay tables), `make taps` (fixed threshold imbalance), `make netlist` (top level), `make timestep` (time-step comparison, doc/timestep.rst), `make pretrim` (pre-trim errors at three corners), `make candidates CELLS=folder CORNER=name` (one slice's thresholds, sampling instants, skew and gain with the cell files of a folder in place of the project's), `make pelgrom CORNER=name` (mismatch sum, doc/mismatch.rst), `make crossed` (block testbenches at crossed corners, doc/crossed_corners.rst), `make model CORNER=name` (the model's block runs, trim and 390 MHz tone), `make model-params` (the committed parameter files), `make calibration` (the calibration testbench and reset test) and `make flow` (the calibration logic through OpenROAD).
 
 The trim, skew, tone and linearity benches search trim codes and thresholds through a bench-side controller (flashadc/controller.py). It drives an interactive ngspice over a pipe, halts the array run between sub-clock periods and sets each trim bit's source and each slice's input source for the next step, so that a whole search pays its start-up once. The trim bench is one such run per sample. `python3 -m flashadc.controller_check` compares the controller's codes and thresholds with fresh runs of the array.
 
