@@ -3,7 +3,7 @@ modedge: 4-bit 800 MS/s time-based flash ADC
 
 modedge is a 4-bit flash ADC for the receive path of a short-reach optical link on IHP SG13G2. Fifteen slices sample the differential input on both edges of a 400 MHz sub-clock. Each slice converts its input to time in a pseudo-differential VTC, and a rising-edge and a falling-edge time comparator decide which side came first. A fixed cap_cmim imbalance on each comparator places its threshold, and a 5-bit cap_cmim bank trims it by about ±2 LSB. A divide-by-2 flip-flop, two fan-out-of-2 clock trees, and a 2:1 mux with a retiming latch per slice deliver the 15-bit thermometer word at 800 MS/s. A foreground calibration block at 200 MHz sets the 30 trim codes.
 
-Unless a line says otherwise, the figures below come from one CI run of the project (``bash .ci/run`` on a clean clone, the rehearsal of 20 December on commit 07d3183), with the converter simulated as a schematic in ngspice at 20 ps and reltol 1e-3 and the mismatch samples that signoff seeds itself. The slice is drawn, but the converter benches still simulate its schematic, because the extracted slice misses its trim range at ss_cold (see Open items).
+Unless a line says otherwise, the figures below come from one CI run of the project (``bash .ci/run`` on a clean clone, the rehearsal of 21 December on commit a669a2a), with the converter simulated as a schematic in ngspice at 20 ps and reltol 1e-3 and the mismatch samples that signoff seeds itself. The slice is drawn, but the converter benches still simulate its schematic, because the extracted slice misses its trim range at ss_cold (see Open items).
 
 SNDR budget
 -----------
@@ -35,7 +35,7 @@ The budget is for a 390 MHz tone at -0.5 dBFS (7.55 LSB peak) at the worst corne
      - 0.48 to 0.55
      - 19.8 to 21.0 dB
 
-The model bench gives 23.99 to 24.63 dB at ss_cold over its three mismatch samples (model with parameters from block runs at that corner). The two figures disagree because the model places the falling comparators' sampling instants at the outer slices 60 to 85 ps later than the transistors do (doc/model.rst), so it sees about a quarter of the transistors' skew there. The budget, which takes the skew from the transistors, is the figure to design against. It misses the specification's 22 dB, and the skew term alone carries the miss.
+The model bench gives 23.99 to 24.63 dB at ss_cold over its three mismatch samples (model with parameters from block runs at that corner). The two figures disagree because the model places the falling comparators' sampling instants at the outer slices 60 to 85 ps later than the transistors do (doc/model.rst), so at slices 1 and 15 it sees -15 and -19 ps of skew where single-slice transistor runs without mismatch show -82 and -105 ps. The budget, which takes the skew from the transistors, is the figure to design against. It misses the specification's 22 dB, and the skew term alone carries the miss.
 
 Pins
 ----
@@ -174,7 +174,7 @@ Results
      - 22 dB
      - 24.65 to 25.25
      - 23.99 to 24.63
-     - 22.85 to 25.57
+     - 25.48 to 25.57
      - model
    * - INL agreement with the ramp
      - 0.2 LSB

@@ -94,7 +94,7 @@ Waveforms of the failing trim-range cases at ss_cold show where the half period 
 Model thresholds miss the ramp
 ------------------------------
 
-The model's thresholds lay 0.21, 0.43 and 0.43 LSB from the transistors' ramp transitions at tt, ss_cold and ff_hot (linearity bench, CI rehearsal of 20 December, model with format 2 parameters) against 0.2 LSB. Two causes were found by comparing the model without its kickback term with the array thresholds, and its kickback term with the ramp-to-array distance. The outer thresholds lie 0.3 to 0.7 LSB inside the array's at ss_cold and ff_hot even without kickback, because the request race at half supply does not say when the mutex decides a near tie, and the kickback term is about 1.6 times the transistors' on the falling edge at ss_cold. Three attempts are recorded in doc/model.rst. The best of them, a charge to threshold that moves with the gate voltage, gave 0.20, 0.35 and 0.42 LSB offline but an SNDR of 19.41 dB on one ff_hot mismatch sample, so it was not kept either. The model stays at its first parameter format and the row stays on the pending list.
+The model's thresholds lay 0.21, 0.43 and 0.43 LSB from the transistors' ramp transitions at tt, ss_cold and ff_hot (linearity bench, CI rehearsal of 20 December, model with format 2 parameters) against 0.2 LSB. Two causes were found by comparing the model without its kickback term with the array thresholds, and its kickback term with the ramp-to-array distance. The outer thresholds lie 0.3 to 0.7 LSB inside the array's at ss_cold and ff_hot even without kickback, because the request race at half supply does not say when the mutex decides a near tie, and the kickback term is about 1.6 times the transistors' on the falling edge at ss_cold. Three attempts are recorded in doc/model.rst. The best of them, a charge to threshold that moves with the gate voltage, gave 0.20, 0.35 and 0.42 LSB offline but an SNDR of 19.41 dB on one ff_hot mismatch sample, so it was not kept either. That sample's runs still had the leaf-edge fault described below, so the attempt is to be judged again. The model stays at its first parameter format and the row stays on the pending list.
 
 Model edges shifted by a start-up glitch
 ----------------------------------------

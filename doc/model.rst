@@ -156,7 +156,7 @@ Without the kickback term, the model's pre-trim errors at ss_cold run from -1.80
 Agreement with the ramp
 -----------------------
 
-The linearity bench prints model_inl_error_lsb, the largest distance between the model's static thresholds at the transistors' trim codes and the ramp's transitions, with the ramp's bracket of +-0.0625 LSB beside it. In the CI rehearsal of 20 December on commit 07d3183 it gave 0.21, 0.43 and 0.43 LSB at tt, ss_cold and ff_hot. The rest of this section and the figures under Agreement attempts are offline: the model's equations in Python with a nominal parameter file, at the trim codes, against the ramp transitions and array thresholds that the linearity bench printed in one CI run on the schematic at tt, ss_cold and ff_hot. With the parameter files of format 2 they were 0.21, 0.43 and 0.43 LSB, all three on the falling edge (rising edge 0.08, 0.27 and 0.21 LSB).
+The linearity bench prints model_inl_error_lsb, the largest distance between the model's static thresholds at the transistors' trim codes and the ramp's transitions, with the ramp's bracket of +-0.0625 LSB beside it. In the CI rehearsals of 20 and 21 December (commits 07d3183 and a669a2a) it gave 0.21, 0.43 and 0.43 LSB at tt, ss_cold and ff_hot. The rest of this section and the figures under Agreement attempts are offline: the model's equations in Python with a nominal parameter file, at the trim codes, against the ramp transitions and array thresholds that the linearity bench printed in one CI run on the schematic at tt, ss_cold and ff_hot. With the parameter files of format 2 they were 0.21, 0.43 and 0.43 LSB, all three on the falling edge (rising edge 0.08, 0.27 and 0.21 LSB).
 
 Two terms carry most of that distance:
 
@@ -191,6 +191,26 @@ The model's instants at ss_cold, nominal parameters, code 16, after the sub-cloc
 
 The rising instants agree within about 20 ps. The falling ones do not. The model weighs the input over each side's integration from the leaf's half-supply crossing, while in the circuit the strong PMOS side at the outer thresholds starts pulling up early in the falling clock edge and decides within a few ps of it. The model therefore understates the skew at the outer slices by 60 to 85 ps, and its SNDR does not carry the sampling_skew miss. A model that tracks it needs the pull-up's current against the clock's voltage as well as the input's, which these block runs do not give.
 
+The same comparison at all three corners uses the single-slice runs of the landed VTC in doc/vtc_candidates.rst (slices 1, 8 and 15, trims at 16, no mismatch, schematic) against the model's equations with the nominal parameter files at code 16 (``model.sampling_instant`` in Python). Skew is the falling instant less the rising one, in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model, slices 1, 8, 15
+     - Single-slice run, slices 1, 8, 15
+   * - tt
+     - +6.8, +15.1, +4.9
+     - -1.0, +2.0, -43.0
+   * - ss_cold
+     - -14.6, +33.2, -18.6
+     - -82.0, -5.9, -104.5
+   * - ff_hot
+     - -2.4, +1.0, -21.0
+     - +2.9, -2.9, -21.5
+
+At ff_hot the model follows the transistors within 6 ps. At tt it misses slice 15 by 48 ps, and at ss_cold every slice by 39 to 86 ps, always with the model's falling comparator sampling too late, which is the weak-PMOS case described above.
+
 Agreement attempts
 ------------------
 
@@ -222,7 +242,7 @@ Every figure below is model_inl_error_lsb from the offline check described under
 
 Attempt 1 took the request level at which the mutex decides from the characterisation transient itself, with the NAND outputs saved: the winning request's voltage as its own NAND output falls through half supply, averaged over the 60 decisions. That level came out at 0.961 vdd at ss_cold and moved the outer thresholds the other way, past the array's. A straight-line fit of the winner's NAND delay against the request's inverse slew over the same decisions gives the equivalent of 0.85 vdd. The uncontested NAND delay therefore overstates how late a slow request decides in a near tie. The attempt was reverted after the ss_cold run.
 
-Attempt 2 let the charge to threshold move with the gate voltage u_s of the first step, Q_s = Q_0,s + C_s (u_s - g_s), with C_s taken from the conversions at the two levels of the characterisation transient, which were already simulated. On the slow side of an outer slice the transistors' conversion moves about ten times further with the gate than the staircase current alone gives (falling edge, slice 1, n side, ss_cold: 247 to 236 ps for a 37.5 mV gate step, against 247 to 246 ps from the current), and C_s came out near 23 fF there. It brought the falling kickback part at ss_cold from about ±0.80 to ±0.60 LSB, against ±0.45 to 0.50 LSB between the ramp and the array, and left the gain error without kickback nearly as it was, so the rising edge at ss_cold moved from 0.27 to 0.33 LSB. The SAR codes of the Icarus model and of the Python equations agreed on all 30 comparators at tt, ss_cold and ff_hot. With mismatch it did not hold up: the model bench at ff_hot with three samples (``signoff sim signoff/adc.toml model --corner ff_hot --samples 3``) gave 19.41 dB on the second sample, where format 2 gives 22.85 dB, with a pre-trim sigma of 2.07 LSB and one comparator left outside the trim range. Why that sample fails was not examined. The attempt was not kept, and the parameter files stay at format 2.
+Attempt 2 let the charge to threshold move with the gate voltage u_s of the first step, Q_s = Q_0,s + C_s (u_s - g_s), with C_s taken from the conversions at the two levels of the characterisation transient, which were already simulated. On the slow side of an outer slice the transistors' conversion moves about ten times further with the gate than the staircase current alone gives (falling edge, slice 1, n side, ss_cold: 247 to 236 ps for a 37.5 mV gate step, against 247 to 246 ps from the current), and C_s came out near 23 fF there. It brought the falling kickback part at ss_cold from about ±0.80 to ±0.60 LSB, against ±0.45 to 0.50 LSB between the ramp and the array, and left the gain error without kickback nearly as it was, so the rising edge at ss_cold moved from 0.27 to 0.33 LSB. The SAR codes of the Icarus model and of the Python equations agreed on all 30 comparators at tt, ss_cold and ff_hot. With mismatch it did not hold up: the model bench at ff_hot with three samples (``signoff sim signoff/adc.toml model --corner ff_hot --samples 3``) gave 19.41 dB on the second sample, where format 2 then gave 22.85 dB, with a pre-trim sigma of 2.07 LSB and one comparator left outside the trim range. Those runs still took the sub-clock edges by index and read a start-up glitch in that sample as an edge (doc/failures.rst, Model edges shifted by a start-up glitch), so the attempt was judged on wrong parameters for that sample. It was not kept, and the parameter files stay at format 2; it is the first to try again with the fixed extraction.
 
 Attempt 3 scaled the kickback tables by 14/15 in the Python equations only, because the characterisation transient already holds each slice's own kickback through its own 25 Ω source. It did not help at ss_cold and was not carried into the SystemVerilog model.
 

@@ -15,7 +15,7 @@ Full scale is 0.6 Vpp differential at 0.6 V common mode (one LSB is 37.5 mV), fr
 
 ## Results
 
-Figures from the CI rehearsal of 20 December on commit 07d3183, a clean clone of this project run with `bash .ci/run` with an empty HOME (schematic of the converter, ngspice at 20 ps and reltol 1e-3, fixed seeds; the model with its format 2 parameters). The slice schematic no longer carries its wire allowance, which went when the slice was drawn. doc/datasheet.rst gives the same figures with the SNDR budget and the main curves.
+Figures from the CI rehearsal of 21 December on commit a669a2a, a clean clone of this project run with `bash .ci/run` with an empty HOME (schematic of the converter, ngspice at 20 ps and reltol 1e-3, fixed seeds). The slice schematic no longer carries its wire allowance, which went when the slice was drawn. doc/datasheet.rst gives the same figures with the SNDR budget and the main curves.
 
 | Row (specification) | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ Figures from the CI rehearsal of 20 December on commit 07d3183, a clean clone of
 | power, calibration idle | 10 mW | 5.88 mW | tt | met |
 | startup: main-clock cycles | 4 | 0, 1, 0 | tt, ss_cold, ff_hot | met |
 | slice_trim_range, drawn slice (extracted) | 0 decisions | 0, 4, 0 | tt, ss_cold, ff_hot | not met, pending |
-| sndr: model, 390 MHz tone, 3 mismatch samples | 22 dB | 24.65 to 25.25, 23.99 to 24.63, 22.85 to 25.57 dB | tt, ss_cold, ff_hot | met on the model, which understates the outer slices' skew (see below) |
+| sndr: model, 390 MHz tone, 3 mismatch samples | 22 dB | 24.65 to 25.25, 23.99 to 24.63, 25.48 to 25.57 dB | tt, ss_cold, ff_hot | met on the model, which understates the outer slices' skew (see below) |
 | sndr_typical (stretch) | 24.5 dB | 24.65 to 25.25 dB | tt | met on the model |
 | model_inl_agreement: model against the transistor ramp | 0.2 LSB | 0.21, 0.43, 0.43 LSB | tt, ss_cold, ff_hot | not met, pending |
 | calibration_errors, calibration_step, calibration_reset | 0, 1 step, 0 | 0, 0, 0 over 12 parameter files | Icarus | met |
@@ -96,18 +96,19 @@ The trim, skew, tone and linearity benches search trim codes and thresholds thro
 
 ## CI time
 
-The CI rehearsals of 20 December (`bash .ci/run` on a clean clone with an empty HOME, eight cores) took 46 and 43 minutes. In the first, with nothing else running, that was 2 minutes of pytest, 38 minutes in the converter's spec check, 5 minutes in its planted-fault check and under a minute for the drawn slice's configuration; the second ran beside layout work and took 36 minutes in the spec check. That clone had no shared folder beside it, so its lock check was not applicable. The rehearsal before the search controller took 61 minutes.
+The CI rehearsal of 21 December on commit a669a2a (`bash .ci/run` on a clean clone with an empty HOME, eight cores, every part built) took 45 minutes: 1.5 of pytest, 35 in the converter's spec check, 8 in its three planted-fault checks and under a minute for the drawn slice's configuration. It ended SIGNOFF OPEN on both configurations, with every failure on the pending list. The rehearsal before it, on commit 07d3183, took 73 minutes (58 in the spec check), when the calibration testbench's model integrated every edge even at a static input, and ended SIGNOFF FAIL on the model fault (doc/failures.rst). That clone had no shared folder beside it, so its lock check was not applicable.
 
-signoff runs the benches side by side, so the machine was loaded with 13 to 22 runnable processes, and the wall time of each run below is longer than it would be alone. The core-minutes are priced from each bench's run list at the rates of single runs on an unloaded machine (a 6.4 ns array or whole-converter run takes about 34 s, of which 7 s is model loading), so they are estimates, not measurements.
-
-| Bench | Runs in CI | Wall time of each run in the rehearsal (min) | Priced core-minutes each |
+| Bench | Runs in CI | Wall minutes of each run in the rehearsal | Priced core-minutes each |
 |---|---|---|---|
-| linearity | tt, ss_cold, ff_hot, tt at 1 GHz | 27.5, 27.0, 28.0, 24.1 | about 33 (four ramp segments, SAR and bisection) |
-| trim | ss_cold and ff_hot, 3 samples each | 12.9 to 15.6 | about 5 (one controlled run) |
-| skew | ss_cold, 3 samples | 10.2 to 15.5 | about 5 (one controlled run) |
-| tone | tt, ss_cold, ff_hot | 9.6 to 10.1 | about 11 |
-| startup | tt, ss_cold, ff_hot, and again under the divider fault | 5.4 to 6.7 | about 3.5 |
-| power | tt | 1.5 | about 1.2 |
+| linearity | tt, ss_cold, ff_hot, tt at 1 GHz | 23 to 26 | about 33, plus about 3 for the model's block runs |
+| trim | ss_cold and ff_hot, 3 samples each | 12 to 13 | about 5 (one controlled run) |
+| skew | ss_cold, 3 samples | 6 to 12 | about 5 (one controlled run) |
+| tone | tt, ss_cold, ff_hot | 6 to 7 | about 11 |
+| model | tt, ss_cold, ff_hot, 3 samples each, and again under its planted fault | 1 to 2 | about 3 (block runs on two cores, Icarus, FFT) |
+| calibration | once, and again under its planted fault | under 1 | about 1 (12 parameter files in Icarus) |
+| flow | once | 3 | about 8 (OpenROAD on four cores for 2 minutes) |
+| startup | tt, ss_cold, ff_hot, and again under the divider fault | not read | about 3.5 |
+| power | tt | not read | about 1.2 |
 | slice (drawn) | tt, ss_cold, ff_hot | under 0.5 | under 0.5 |
 
-That is about 230 core-minutes in all. The four whole-converter ramps are now most of it. On two cores the same work would take about two hours, at the 120-minute limit, so the aim of 30 minutes stays on the pending list.
+The wall minutes are read from the times of each run's command files in the rehearsal's run folder, on a machine loaded by the other benches; the deck benches keep no such files, so theirs were not read. The core-minutes are priced from each bench's run list at the rates of single runs on an unloaded machine, so they are estimates, not measurements. signoff runs the benches side by side, and the four whole-converter ramps are the longest single runs.
