@@ -102,10 +102,20 @@ def budget(folder):
 
 
 # PLOTS
-def plot_linearity(log, path):
+def pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def plot_linearity(log, path):
+    plt = pyplot()
 
     found = transitions(log)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.0, 4.2), sharex=True)
@@ -121,15 +131,12 @@ def plot_linearity(log, path):
         axis.grid(alpha=0.3)
         axis.axhline(0, color="black", linewidth=0.5)
     top.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    save(figure, path)
     plt.close(figure)
 
 
 def plot_instants(logs, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     figure, axis = plt.subplots(figsize=(5.0, 3.0))
     for index, log in enumerate(logs):
@@ -143,15 +150,12 @@ def plot_instants(logs, path):
     axis.set_ylabel("sampling instant after edge (ps)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    save(figure, path)
     plt.close(figure)
 
 
 def plot_spectrum(record_path, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
     from flashadc import model
 
     record = model.read_record(record_path)
@@ -170,8 +174,7 @@ def plot_spectrum(record_path, path):
     axis.set_ylim(-90, 5)
     axis.set_title(f"{record.codes.size} words, SNDR {sndr:.2f} dB", fontsize=9)
     axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    save(figure, path)
     plt.close(figure)
     return sndr
 
