@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= /tmp/flashadc_$(CORNER)
 
-.PHONY: check test signoff tone model model-params tables taps netlist layout timestep pretrim crossed pelgrom candidates clean
+.PHONY: check test signoff tone model model-params tables taps taps-drawn netlist layout extracted timestep pretrim crossed pelgrom candidates clean
 
 # TESTS AND SIGN-OFF
 check:
@@ -40,13 +40,22 @@ model-params:
 tables:
 	$(PYTHON) -m flashadc.sizing --run-dir /tmp/run_tables
 
+# the top level's taps are sized on the slice that the converter benches simulate (the schematic);
+# the drawn slice's own, in the middle of the three corners, on its extraction
 taps:
-	$(PYTHON) -m flashadc.taps --run-dir /tmp/flashadc_taps
+	$(PYTHON) -m flashadc.taps --run-dir /tmp/flashadc_taps --corners tt
+
+extracted build/extracted/slice.spice: build/slice.gds
+	signoff extract signoff/slice.toml slice
+
+taps-drawn: build/extracted/slice.spice
+	$(PYTHON) -m flashadc.taps --run-dir /tmp/flashadc_taps_drawn --slice build/extracted/slice.spice \
+	  --table flashadc/tables/threshold_taps_drawn.csv
 
 netlist cells/adc.spice: flashadc/tables/threshold_taps.csv flashadc/toplevel.py
 	$(PYTHON) -m flashadc.toplevel
 
-layout:
+layout build/slice.gds: layout/slice.py layout/pcells.py
 	$(PYTHON) layout/slice.py
 
 # RECORDED SWEEPS

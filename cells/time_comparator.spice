@@ -33,16 +33,28 @@ xfp_n win_p grant_pb vss vss sg13_lv_nmos w=0.3u l=0.13u       $ minimum, holds 
 xfn_p win_n grant_nb grant_pb vdd sg13_lv_pmos w=0.5u l=0.13u  $ matches the p half
 xfn_n win_n grant_nb vss vss sg13_lv_nmos w=0.3u l=0.13u       $ matches the p half
 
+* HOLD LATCH ENABLE
+* The drawn slice's wiring brings the decision to the latch as clk falls at ss_cold. Two inverters
+* keep the window open that much longer, well before the requests withdraw. Each half has its own.
+xes1_n en_set_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u        $ two gates of load
+xes1_p en_set_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u          $ twice the nmos
+xes2_n en_set en_set_b vss vss sg13_lv_nmos w=0.5u l=0.13u     $ two gates of load
+xes2_p en_set en_set_b vdd vdd sg13_lv_pmos w=1u l=0.13u       $ twice the nmos
+xer1_n en_reset_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u      $ matches the set half
+xer1_p en_reset_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u        $ matches the set half
+xer2_n en_reset en_reset_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ matches the set half
+xer2_p en_reset en_reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u   $ matches the set half
+
 * HOLD LATCH
-* set and reset pass only while clk is high, so the latch is shut before the requests withdraw
+* set and reset pass only while the enable is high, so the latch is shut before the requests withdraw
 xls_p1 set_b win_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u         $ minimum, gated set
-xls_p2 set_b clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u           $ minimum, gated set
-xls_n1 set_b win_p ls vss sg13_lv_nmos w=0.5u l=0.13u          $ stacked pair
-xls_n2 ls clk vss vss sg13_lv_nmos w=0.5u l=0.13u              $ stacked pair
+xls_p2 set_b en_set vdd vdd sg13_lv_pmos w=0.3u l=0.13u        $ minimum, gated set
+xls_n1 set_b win_p ls vss sg13_lv_nmos w=1u l=0.13u            $ stacked pair, sets within the window at ss_cold
+xls_n2 ls en_set vss vss sg13_lv_nmos w=1u l=0.13u             $ stacked pair, sets within the window at ss_cold
 xlr_p1 reset_b win_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u       $ minimum, gated reset
-xlr_p2 reset_b clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u         $ minimum, gated reset
-xlr_n1 reset_b win_n lr vss sg13_lv_nmos w=0.5u l=0.13u        $ stacked pair
-xlr_n2 lr clk vss vss sg13_lv_nmos w=0.5u l=0.13u              $ stacked pair
+xlr_p2 reset_b en_reset vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ minimum, gated reset
+xlr_n1 reset_b win_n lr vss sg13_lv_nmos w=1u l=0.13u          $ matches the set pair
+xlr_n2 lr en_reset vss vss sg13_lv_nmos w=1u l=0.13u           $ matches the set pair
 xlq_p1 q set_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u             $ drives the output mux
 xlq_p2 q qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u                $ drives the output mux
 xlq_n1 q set_b lq vss sg13_lv_nmos w=0.5u l=0.13u              $ drives the output mux

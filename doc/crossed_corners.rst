@@ -266,7 +266,7 @@ Every figure below comes from the schematic (kit transistors, plain wire-load ca
 Slice
 -----
 
-The slice's shortest bench is its trim range (flashadc/slicebench.py, the bench of the drawn slice's configuration): one slice with the threshold caps of slices 1, 8 and 15, a static input at V_k, and every comparator read at trim code 0, where it must read 1, and at code 31, where it must read 0. ``python3 -m flashadc.crossed --block slice`` ran it at the six crossings and the three locked corners on the schematic, at 20 ps and reltol 1e-3, about 20 s a run.
+The slice's shortest bench is its trim range (flashadc/slicebench.py, the bench of the drawn slice's configuration): one slice with the threshold caps of slices 1, 8 and 15, a static input at V_k, and every comparator read at trim code 0, where it must read 1, and at code 31, where it must read 0. ``python3 -m flashadc.crossed --block slice`` ran it at the six crossings and the three locked corners on the drawn slice's extracted netlist (fourth drawing, with its own taps from flashadc/tables/threshold_taps_drawn.csv), at 20 ps and reltol 1e-3, about 20 s a run. The schematic run of the earlier slice, before the latch enable was delayed, gave the same verdicts with one wrong decision at ff_hot_mim_wcs.
 
 .. list-table:: slice
    :header-rows: 1
@@ -290,13 +290,13 @@ The slice's shortest bench is its trim range (flashadc/slicebench.py, the bench 
      - 0
      - pass
    * - ff_hot_mim_wcs
-     - 1
+     - 2
      - fail
    * - tt, ss_cold, ff_hot
      - 0
      - pass
 
-At ff transistors, 1.26 V and 85 C with the MIM 10% high (ff_hot_mim_wcs), slice 15's falling comparator still reads 0 at trim code 0, so its threshold lies above the trim range. The falling comparators' factor g is already about 1.2 at ff_hot (doc/pretrim.rst), and the high MIM corner scales the fixed imbalance further. This case is listed in signoff/pending. Its fix is the falling g, which belongs to the next VTC (doc/vtc_candidates.rst).
+At ff transistors, 1.26 V and 85 C with the MIM 10% high (ff_hot_mim_wcs), slice 15's falling comparator still reads 0 at trim code 0 and slice 1's reads 1 at code 31, so both thresholds lie outside the trim range. The falling comparators' factor g is already about 1.2 at ff_hot (doc/pretrim.rst), and the high MIM corner scales the fixed imbalance further. This case is listed in signoff/pending. Its fix is the falling g, which belongs to the next VTC (doc/vtc_candidates.rst).
 
 Findings
 --------

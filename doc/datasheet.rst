@@ -3,7 +3,7 @@ modedge: 4-bit 800 MS/s time-based flash ADC
 
 modedge is a 4-bit flash ADC for the receive path of a short-reach optical link on IHP SG13G2. Fifteen slices sample the differential input on both edges of a 400 MHz sub-clock. Each slice converts its input to time in a pseudo-differential VTC, and a rising-edge and a falling-edge time comparator decide which side came first. A fixed cap_cmim imbalance on each comparator places its threshold, and a 5-bit cap_cmim bank trims it by about ±2 LSB. A divide-by-2 flip-flop, two fan-out-of-2 clock trees, and a 2:1 mux with a retiming latch per slice deliver the 15-bit thermometer word at 800 MS/s. A foreground calibration block at 200 MHz sets the 30 trim codes.
 
-Unless a line says otherwise, the figures below come from one CI run of the project (``bash .ci/run`` on a clean clone, the rehearsal of 21 December on commit a669a2a), with the converter simulated as a schematic in ngspice at 20 ps and reltol 1e-3 and the mismatch samples that signoff seeds itself. The slice is drawn, but the converter benches still simulate its schematic, because the extracted slice misses its trim range at ss_cold (see Open items).
+Unless a line says otherwise, the figures below come from one CI run of the project (``bash .ci/run`` on a clean clone, the rehearsal of 21 December on commit a669a2a), with the converter simulated as a schematic in ngspice at 20 ps and reltol 1e-3 and the mismatch samples that signoff seeds itself. The slice is drawn, but the converter benches still simulate its schematic, because the drawn comparator decides too late near its threshold at ss_cold (see Open items).
 
 SNDR budget
 -----------
@@ -200,7 +200,7 @@ Spectrum of the model at ss_cold, 4096 words of a 390 MHz tone (model bench, fir
 
 .. image:: model_spectrum.png
 
-The drawn slice (layout/slice.py), 46.4 x 159.8 um, with the P and N halves mirrored about the clock spine and the trim MIMs over the comparators. It is DRC-clean and matches its schematic in LVS:
+The drawn slice (layout/slice.py), 46.4 x 169.4 um, with the P and N halves mirrored about the clock spine and the trim MIMs over the comparators. It is DRC-clean, matches its schematic in LVS and meets its trim range at tt, ss_cold and ff_hot as an extracted netlist (``signoff run signoff/slice.toml``):
 
 .. image:: slice_layout.png
 
@@ -246,6 +246,6 @@ Open items
 ----------
 
 - The rise-to-fall skew is 107 to 135 ps at ss_cold against 20 ps. It is a property of the VTC, and three replacement VTCs did not meet it at every corner (doc/vtc_candidates.rst).
-- The extracted slice makes 4 wrong decisions at ss_cold in its trim-range bench, and the converter with the extracted slice gave 78 wrong codes at ss_cold, so every converter figure here is from the slice schematic.
+- The converter with the extracted slice gave 39 wrong codes at ss_cold, because the drawn trim bank is not binary around its middle code and, near its threshold, the drawn comparator's metastability filter passes the decision after the hold latch has shut. Every converter figure here is from the slice schematic.
 - The model's thresholds lie up to 0.43 LSB from the transistors' ramp transitions, and its outer falling sampling instants do not follow the transistors'.
 - signoff/pending lists every open item with its figure and reason.

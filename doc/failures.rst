@@ -91,6 +91,20 @@ The extracted slice was also put into the converter once, outside CI, by giving 
 
 Waveforms of the failing trim-range cases at ss_cold show where the half period goes. For slice 15's falling comparator at code 31 the clock falls at 1.68 ns, the local inverted clock rises 117 ps later, the VTC outputs rise 425 and 620 ps after the clock edge, the tap nodes add 267 and 481 ps, and the requests reach the mutex 18 ps apart. The filter output rises 247 ps after the grant, at 2.92 ns, only 144 ps before the inverted clock falls at 3.06 ns, and the gated reset stage (0.5 um stacked NMOS) does not pull its node down in that time. Slice 1's rising comparator at code 0 misses the same way, with its set node low for only 190 ps before the clock closes the latch. The requests withdraw 460 to 560 ps after the closing edge, so the latch window can end later than it does. Two changes were tried on copies of the extracted netlist at ss_cold: the latch enables taken from a two-inverter delay of the slice clock (0.5/1 um inverters) left 3 wrong decisions, and that delay together with the hold latch's devices at twice their width left 1 (slice 15's rising comparator at code 31, whose requests arrive 5 ps apart, so its threshold sits at the end of the trim range at ss_cold). Neither is in the schematic or the drawing yet, because the row has had its three recorded drawings and waits for the rest of the specification.
 
+Drawn slice, fourth drawing: later latch window and taps on the extracted slice
+-------------------------------------------------------------------------------
+
+The two latch changes went into the schematic and the drawing together. Each half of a comparator takes its latch enable from its own two-inverter delay of the comparator clock (0.5/1 um), and the stacked NMOS of the gated set and reset stages went from 0.5 to 1 um. The drawing puts the four inverters in the first-inverter rows, which were the shortest, so the slice kept its 46.4 um width and grew from 159.8 to 169.4 um in height (7860 um2). With the taps of the schematic, the extracted slice then made 1, 0 and 1 wrong decisions at ss_cold, tt and ff_hot, each at an end of the trim range.
+
+Two causes lay in the taps. The drawing adds 13 to 18 fF of fixed wiring on each tap port and about 7 fF between each tap and its own bank's bottom plates, which raises the VTC's share of the arrival difference, so the outer slices needed 7% (rising) to 25% (falling) more tap units at tt. The extracted requests also pulse once as the run starts from zero, and the tap search counted that pulse as the first decision, so it timed the first real decision instead of the second and did not converge. The search now times the first request edge after one sub-clock period, and for the drawn slice it runs on the extraction (``make taps-drawn``) and takes, for each comparator, the middle of the taps found at tt, ss_cold and ff_hot. The falling taps of slice 1 lie at 54.6, 49.2 and 44.6 units at those corners, so the middle leaves about 5 units to each end of the window instead of 10 at ff_hot. With those taps the extracted slice made no wrong decision at any of the three corners (``signoff run signoff/slice.toml``, SIGNOFF PASS).
+
+Drawn trim bank is not binary
+-----------------------------
+
+With the drawn slice and its taps in the converter (the slice's layout key in signoff/adc.toml, ``signoff sim signoff/adc.toml tone --corner ss_cold --samples 0``), the tone bench gave 39 wrong codes at ss_cold, against 78 before the latch change and none on the schematic. The SAR had set every rising comparator to code 15 and most falling ones to 16. Timing the request race in the slice array at fixed codes (ss_cold, extracted slice, every slice at the same code) showed one cause: a code step around the middle moved the race by 1.3 to 3.0 ps, except the step from 15 to 16, which moved it by 9 to 15 ps. On the schematic the same steps are 3.8 to 4.6 ps. A switched-off bit's bottom plate floats, so its MIM loads the tap through the plate's own parasitic capacitance. In that drawing each bit's bottom-plate net, shared by its units and wired to one switch in a row under the banks, carried 3.7 to 13 fF to ground and to the neighbouring plates and tracks, and that part did not scale with the bit (about 3.7 fF against 1.95 fF of MIM for bit 0). The low bits lost most of their weight, so bit 4 outweighed the four below it by about three units. Removing the bottom plates' capacitance to the supplies, to the other banks or to the other bits of the same bank, one group at a time on copies of the extracted netlist, left a 15-to-16 step of 5 to 17 ps, so no single group was the cause.
+
+A drawing that gave every unit its own 0.15 um switch under its bottom plate, with the drain stacked straight up to the plate and the gate on one of two code lines under each row of units, was tried next. Every unit then carried the same wiring, so a bit weighed its units' count, the switch row went, and the slice shrank to 45.8 x 151.9 um (6951 um2). Its code steps at ss_cold were 3.2 to 4.3 ps from 14 to 17, the middle one included, and with re-sized taps it met its trim range at the three corners (``signoff run signoff/slice.toml``, SIGNOFF PASS). It was not kept, for two reasons. The schematic has to match it in LVS, and 31 switches a bank doubled the run time of the slice array (48.6 s against 24.5 s for one run at ss_cold), which would take CI well past its limit while the converter simulates the schematic. And the converter with that drawing still gave 33 wrong codes at ss_cold (13 on the 390 MHz tone, 20 on the full-scale tone), and its SAR again ended at 15 on every rising comparator. Static runs of the slice array at ss_cold with every slice at one code show the rising comparators of all slices changing their decision between codes 15 and 16, where the taps put their thresholds at codes 14 to 18. The waveforms of slice 8 at ss_cold show where the time goes: the requests arrive 590 ps after the sub-clock edge, the grant falls 120 ps later, and the metastability filter takes 430 to 560 ps to pass it, because its 0.5 um PMOS now drives the 1 um set stage. The set node then falls only 60 ps before the latch enable, so a decision near the threshold is lost and the latch keeps its state. For slice 15 near its threshold the two requests cross together while their taps cross 77 ps apart, and the filter took 1.1 ns. Copies of the extracted netlist with a 1 um filter PMOS and two more enable inverters moved the flips but did not give the pattern of the taps. The decision path of the drawn comparator at ss_cold has to get faster (the filter, and the slow request edges of the loaded taps), and the bank needs wiring that scales with each bit, before the converter can take the drawn slice. The slice keeps its shared-bit bank, and the converter benches simulate the slice schematic with taps sized on it.
+
 Model thresholds miss the ramp
 ------------------------------
 

@@ -55,7 +55,8 @@ Every parameter comes from a fresh run at the corner, through $SIGNOFF_HEADER an
      - same transient, VTC output to mutex input at trim codes 8 and 24 (p side) and the dummy bank (n side), counted from the side's mean output time
    * - C_p, C_n, C_u
      - fF
-     - cap_cmim area and perimeter terms of the corner, at the sizes that cells/adc.spice gives threshold_caps
+     - cap_cmim area and perimeter terms of the corner, at the sizes that cells/adc.spice gives threshold_caps; with an extracted
+       slice, C_p and C_n also take the wiring on its tap ports and C_u the drawn units with their wiring to the tap
    * - k_s, 41 points at 25 ps
      - mV
      - whole converter at -5.5, 0 and +5.5 LSB with the centre codes, input pin less its source

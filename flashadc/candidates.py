@@ -53,7 +53,7 @@ def netlist(folder, cells):
 class Bench:
     """Copies of one slice, each on its own clock and input, one copy per (slice, edge)."""
 
-    def __init__(self, setup, cells, copies, codes=None):
+    def __init__(self, setup, cells, copies, codes=None, table=None):
         self.setup, self.copies = setup, copies
         # under signoff the cells come from its netlist, which may be the extracted slice alone
         self.netlist = setup.netlist if setup.under_signoff else netlist(setup.folder, cells)
@@ -63,8 +63,8 @@ class Bench:
             self.includes.append(spice.ROOT / "cells" / "threshold_caps.spice")
         self.codes = codes or [TRIM_CODE] * len(copies)
         self.period = 2.0 / setup.corner.fclk
-        table = load_taps()
-        self.taps = [table[k] for k, _ in copies]
+        taps = load_taps(table) if table else load_taps()
+        self.taps = [taps[k] for k, _ in copies]
         self.edges = None
         self.count = 0
 

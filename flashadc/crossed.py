@@ -157,7 +157,8 @@ BLOCKS = (
 def slice_trim_range(corner, folder):
     from flashadc import slicebench
     folder.mkdir(parents=True, exist_ok=True)
-    setup = spice.Setup(corner, header(corner), spice.own_netlist(folder), folder, False)
+    # the drawn slice, as its own configuration judges it
+    setup = spice.Setup(corner, header(corner), spice.own_netlist(folder, spice.EXTRACTED), folder, False)
     return {"wrong_decisions": float(len(slicebench.trim_range(setup)))}
 
 

@@ -5,6 +5,7 @@ import sys
 from flashadc import spice
 from flashadc.candidates import Bench
 from flashadc.measure import THRESHOLDS
+from flashadc.taptable import DRAWN
 
 SLICES = (1, 8, 15)
 EDGES = ("rise", "fall")
@@ -32,7 +33,7 @@ def wrong_decisions(reads, cases):
 def trim_range(setup):
     """The wrong decisions of the slice at its corner, as (slice, edge, code, read)."""
     cases = copies()
-    bench = Bench(setup, None, [(k, edge) for k, edge, _ in cases], codes=[code for _, _, code in cases])
+    bench = Bench(setup, None, [(k, edge) for k, edge, _ in cases], codes=[code for _, _, code in cases], table=DRAWN)
     reads = bench.decisions([THRESHOLDS[k - 1] for k, _, _ in cases], "trim_range")
     for (k, edge, code), read in zip(cases, reads):
         print(f"slice {k} {edge} code {code}: reads {read}", flush=True)

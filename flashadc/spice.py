@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("vtc", "trim_bank", "time_comparator", "slice", "threshold_caps",
          "clock_divider", "clock_tree", "output_mux")
+EXTRACTED = ROOT / "build" / "extracted" / "slice.spice"  # signoff extract signoff/slice.toml slice (make extracted)
 TOP = ROOT / "cells" / "adc.spice"  # included by the whole-ADC decks, as signoff lists leaf cells only
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -61,9 +62,15 @@ def own_header(corner):
     ]) + "\n"
 
 
-def own_netlist(folder):
+def own_netlist(folder, slice_netlist=None):
+    """The cells' schematics in one file; with slice_netlist (the extracted slice, `signoff extract`)
+    that netlist stands in for the slice, and its blocks' schematics stay for the model's block runs."""
     text = "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in CELLS
-                   if (ROOT / "cells" / f"{name}.spice").exists())
+                   if (ROOT / "cells" / f"{name}.spice").exists() and not (slice_netlist and name == "slice"))
+    if slice_netlist:
+        if not Path(slice_netlist).is_file():
+            raise RuntimeError(f"extracted slice {slice_netlist} is missing (make extracted)")
+        text = Path(slice_netlist).read_text() + text
     path = Path(folder) / "cells.spice"
     path.write_text(text)
     return path
@@ -78,10 +85,11 @@ class Setup:
     under_signoff: bool
 
 
-def setup(default_corner="tt", folder=None, corner=None):
+def setup(default_corner="tt", folder=None, corner=None, slice_netlist=None):
     """Corner, models and cells from signoff's environment, or the project's own for make targets.
 
     A corner named here wins over CORNER and over signoff's environment (tests that pick their corner).
+    Outside signoff, slice_netlist names the extracted slice to simulate in place of its schematic.
     """
     if corner is None and os.environ.get("SIGNOFF_HEADER"):
         name = os.environ["SIGNOFF_CORNER"]
@@ -104,7 +112,29 @@ def setup(default_corner="tt", folder=None, corner=None):
     corner = CORNERS[name]
     run_folder = Path(folder or f"/tmp/flashadc_{name}")
     run_folder.mkdir(parents=True, exist_ok=True)
-    return Setup(corner, own_header(corner), own_netlist(run_folder), run_folder, False)
+    return Setup(corner, own_header(corner), own_netlist(run_folder, slice_netlist), run_folder, False)
+
+
+# NODES INSIDE A SLICE
+def slice_is_flat(netlist):
+    """True for an extracted slice: a flat subcircuit whose inner nets carry their path joined by '_'."""
+    inside, instances = False, []
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "slice"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX" and words[-1] in ("vtc", "time_comparator"):
+            instances.append(words[0])
+    return not instances
+
+
+def inner_node(instance, path, flat):
+    """Probe name of a net inside a slice instance: xs1.xcomp_rise.req_p, or xs1.xcomp_rise_req_p when flat."""
+    return f"{instance}." + ("_" if flat else ".").join(path)
 
 
 # RUNS

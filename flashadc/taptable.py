@@ -5,15 +5,17 @@ import numpy as np
 from flashadc import spice
 from flashadc.measure import THRESHOLDS
 
-TABLE = spice.ROOT / "flashadc" / "tables" / "threshold_taps.csv"
+TABLE = spice.ROOT / "flashadc" / "tables" / "threshold_taps.csv"  # the top level's, sized on the slice it simulates
+DRAWN = spice.ROOT / "flashadc" / "tables" / "threshold_taps_drawn.csv"  # sized on the extracted slice
 SLICES = range(1, 16)
 
 
-def load():
-    rows = [row for row in csv.reader(line for line in TABLE.read_text().splitlines() if not line.startswith("#"))]
+def load(table=TABLE):
+    """Taps of each slice as (rise, fall) units."""
+    rows = [row for row in csv.reader(line for line in table.read_text().splitlines() if not line.startswith("#"))]
     header, body = rows[0], rows[1:]
     if header[:4] != ["slice", "threshold_mV", "rise_units", "fall_units"] or len(body) != 15:
-        raise ValueError(f"{TABLE} is not a tap table")
+        raise ValueError(f"{table} is not a tap table")
     return {int(row[0]): (float(row[2]), float(row[3])) for row in body}
 
 

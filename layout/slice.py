@@ -83,7 +83,7 @@ BASE_ROLES = ["clk", "x", "vdd", "xb", "clk_b", "out_rise", "vss", "out_fall", "
 ROLES = list(BASE_ROLES)
 for _edge in ("rise", "fall"):
     ROLES += [f"{_edge}.{name}" for name in ("own", "req", "other", "win", "mid", "set_mid", "out", "set", "tap",
-                                              "out_other", "out_mid")]
+                                              "out_other", "out_mid", "enable", "enable_b")]
     ROLES += [f"{_edge}.code{bit}" for bit in range(5)] + [f"{_edge}.b{bit}" for bit in range(5)]
 
 DUMMY_CODES = ["vss", "vss", "vss", "vss", "vdd"]   # code 16
@@ -102,17 +102,19 @@ SPINE_ORDER = ["vdd", "vss", "rise.own", "rise.other", "fall.own", "fall.other",
 # Trunks over the devices, by an offset from the left edge of a device that the net
 # serves. Metal4 is free there, so the tracks of these nets stay between their own devices.
 INNER_TRUNKS = {"x": ("ma_n", -0.3), "xb": ("bf1_n", 0.9), "out_rise": ("br_n", 0.9), "out_fall": ("bf2_n", 0.85),
-                "set": ("l_n1", -0.55), "req": ("l_n1", 0.05), "win": ("l_n2", 0.4)}
+                "set": ("l_n1", -0.55), "req": ("l_n1", 0.05), "win": ("l_n2", 0.4),
+                "enable": ("l_n1", 0.88), "enable_b": ("l_n2", 1.82)}
 
 
 def comparator_side(edge, side):
     """Nets of one side of a time comparator: side p holds the set half of the latch and the trim bank."""
     prefix, other = f"xcomp_{edge}_", "n" if side == "p" else "p"
-    latch = ("set_b", "ls", "q", "qb", "lq") if side == "p" else ("reset_b", "lr", "qb", "q", "lb")
+    latch = ("set_b", "ls", "q", "qb", "lq", "en_set") if side == "p" else ("reset_b", "lr", "qb", "q", "lb", "en_reset")
     nets = {"tap": f"tap_{edge}_{side}", "req": prefix + f"req_{side}", "own": prefix + f"grant_{side}b",
             "other": prefix + f"grant_{other}b", "mid": prefix + f"mid_{side}", "win": prefix + f"win_{side}",
             "set": prefix + latch[0], "set_mid": prefix + latch[1], "out": prefix + latch[2],
-            "out_other": prefix + latch[3], "out_mid": prefix + latch[4]}
+            "out_other": prefix + latch[3], "out_mid": prefix + latch[4],
+            "enable": prefix + latch[5], "enable_b": prefix + latch[5] + "_b"}
     nets = {f"{edge}.{role}": net.replace(f"xcomp_{edge}_q", f"q_{edge}") if net.endswith("_q") else net
             for role, net in nets.items()}
     bank = f"{prefix}xtrim_b" if side == "p" else f"{prefix}xdummy_b"
@@ -146,21 +148,25 @@ def comparator_rows(edge, side):
     output = "p500_130" if side == "p" else "p300_130"
     body_n = [("i1_n", "n1600_130", e + "tap", source, "vss"),
               ("o_n1", "n500_130", e + "out", e + "set", e + "out_mid"),
-              ("o_n2", "n500_130", e + "out_mid", e + "out_other", "vss")]
+              ("o_n2", "n500_130", e + "out_mid", e + "out_other", "vss"),
+              ("d1_n", "n500_130", e + "enable_b", clock, "vss"),
+              ("d2_n", "n500_130", e + "enable", e + "enable_b", "vss")]
     body_p = [("i1_p", "p4000_130", e + "tap", source, "vdd"),
               ("o_p1", output, e + "out", e + "set", "vdd"),
-              ("o_p2", output, e + "out", e + "out_other", "vdd")]
+              ("o_p2", output, e + "out", e + "out_other", "vdd"),
+              ("d1_p", "p1000_130", e + "enable_b", clock, "vdd"),
+              ("d2_p", "p1000_130", e + "enable", e + "enable_b", "vdd")]
 
     # second inverter, gated set and filter beside the NAND pair, whose outputs cross the spine
     mutex_n = [("i2_n", "n500_130", e + "req", e + "tap", "vss"),
-               ("l_n1", "n500_130", e + "set", e + "win", e + "set_mid"),
-               ("l_n2", "n500_130", e + "set_mid", clock, "vss"),
+               ("l_n1", "n1000_130", e + "set", e + "win", e + "set_mid"),
+               ("l_n2", "n1000_130", e + "set_mid", e + "enable", "vss"),
                ("f_n", "n300_130", e + "win", e + "own", "vss"),
                ("a4", "n1000_130", e + "mid", e + "other", "vss"),
                ("a3", "n1000_130", e + "own", e + "req", e + "mid")]
     mutex_p = [("i2_p", "p1500_130", e + "req", e + "tap", "vdd"),
                ("l_p1", "p300_130", e + "set", e + "win", "vdd"),
-               ("l_p2", "p300_130", e + "set", clock, "vdd"),
+               ("l_p2", "p300_130", e + "set", e + "enable", "vdd"),
                ("f_p", "p500_130", e + "win", e + "own", e + "other"),
                ("a2", "p500_130", e + "own", e + "other", "vdd"),
                ("a1", "p500_130", e + "own", e + "req", "vdd")]

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from flashadc import bench, measure, model
+from flashadc import bench, measure, model, pelgrom, spice
 from flashadc.measure import LSB
 
 NOMINAL = model.PARAMS / "tt_nominal.txt"
@@ -157,3 +157,82 @@ def test_icarus_sar_matches_the_equations(tmp_path):
     assert agree >= 28, (codes, expected)
     record = model.read_record(record_path, 64)
     assert record.codes.min() <= 1 and record.codes.max() >= 14
+
+
+# BLOCK-RUN CELLS
+BLOCKS = """.subckt vtc in clk out_rise out_fall vdd vss
+xpd x in vss vss sg13_lv_nmos w=1u l=0.13u
+xbuffer out_rise x vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends
+.subckt time_comparator in_p in_n clk code_0 code_1 code_2 code_3 code_4 tap_p tap_n q vdd vss
+xi2p_n req_p tap_p vss vss sg13_lv_nmos w=0.5u l=0.13u
+xi2n_n req_n tap_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends
+"""
+
+FLAT_SLICE = """* slice, extracted
+.subckt slice inp inn clk tap_rise_p tap_rise_n tap_fall_p tap_fall_n vdd vss
+X0 xvtc_p_x inp vss vss sg13_lv_nmos w=1u l=0.13u
+X1 xvtc_n_x inn vss vss sg13_lv_nmos w=1u l=0.13u
+X2 xcomp_rise_req_p tap_rise_p vss vss sg13_lv_nmos w=0.5u l=0.13u
+X3 xcomp_rise_req_n tap_rise_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+X4 xcomp_fall_req_p tap_fall_p vss vss sg13_lv_nmos w=0.5u l=0.13u
+X5 xcomp_fall_req_n tap_fall_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+X6 tap_rise_p xcomp_rise_xtrim_b0 cap_cmim l=1u w=1u
+X7 tap_rise_n xcomp_rise_xdummy_b0 cap_cmim l=1u w=1u
+X8 tap_fall_p xcomp_fall_xtrim_b0 cap_cmim l=1u w=2u
+X9 xcomp_fall_xdummy_b0 tap_fall_n cap_cmim l=1u w=1u m=2
+Cw0 tap_rise_p vss 1.5f
+Cw1 tap_rise_p tap_rise_n 2.5e-16
+Cw2 xcomp_rise_xtrim_b0 tap_rise_p 0.5f
+Cw3 clk tap_fall_n 2e-16
+Cw4 xvtc_p_x vss 3f
+Cw5 tap_fall_n tap_fall_n 9f
+.ends slice
+"""
+
+
+def test_flat_slice_brings_out_the_x_nets(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(FLAT_SLICE + BLOCKS)
+    assert spice.slice_is_flat(path)
+    cells = pelgrom.read_cells(model.probe_cells(path.read_text(), True))
+    probe = cells["model_slice"]
+    assert probe.ports[-2:] == ["xvtc_p_x", "xvtc_n_x"]
+    assert probe.lines == pelgrom.read_cells(FLAT_SLICE)["slice"].lines
+    assert cells["model_vtc"].ports[-1] == "x"
+
+
+def test_schematic_slice_swaps_its_vtcs():
+    text, _ = pelgrom.cell_text()
+    assert not spice.slice_is_flat(spice.ROOT / "cells" / "slice.spice")
+    probe = pelgrom.read_cells(model.probe_cells(text, False))["model_slice"]
+    assert probe.ports[-2:] == ["x_p", "x_n"]
+    assert sum(line.endswith("model_vtc") for line in probe.lines) == 2
+
+
+@pytest.mark.parametrize("net", ["xvtc_n_x", "xcomp_fall_req_p"])
+def test_flat_slice_without_a_probed_net_raises(net):
+    text = FLAT_SLICE.replace(net, "renamed") + BLOCKS
+    with pytest.raises(ValueError, match=net):
+        model.probe_cells(text, True)
+
+
+def test_missing_vtc_schematic_raises():
+    with pytest.raises(ValueError, match="vtc"):
+        model.probe_cells(FLAT_SLICE + BLOCKS.split(".ends", 1)[1], True)
+
+
+def test_tap_wiring_sums_the_c_elements():
+    wiring = {tap: tuple(value * 1e15 for value in pair) for tap, pair in model.slice_wiring(FLAT_SLICE).items()}
+    assert wiring["tap_rise_p"] == pytest.approx((1.75, 0.5))
+    assert wiring["tap_rise_n"] == pytest.approx((0.25, 0.0))
+    assert wiring["tap_fall_p"] == (0.0, 0.0)
+    assert wiring["tap_fall_n"] == pytest.approx((0.2, 0.0))
+
+
+def test_drawn_unit_adds_the_bank_wiring():
+    # 1 fF/um2 and no perimeter term: 1 + 1 + 2 + 2 fF drawn, 0.5 fF of wiring, four banks of 31 units
+    wiring = {tap: bank for tap, (_, bank) in model.slice_wiring(FLAT_SLICE).items()}
+    unit = model.drawn_unit(FLAT_SLICE, (1e-15, 0.0), wiring)
+    assert unit * 1e15 == pytest.approx(6.5 / (4 * model.TRIM_UNITS))

@@ -8,6 +8,7 @@ from flashadc import bench, spice
 from flashadc.measure import LSB, THRESHOLDS
 
 CENTRE = [(16, 16)] * 15
+ENABLE_TRAIL = 200e-12  # s, latch enable delay and the set stage's flip at tt, with margin
 
 
 def array(setup, name, levels, trims):
@@ -72,8 +73,10 @@ def test_each_decision_changes_only_after_its_own_edge(runs):
         changes = np.flatnonzero(level[1:] != level[:-1]) + 1
         changes = changes[time[changes] > 1.0e-9]
         assert changes.size >= 1, f"column {column} never changed"
-        # rising comparators move while the sub-clock is high, falling ones while it is low
-        own = clock[changes] if column <= 15 else ~clock[changes]
+        # rising comparators move while the sub-clock is high, falling ones while it is low; the hold
+        # latch's enable trails the clock by two inverters, so a flip begun in the window may end just after
+        late = np.searchsorted(time, time[changes] - ENABLE_TRAIL)
+        own = clock[changes] | clock[late] if column <= 15 else ~clock[changes] | ~clock[late]
         assert np.all(own), f"column {column} changed outside its own half period at {time[changes][~own]}"
 
 

@@ -31,7 +31,7 @@ Figures from the CI rehearsal of 21 December on commit a669a2a, a clean clone of
 | sampling_skew, 3 mismatch samples | 20 ps | 107 to 135 ps | ss_cold | not met after three VTC attempts, pending |
 | power, calibration idle | 10 mW | 5.88 mW | tt | met |
 | startup: main-clock cycles | 4 | 0, 1, 0 | tt, ss_cold, ff_hot | met |
-| slice_trim_range, drawn slice (extracted) | 0 decisions | 0, 4, 0 | tt, ss_cold, ff_hot | not met, pending |
+| slice_trim_range, drawn slice (extracted) | 0 decisions | 0, 0, 0 | tt, ss_cold, ff_hot | met (signoff run signoff/slice.toml, fourth drawing) |
 | sndr: model, 390 MHz tone, 3 mismatch samples | 22 dB | 24.65 to 25.25, 23.99 to 24.63, 25.48 to 25.57 dB | tt, ss_cold, ff_hot | met on the model, which understates the outer slices' skew (see below) |
 | sndr_typical (stretch) | 24.5 dB | 24.65 to 25.25 dB | tt | met on the model |
 | model_inl_agreement: model against the transistor ramp | 0.2 LSB | 0.21, 0.43, 0.43 LSB | tt, ss_cold, ff_hot | not met, pending |
@@ -42,7 +42,7 @@ The worst pre-trim error in those samples is 3.0 LSB (ss_cold, second sample, an
 
 The linearity bench also bisects the slice-array thresholds at the same trims. The ramp's transitions lay up to 0.29 LSB (tt), 0.50 LSB (ss_cold), 0.40 LSB (ff_hot) and 0.29 LSB (tt with a 1 GHz clock) from them. In the earlier rehearsal with the wire allowance they lay 0.27, 0.45 and 0.38 LSB away, compressed towards zero on the rising edge at every corner, by up to 5% of the threshold at the outer slices, and spread outwards on the falling edge at ss_cold by up to 6%. The whole converter shares one input node and one 25 ohm source among fifteen slices, where the array gives each slice its own, so VTC kickback is the first suspect. The model comparison will have to carry this difference.
 
-One slice is drawn (layout/slice.py, `make layout`): every transistor and MIM is a kit PCell made by KLayout, placed and wired by gdstk, with the P and N halves mirrored about the clock spine and the inputs on the outer edges. signoff/slice.toml judges it alone. The drawing is DRC-clean, matches the schematic in LVS, and its swapped-input fault is caught, but the extracted slice still misses its trim range at ss_cold (0, 4 and 0 wrong decisions at tt, ss_cold and ff_hot, from signoff run signoff/slice.toml on the second drawing) because its wiring slows the decision path by about 0.6 ns (doc/failures.rst). Until the next drawing passes, the converter benches simulate the slice schematic, whose wire allowance went when the slice was drawn.
+One slice is drawn (layout/slice.py, `make layout`): every transistor and MIM is a kit PCell made by KLayout, placed and wired by gdstk, with the P and N halves mirrored about the clock spine and the inputs on the outer edges. signoff/slice.toml judges it alone. The drawing is DRC-clean, matches the schematic in LVS, and its swapped-input fault is caught. The extracted netlist meets the trim range at tt, ss_cold and ff_hot (signoff run signoff/slice.toml, SIGNOFF PASS), with each comparator's hold latch open two inverter delays past its clock edge and the drawn slice's own taps, sized on its extraction in the middle of the three corners (flashadc/tables/threshold_taps_drawn.csv, `make taps-drawn`). In the converter the drawn slice still fails at ss_cold, where its trim bank is not binary around the middle code and its metastability filter passes a near-threshold decision after the latch has shut (doc/failures.rst). Until both are mended, the converter benches simulate the slice schematic with taps sized on it (flashadc/tables/threshold_taps.csv, `make taps`).
 
 ![Slice layout](doc/slice_layout.png)
 
@@ -90,7 +90,7 @@ python3 -m pip install numpy pytest gdstk && make tone CORNER=tt   # main job: t
 bash .ci/run                                                 # tests: installs what it uses, runs pytest, signoff and prints signoff/pending
 ```
 
-`make check` is the test command (pytest, then `signoff run` on signoff/adc.toml and signoff/slice.toml, then the pending list). Other targets: `make tables` (gm/ID and delay tables), `make taps` (fixed threshold imbalance), `make netlist` (top level), `make timestep` (time-step comparison, doc/timestep.rst), `make pretrim` (pre-trim errors at three corners), `make candidates CELLS=folder CORNER=name` (one slice's thresholds, sampling instants, skew and gain with the cell files of a folder in place of the project's), `make pelgrom CORNER=name` (mismatch sum, doc/mismatch.rst), `make crossed` (block testbenches at crossed corners, doc/crossed_corners.rst), `make model CORNER=name` (the model's block runs, trim and 390 MHz tone), `make model-params` (the committed parameter files), `make calibration` (the calibration testbench and reset test) and `make flow` (the calibration logic through OpenROAD).
+`make check` is the test command (pytest, then `signoff run` on signoff/adc.toml and signoff/slice.toml, then the pending list). Other targets: `make tables` (gm/ID and delay tables), `make taps` (fixed threshold imbalance of the top level), `make taps-drawn` (the drawn slice's, on its extraction), `make netlist` (top level), `make timestep` (time-step comparison, doc/timestep.rst), `make pretrim` (pre-trim errors at three corners), `make candidates CELLS=folder CORNER=name` (one slice's thresholds, sampling instants, skew and gain with the cell files of a folder in place of the project's), `make pelgrom CORNER=name` (mismatch sum, doc/mismatch.rst), `make crossed` (block testbenches at crossed corners, doc/crossed_corners.rst), `make model CORNER=name` (the model's block runs, trim and 390 MHz tone), `make model-params` (the committed parameter files), `make calibration` (the calibration testbench and reset test) and `make flow` (the calibration logic through OpenROAD).
 
 The trim, skew, tone and linearity benches search trim codes and thresholds through a bench-side controller (flashadc/controller.py). It drives an interactive ngspice over a pipe, halts the array run between sub-clock periods and sets each trim bit's source and each slice's input source for the next step, so that a whole search pays its start-up once. The trim bench is one such run per sample. `python3 -m flashadc.controller_check` compares the controller's codes and thresholds with fresh runs of the array.
 
