@@ -13,6 +13,7 @@ from flashadc.bench import spice_continued, trim_nodes
 from flashadc.measure import LSB, THRESHOLDS
 from flashadc.search import bisect_thresholds
 from flashadc.taps import load as load_taps
+from flashadc.taptable import TABLE
 
 SLICES = (1, 8, 15)
 EDGES = ("rise", "fall")
@@ -53,7 +54,7 @@ def netlist(folder, cells):
 class Bench:
     """Copies of one slice, each on its own clock and input, one copy per (slice, edge)."""
 
-    def __init__(self, setup, cells, copies, codes=None, table=None):
+    def __init__(self, setup, cells, copies, codes=None, table=TABLE):
         self.setup, self.copies = setup, copies
         # under signoff the cells come from its netlist, which may be the extracted slice alone
         self.netlist = setup.netlist if setup.under_signoff else netlist(setup.folder, cells)
@@ -63,7 +64,7 @@ class Bench:
             self.includes.append(spice.ROOT / "cells" / "threshold_caps.spice")
         self.codes = codes or [TRIM_CODE] * len(copies)
         self.period = 2.0 / setup.corner.fclk
-        taps = load_taps(table) if table else load_taps()
+        taps = load_taps(table)
         self.taps = [taps[k] for k, _ in copies]
         self.edges = None
         self.count = 0

@@ -394,8 +394,8 @@ def probe_cells(netlist_text, flat):
     # flat slice
     if flat:
         nets = {word for line in slice_cell.lines for word in pelgrom.tokens(line)[1:]}
-        probes = ["_".join((VTC_INSTANCES[side], "x")) for side in SIDES]
-        needed = probes + [f"{COMPARATOR_INSTANCES[edge]}_req_{side}" for edge in EDGES for side in SIDES]
+        probes = [spice.flat_net((VTC_INSTANCES[side], "x")) for side in SIDES]
+        needed = probes + [spice.flat_net((COMPARATOR_INSTANCES[edge], f"req_{side}")) for edge in EDGES for side in SIDES]
         missing = [net for net in needed if net not in nets]
         if missing:
             raise ValueError(f"the flat slice has no net {', '.join(missing)}")
@@ -492,18 +492,15 @@ def bank_units(slice_cell):
     return units
 
 
-def slice_wiring(netlist_text):
+def slice_wiring(slice_cell, units):
     """Wiring capacitance (F) on each tap port of the extracted slice, as (fixed, bank).
 
     Every C element from the tap to another net counts. Those to the bottom plates of the tap's own
-    bank are kept apart, because they sit beside the units' MIM devices and switch with them.
+    bank units are kept apart, because they sit beside the units' MIM devices and switch with them.
     """
-    cells = pelgrom.read_cells(netlist_text, "cell netlist")
-    if "slice" not in cells:
-        raise ValueError("no subcircuit slice in the cell netlist")
-    plates = {tap: {net for net, _ in found} for tap, found in bank_units(cells["slice"]).items()}
+    plates = {tap: {net for net, _ in found} for tap, found in units.items()}
     found = {tap: [0.0, 0.0] for tap in TAP_PORTS}
-    for line in cells["slice"].lines:
+    for line in slice_cell.lines:
         if not line.startswith("c"):
             continue
         positional, parameters = pelgrom.split_parameters(pelgrom.tokens(line))
@@ -517,12 +514,11 @@ def slice_wiring(netlist_text):
     return {tap: tuple(values) for tap, values in found.items()}
 
 
-def drawn_unit(netlist_text, corner_model, bank_wiring):
+def drawn_unit(units, corner_model, bank_wiring):
     """One trim unit (F) of the extracted slice: each bank's drawn MIM devices with their wiring to the
     tap, over the bank's units, averaged over the four banks."""
-    slice_cell = pelgrom.read_cells(netlist_text, "cell netlist")["slice"]
     drawn = dict.fromkeys(TAP_PORTS, 0.0)
-    for tap, found in bank_units(slice_cell).items():
+    for tap, found in units.items():
         for _, instance in found:
             width, length = (pelgrom.evaluate(instance.parameters[name]) * 1e6 for name in ("w", "l"))
             multiplier = pelgrom.evaluate(instance.parameters.get("m", "1"))
@@ -533,14 +529,15 @@ def drawn_unit(netlist_text, corner_model, bank_wiring):
 def tap_capacitances(corner, netlist_text, flat=False):
     """Fixed capacitance (F) on each comparator's in_p and in_n taps, one trim unit, and the extracted
     slice's fixed wiring on each tap port (zero for the schematic)."""
-    side, base, trim_side, _ = cell_sizes(netlist_text)
+    side, base, trim_side, cells = cell_sizes(netlist_text)
     corner_model = mim_model(corner)
     unit = mim(*trim_side, corner_model)
     wiring = dict.fromkeys(TAP_PORTS, 0.0)
     if flat:
-        found = slice_wiring(netlist_text)
+        units = bank_units(cells["slice"])
+        found = slice_wiring(cells["slice"], units)
         wiring = {tap: fixed for tap, (fixed, _) in found.items()}
-        unit = drawn_unit(netlist_text, corner_model, {tap: bank for tap, (_, bank) in found.items()})
+        unit = drawn_unit(units, corner_model, {tap: bank for tap, (_, bank) in found.items()})
 
     def square(units):
         length = side * math.sqrt(base + units)

@@ -132,9 +132,14 @@ def slice_is_flat(netlist):
     return not instances
 
 
+def flat_net(path):
+    """Name of a schematic net in the extracted slice: xcomp_rise/req_p becomes xcomp_rise_req_p."""
+    return "_".join(path)
+
+
 def inner_node(instance, path, flat):
     """Probe name of a net inside a slice instance: xs1.xcomp_rise.req_p, or xs1.xcomp_rise_req_p when flat."""
-    return f"{instance}." + ("_" if flat else ".").join(path)
+    return f"{instance}." + (flat_net(path) if flat else ".".join(path))
 
 
 # RUNS

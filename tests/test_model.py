@@ -224,7 +224,9 @@ def test_missing_vtc_schematic_raises():
 
 
 def test_tap_wiring_sums_the_c_elements():
-    wiring = {tap: tuple(value * 1e15 for value in pair) for tap, pair in model.slice_wiring(FLAT_SLICE).items()}
+    cell = pelgrom.read_cells(FLAT_SLICE)["slice"]
+    found = model.slice_wiring(cell, model.bank_units(cell))
+    wiring = {tap: tuple(value * 1e15 for value in pair) for tap, pair in found.items()}
     assert wiring["tap_rise_p"] == pytest.approx((1.75, 0.5))
     assert wiring["tap_rise_n"] == pytest.approx((0.25, 0.0))
     assert wiring["tap_fall_p"] == (0.0, 0.0)
@@ -233,6 +235,8 @@ def test_tap_wiring_sums_the_c_elements():
 
 def test_drawn_unit_adds_the_bank_wiring():
     # 1 fF/um2 and no perimeter term: 1 + 1 + 2 + 2 fF drawn, 0.5 fF of wiring, four banks of 31 units
-    wiring = {tap: bank for tap, (_, bank) in model.slice_wiring(FLAT_SLICE).items()}
-    unit = model.drawn_unit(FLAT_SLICE, (1e-15, 0.0), wiring)
+    cell = pelgrom.read_cells(FLAT_SLICE)["slice"]
+    units = model.bank_units(cell)
+    wiring = {tap: bank for tap, (_, bank) in model.slice_wiring(cell, units).items()}
+    unit = model.drawn_unit(units, (1e-15, 0.0), wiring)
     assert unit * 1e15 == pytest.approx(6.5 / (4 * model.TRIM_UNITS))
