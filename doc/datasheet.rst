@@ -3,7 +3,7 @@ modedge: 4-bit 800 MS/s time-based flash ADC
 
 modedge is a 4-bit flash ADC for the receive path of a short-reach optical link on IHP SG13G2. Fifteen slices sample the differential input on both edges of a 400 MHz sub-clock. Each slice converts its input to time in a pseudo-differential VTC, and a rising-edge and a falling-edge time comparator decide which side came first. A fixed cap_cmim imbalance on each comparator places its threshold, and a 5-bit cap_cmim bank trims it by about ±2 LSB. A divide-by-2 flip-flop, two fan-out-of-2 clock trees, and a 2:1 mux with a retiming latch per slice deliver the 15-bit thermometer word at 800 MS/s. A foreground calibration block at 200 MHz sets the 30 trim codes.
 
-Unless a line says otherwise, the figures below come from one CI run of the project (``bash .ci/run`` on a clean clone, the rehearsal of 21 December on commit 2a89b00), with the converter simulated as a schematic in ngspice at 20 ps and reltol 1e-3 and the mismatch samples that signoff seeds itself. The slice is drawn, but the converter benches still simulate its schematic, because the drawn comparator decides too late near its threshold at ss_cold (see Open items).
+Unless a line says otherwise, the figures below come from one CI run of the project (``bash .ci/run`` on a clean clone, the rehearsal of 21 December on commit 1ab8317), with the converter simulated as a schematic in ngspice at 20 ps and reltol 1e-3 and the mismatch samples that signoff seeds itself. The slice is drawn, but the converter benches still simulate its schematic, because the drawn comparator decides too late near its threshold at ss_cold (see Open items).
 
 SNDR budget
 -----------
@@ -20,11 +20,11 @@ The budget is for a 390 MHz tone at -0.5 dBFS (7.55 LSB peak) at the worst corne
      - 0.272
      - ideal 4-bit quantizer at this amplitude (measure.quantization_rms_lsb), 25.9 dB alone
    * - residual threshold error after trim
-     - 0.048 to 0.063
+     - 0.055 to 0.059
      - trim bench, ss_cold, three mismatch samples, rms over the 30 comparators (schematic)
    * - rise-to-fall sampling skew
-     - 0.40 to 0.47
-     - skew bench, ss_cold, three mismatch samples, rms skew over the slices of 61 to 72 ps (schematic)
+     - 0.40 to 0.48
+     - skew bench, ss_cold, three mismatch samples, rms skew over the slices of 61 to 73 ps (schematic)
    * - VTC and comparator noise
      - 0.011
      - .noise estimate of the model bench at ss_cold, 0.30 mV rms at a VTC gate; ngspice has no periodic noise analysis, so this is an estimate
@@ -33,9 +33,9 @@ The budget is for a 390 MHz tone at -0.5 dBFS (7.55 LSB peak) at the worst corne
      - 1 ps rms of the clock source and 0.5 ps rms for the tree, the tree part an estimate that was not simulated
    * - total
      - 0.49 to 0.55
-     - 19.8 to 20.8 dB
+     - 19.7 to 20.8 dB
 
-The model bench gives 24.21 to 24.76 dB at ss_cold over its three mismatch samples (model with parameters from block runs at that corner). The two figures disagree because the model places the falling comparators' sampling instants at the outer slices 60 to 85 ps later than the transistors do (doc/model.rst), so at slices 1 and 15 it sees -15 and -19 ps of skew where single-slice transistor runs without mismatch show -82 and -105 ps. The budget, which takes the skew from the transistors, is the figure to design against. It misses the specification's 22 dB, and the skew term alone carries the miss.
+The model bench gives 24.11 to 24.60 dB at ss_cold over its three mismatch samples (model with parameters from block runs at that corner). The two figures disagree because the model places the falling comparators' sampling instants at the outer slices 60 to 85 ps later than the transistors do (doc/model.rst), so at slices 1 and 15 it sees -15 and -19 ps of skew where single-slice transistor runs without mismatch show -82 and -105 ps. The budget, which takes the skew from the transistors, is the figure to design against. It misses the specification's 22 dB, and the skew term alone carries the miss.
 
 Pins
 ----
@@ -131,8 +131,8 @@ Results
    * - INL, worse edge
      - 0.75 LSB
      - 0.33
-     - 0.64
-     - 0.41
+     - 0.39
+     - 0.46
      - transistors
    * - missing codes with a 1 GHz clock (stretch)
      - 0
@@ -143,24 +143,24 @@ Results
    * - residual threshold error after trim, 3 samples
      - 0.25 LSB
      - 
-     - 0.12 to 0.14
-     - 0.084 to 0.14
+     - 0.12 to 0.16
+     - 0.084 to 0.12
      - transistors
    * - pre-trim threshold sigma, 3 samples
      - reported
      - 
-     - 0.54 to 0.85
-     - 0.83 to 1.01
+     - 0.58 to 0.89
+     - 0.88 to 1.06
      - transistors
    * - rise-to-fall sampling skew, 3 samples
      - 20 ps
      - 
-     - 117 to 135 (not met)
+     - 114 to 131 (not met)
      - 
      - transistors
    * - power, calibration idle
      - 10 mW
-     - 6.27
+     - 6.28
      - 
      - 
      - transistors
@@ -172,15 +172,15 @@ Results
      - transistors
    * - SNDR at 390 MHz, -0.5 dBFS, 3 samples
      - 22 dB
-     - 24.70 to 25.29
-     - 24.21 to 24.76
-     - 25.49 to 25.59
+     - 24.79 to 25.17
+     - 24.11 to 24.60
+     - 25.37 to 25.64
      - model
    * - INL agreement with the ramp
      - 0.2 LSB
-     - 0.16
-     - 0.34 (not met)
-     - 0.48 (not met)
+     - 0.18
+     - 0.40 (not met)
+     - 0.46 (not met)
      - model against transistors
 
 The skew row is not met. The model's INL agreement is not met either, and both are on the pending list with these figures.
@@ -240,12 +240,12 @@ The calibration block walks the 30 comparators and runs a five-step SAR on each,
      - 39 uW
      - flow's power report
 
-Between calibrations the block gates its own clock. Its idle power is 39 uW at the fast corner from the flow's power report (a toggling clock pin, the gate's latch held closed, leakage included), which adds 0.04 mW to the converter's 6.27 mW at tt.
+Between calibrations the block gates its own clock. Its idle power is 39 uW at the fast corner from the flow's power report (a toggling clock pin, the gate's latch held closed, leakage included), which adds 0.04 mW to the converter's 6.28 mW at tt.
 
 Open items
 ----------
 
-- The rise-to-fall skew is 117 to 135 ps at ss_cold against 20 ps. It is a property of the VTC, and three replacement VTCs did not meet it at every corner (doc/vtc_candidates.rst).
+- The rise-to-fall skew is 114 to 131 ps at ss_cold against 20 ps. It is a property of the VTC, and three replacement VTCs did not meet it at every corner (doc/vtc_candidates.rst).
 - The converter with the extracted slice gave 39 wrong codes at ss_cold, because the drawn trim bank is not binary around its middle code and, near its threshold, the drawn comparator's metastability filter passes the decision after the hold latch has shut. Every converter figure here is from the slice schematic.
-- The model's thresholds lie up to 0.48 LSB from the transistors' ramp transitions, and its outer falling sampling instants do not follow the transistors'.
+- The model's thresholds lie up to 0.46 LSB from the transistors' ramp transitions, and its outer falling sampling instants do not follow the transistors'.
 - signoff/pending lists every open item with its figure and reason.

@@ -96,7 +96,7 @@ Drawn slice, fourth drawing: later latch window and taps on the extracted slice
 
 The two latch changes went into the schematic and the drawing together. Each half of a comparator takes its latch enable from its own two-inverter delay of the comparator clock (0.5/1 um), and the stacked NMOS of the gated set and reset stages went from 0.5 to 1 um. The drawing puts the four inverters in the first-inverter rows, which were the shortest, so the slice kept its 46.4 um width and grew from 159.8 to 169.4 um in height (7860 um2). With the taps of the schematic, the extracted slice then made 1, 0 and 1 wrong decisions at ss_cold, tt and ff_hot, each at an end of the trim range.
 
-Two causes lay in the taps. The drawing adds 13 to 18 fF of fixed wiring on each tap port and about 7 fF between each tap and its own bank's bottom plates, which raises the VTC's share of the arrival difference, so the outer slices needed 7% (rising) to 25% (falling) more tap units at tt. The extracted requests also pulse once as the run starts from zero, and the tap search counted that pulse as the first decision, so it timed the first real decision instead of the second and did not converge. The search now times the first request edge after one sub-clock period, and for the drawn slice it runs on the extraction (``make taps-drawn``) and takes, for each comparator, the middle of the taps found at tt, ss_cold and ff_hot. The falling taps of slice 1 lie at 54.6, 49.2 and 44.6 units at those corners, so the middle leaves about 5 units to each end of the window instead of 10 at ff_hot. With those taps the extracted slice made no wrong decision at any of the three corners (``signoff run signoff/slice.toml``, SIGNOFF PASS). In the converter, which simulates the schematic, the enable inverters cost 0.39 mW (5.88 to 6.27 mW at tt) and the ramp's worst INL at ss_cold went from 0.51 to 0.64 LSB against 0.75 LSB (CI rehearsals on commits a669a2a and 2a89b00). Every other row kept its verdict.
+Two causes lay in the taps. The drawing adds 13 to 18 fF of fixed wiring on each tap port and about 7 fF between each tap and its own bank's bottom plates, which raises the VTC's share of the arrival difference, so the outer slices needed 7% (rising) to 25% (falling) more tap units at tt. The extracted requests also pulse once as the run starts from zero, and the tap search counted that pulse as the first decision, so it timed the first real decision instead of the second and did not converge. The search now times the first request edge after one sub-clock period, and for the drawn slice it runs on the extraction (``make taps-drawn``) and takes, for each comparator, the middle of the taps found at tt, ss_cold and ff_hot. The falling taps of slice 1 lie at 54.6, 49.2 and 44.6 units at those corners, so the middle leaves about 5 units to each end of the window instead of 10 at ff_hot. With those taps the extracted slice made no wrong decision at any of the three corners (``signoff run signoff/slice.toml``, SIGNOFF PASS). In the converter, which simulates the schematic, the enable inverters cost 0.40 mW (5.88 to 6.28 mW at tt, CI rehearsals on commits a669a2a and 1ab8317). The ramp's worst INL at ss_cold went from 0.51 to 0.64 LSB against 0.75 LSB on 2a89b00, whose top-level taps came from the earlier search, and was 0.39 LSB on 1ab8317 with the taps sized again by the current search. Every other row kept its verdict.
 
 Drawn trim bank is not binary
 -----------------------------

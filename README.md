@@ -15,7 +15,7 @@ Full scale is 0.6 Vpp differential at 0.6 V common mode (one LSB is 37.5 mV), fr
 
 ## Results
 
-Figures from the CI rehearsal of 21 December on commit 2a89b00, a clean clone of this project run with `bash .ci/run` with an empty HOME (schematic of the converter, ngspice at 20 ps and reltol 1e-3, fixed seeds). The slice schematic no longer carries its wire allowance, which went when the slice was drawn. doc/datasheet.rst gives the same figures with the SNDR budget and the main curves.
+Figures from the CI rehearsal of 21 December on commit 1ab8317, a clean clone of this project run with `bash .ci/run` with an empty HOME (schematic of the converter, ngspice at 20 ps and reltol 1e-3, fixed seeds). The slice schematic no longer carries its wire allowance, which went when the slice was drawn. doc/datasheet.rst gives the same figures with the SNDR budget and the main curves.
 
 | Row (specification) | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -24,23 +24,23 @@ Figures from the CI rehearsal of 21 December on commit 2a89b00, a clean clone of
 | ramp_codes: codes seen on the ramp | 16 | 16 | tt | met on the schematic |
 | dnl: worst edge | 0.5 LSB | 0.25 LSB | tt | met on the schematic |
 | missing_codes | 0 | 0, 0, 0 | tt, ss_cold, ff_hot | met |
-| inl: worst edge | 0.75 LSB | 0.33, 0.64, 0.41 LSB | tt, ss_cold, ff_hot | met |
+| inl: worst edge | 0.75 LSB | 0.33, 0.39, 0.46 LSB | tt, ss_cold, ff_hot | met |
 | fast_missing_codes (stretch), 1 GHz clock | 0 | 0 (INL 0.33 LSB) | tt | met |
-| residual_threshold after trim, 3 mismatch samples | 0.25 LSB | 0.12 to 0.14 LSB, 0.084 to 0.14 LSB | ss_cold, ff_hot | met |
-| pretrim_sigma (stretch), 3 mismatch samples | reported | 0.54 to 0.85 LSB, 0.83 to 1.01 LSB | ss_cold, ff_hot | reported |
-| sampling_skew, 3 mismatch samples | 20 ps | 117 to 135 ps | ss_cold | not met after three VTC attempts, pending |
-| power, calibration idle | 10 mW | 6.27 mW | tt | met |
+| residual_threshold after trim, 3 mismatch samples | 0.25 LSB | 0.12 to 0.16 LSB, 0.084 to 0.12 LSB | ss_cold, ff_hot | met |
+| pretrim_sigma (stretch), 3 mismatch samples | reported | 0.58 to 0.89 LSB, 0.88 to 1.06 LSB | ss_cold, ff_hot | reported |
+| sampling_skew, 3 mismatch samples | 20 ps | 114 to 131 ps | ss_cold | not met after three VTC attempts, pending |
+| power, calibration idle | 10 mW | 6.28 mW | tt | met |
 | startup: main-clock cycles | 4 | 0, 1, 0 | tt, ss_cold, ff_hot | met |
 | slice_trim_range, drawn slice (extracted) | 0 decisions | 0, 0, 0 | tt, ss_cold, ff_hot | met (signoff run signoff/slice.toml, fourth drawing) |
-| sndr: model, 390 MHz tone, 3 mismatch samples | 22 dB | 24.70 to 25.29, 24.21 to 24.76, 25.49 to 25.59 dB | tt, ss_cold, ff_hot | met on the model, which understates the outer slices' skew (see below) |
-| sndr_typical (stretch) | 24.5 dB | 24.70 to 25.29 dB | tt | met on the model |
-| model_inl_agreement: model against the transistor ramp | 0.2 LSB | 0.16, 0.34, 0.48 LSB | tt, ss_cold, ff_hot | not met, pending |
+| sndr: model, 390 MHz tone, 3 mismatch samples | 22 dB | 24.79 to 25.17, 24.11 to 24.60, 25.37 to 25.64 dB | tt, ss_cold, ff_hot | met on the model, which understates the outer slices' skew (see below) |
+| sndr_typical (stretch) | 24.5 dB | 24.79 to 25.17 dB | tt | met on the model |
+| model_inl_agreement: model against the transistor ramp | 0.2 LSB | 0.18, 0.40, 0.46 LSB | tt, ss_cold, ff_hot | not met, pending |
 | calibration_errors, calibration_step, calibration_reset | 0, 1 step, 0 | 0, 0, 0 over 12 parameter files | Icarus | met |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | 0 ns, 0 ns, 0 | 0.64 ns, 0.116 ns, 0 | slow and fast Liberty, 5% derate | met |
 
-The worst pre-trim error in those samples is 2.9 LSB (ss_cold, third sample), and no comparator ended at a rail code. The nominal pre-trim errors and the factor g at three corners are in doc/pretrim.rst.
+The worst pre-trim error in those samples is 3.0 LSB (ss_cold, third sample), and no comparator ended at a rail code. The nominal pre-trim errors and the factor g at three corners are in doc/pretrim.rst.
 
-The linearity bench also bisects the slice-array thresholds at the same trims. The ramp's transitions lay up to 0.30 LSB (tt), 0.50 LSB (ss_cold) and 0.39 LSB (ff_hot) from them. In an earlier rehearsal with the wire allowance they lay 0.27, 0.45 and 0.38 LSB away, compressed towards zero on the rising edge at every corner, by up to 5% of the threshold at the outer slices, and spread outwards on the falling edge at ss_cold by up to 6%. The whole converter shares one input node and one 25 ohm source among fifteen slices, where the array gives each slice its own, so VTC kickback is the first suspect. The model comparison will have to carry this difference.
+The linearity bench also bisects the slice-array thresholds at the same trims. The ramp's transitions lay up to 0.32 LSB (tt), 0.43 LSB (ss_cold) and 0.42 LSB (ff_hot) from them. In an earlier rehearsal with the wire allowance they lay 0.27, 0.45 and 0.38 LSB away, compressed towards zero on the rising edge at every corner, by up to 5% of the threshold at the outer slices, and spread outwards on the falling edge at ss_cold by up to 6%. The whole converter shares one input node and one 25 ohm source among fifteen slices, where the array gives each slice its own, so VTC kickback is the first suspect. The model comparison will have to carry this difference.
 
 One slice is drawn (layout/slice.py, `make layout`): every transistor and MIM is a kit PCell made by KLayout, placed and wired by gdstk, with the P and N halves mirrored about the clock spine and the inputs on the outer edges. signoff/slice.toml judges it alone. The drawing is DRC-clean, matches the schematic in LVS, and its swapped-input fault is caught. The extracted netlist meets the trim range at tt, ss_cold and ff_hot (signoff run signoff/slice.toml, SIGNOFF PASS), with each comparator's hold latch open two inverter delays past its clock edge and the drawn slice's own taps, sized on its extraction in the middle of the three corners (flashadc/tables/threshold_taps_drawn.csv, `make taps-drawn`). In the converter the drawn slice still fails at ss_cold, where its trim bank is not binary around the middle code and its metastability filter passes a near-threshold decision after the latch has shut (doc/failures.rst). Until both are mended, the converter benches simulate the slice schematic with taps sized on it (flashadc/tables/threshold_taps.csv, `make taps`).
 
@@ -48,7 +48,7 @@ One slice is drawn (layout/slice.py, `make layout`): every transistor and MIM is
 
 The VTC was not changed. Two families of replacement VTC, pulse-gated input windows and matched conversion windows, were compared on one slice at tt, ss_cold and ff_hot, and none kept the skew within 10 ps at every corner together with the falling comparators' factor g and the gain floor (doc/vtc_candidates.rst, with the three recorded attempts in doc/failures.rst). The Pelgrom sum over the slice (doc/mismatch.rst) puts the pre-trim mismatch at 0.42 to 0.92 LSB per comparator, led by the minimum auxiliary inverters and the comparators' input inverters, which agrees with the trim bench's samples. The clock blocks, the output mux and the slice were run at six crossings of the supply, temperature, process and MIM ranges (doc/crossed_corners.rst), and the slice misses its trim range at one of them.
 
-The transistor figures above come from the schematic (kit transistors and cap_cmim, plain wire-load estimates), simulated in ngspice, and the SNDR and agreement figures from the real-number model (rtl/adc_model.sv, doc/model.rst), whose parameters come from block runs on the same schematic at each corner. No converter figure comes from an extracted layout yet. The model's SNDR meets 22 dB, but its falling comparators sample 60 to 85 ps later than the transistors' at the outer slices, so it carries only part of the sampling_skew miss. The budget with the transistors' skew at ss_cold gives 19.8 to 20.8 dB (doc/datasheet.rst), and that is the figure to design against. The calibration logic (rtl/calibration.sv, doc/calibration.rst) sets all 30 codes in 1380 cycles at 200 MHz, and its codes equal an exhaustive search on the model at every parameter file. Rows that are not met are listed, with their reasons, in signoff/pending, which CI prints.
+The transistor figures above come from the schematic (kit transistors and cap_cmim, plain wire-load estimates), simulated in ngspice, and the SNDR and agreement figures from the real-number model (rtl/adc_model.sv, doc/model.rst), whose parameters come from block runs on the same schematic at each corner. No converter figure comes from an extracted layout yet. The model's SNDR meets 22 dB, but its falling comparators sample 60 to 85 ps later than the transistors' at the outer slices, so it carries only part of the sampling_skew miss. The budget with the transistors' skew at ss_cold gives 19.7 to 20.8 dB (doc/datasheet.rst), and that is the figure to design against. The calibration logic (rtl/calibration.sv, doc/calibration.rst) sets all 30 codes in 1380 cycles at 200 MHz, and its codes equal an exhaustive search on the model at every parameter file. Rows that are not met are listed, with their reasons, in signoff/pending, which CI prints.
 
 ## Ports of the top level (cells/adc.spice)
 
@@ -96,7 +96,7 @@ The trim, skew, tone and linearity benches search trim codes and thresholds thro
 
 ## CI time
 
-The CI rehearsal of 21 December on commit 2a89b00 (`bash .ci/run` on a clean clone with an empty HOME, eight cores, every part built) took 42 minutes (2543 s): 1.2 of pytest, 34 in the converter's spec check, 7 in its three planted-fault checks and under a minute for the drawn slice's configuration. It ended SIGNOFF OPEN on the converter, with every failure on the pending list, and SIGNOFF PASS on the drawn slice. The rehearsal before it, on commit a669a2a, took 45 minutes. The one before that, on commit 07d3183, took 73 minutes (58 in the spec check), when the calibration testbench's model integrated every edge even at a static input, and ended SIGNOFF FAIL on the model fault (doc/failures.rst). That clone had no shared folder beside it, so its lock check was not applicable.
+The CI rehearsal of 21 December on commit 1ab8317 (`bash .ci/run` on a clean clone with an empty HOME, eight cores, every part built) took 36 minutes (2150 s): 0.9 of pytest, 27 in the converter's spec check, 7 in its three planted-fault checks and under a minute for the drawn slice's configuration. It ended SIGNOFF OPEN on the converter, with every failure on the pending list, and SIGNOFF PASS on the drawn slice. The rehearsal on commit 2a89b00, with the tap table of the earlier search, took 42 minutes, and the one on a669a2a 45. The one before that, on commit 07d3183, took 73 minutes (58 in the spec check), when the calibration testbench's model integrated every edge even at a static input, and ended SIGNOFF FAIL on the model fault (doc/failures.rst). That clone had no shared folder beside it, so its lock check was not applicable.
 
 | Bench | Runs in CI | Wall minutes of each run in the rehearsal | Priced core-minutes each |
 |---|---|---|---|
@@ -111,4 +111,4 @@ The CI rehearsal of 21 December on commit 2a89b00 (`bash .ci/run` on a clean clo
 | power | tt | not read | about 1.2 |
 | slice (drawn) | tt, ss_cold, ff_hot | under 0.5 | under 0.5 |
 
-The wall minutes are read from the times of each run's command files in the run folder of the rehearsal on a669a2a (on 2a89b00 the four ramps took 22 to 24 minutes), on a machine loaded by the other benches; the deck benches keep no such files, so theirs were not read. The core-minutes are priced from each bench's run list at the rates of single runs on an unloaded machine, so they are estimates, not measurements. signoff runs the benches side by side, and the four whole-converter ramps are the longest single runs.
+The wall minutes are read from the times of each run's command files in the run folder of the rehearsal on a669a2a (on 1ab8317 the four ramps took 18 to 20 minutes), on a machine loaded by the other benches; the deck benches keep no such files, so theirs were not read. The core-minutes are priced from each bench's run list at the rates of single runs on an unloaded machine, so they are estimates, not measurements. signoff runs the benches side by side, and the four whole-converter ramps are the longest single runs.
