@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= /tmp/flashadc_$(CORNER)
 
-.PHONY: check test signoff tone model model-params tables taps taps-drawn netlist layout extracted timestep pretrim crossed pelgrom candidates clean
+.PHONY: check test signoff tone model model-params tables taps taps-drawn netlist layout extracted timestep pretrim crossed pelgrom candidates decision clean
 
 # TESTS AND SIGN-OFF
 check:
@@ -73,6 +73,9 @@ pelgrom:
 
 candidates:
 	$(PYTHON) -m flashadc.candidates --corner $(CORNER) $(if $(CELLS),--cells $(CELLS) --label $(notdir $(CELLS)))
+
+decision:
+	$(PYTHON) -m flashadc.decision --corner ss_cold --run-dir /tmp/run_decision
 
 clean:
 	rm -rf build

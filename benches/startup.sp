@@ -45,7 +45,8 @@ xload_15 load_15 d_15 vdd_load 0 sg13g2_buf_1
 .options method=gear reltol=1e-3
 .tran 20p 45n uic
 .control
+save vdd xadc.sub_1 xadc.sub_f_1
 run
-wrdata startup.txt v(vdd) v(xadc.sub_1)
+wrdata startup.txt v(vdd) v(xadc.sub_1) v(xadc.sub_f_1)
 .endc
 .end

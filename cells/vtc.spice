@@ -1,24 +1,20 @@
-.subckt vtc in clk out_rise out_fall vdd vss
+.subckt vtc in clk_r clk_f out_rise out_fall vdd vss
 
-* PULL-DOWN, RISING EDGE
-xm1 x in pd vss sg13_lv_nmos w=4u l=0.5u                       $ 2 um2 of gate for sigma near 0.15 LSB
-xm2 pd clk vss vss sg13_lv_nmos w=2u l=0.13u                   $ switch, several times M1's conductance
+* RISING-EDGE NODE
+xmi_r x_r in s_r vss sg13_lv_nmos w=4u l=0.5u                  $ 2 um2 of gate
+xsw_r s_r clk_r vss vss sg13_lv_nmos w=2u l=0.13u              $ switch, several times the input conductance
+xpu_r x_r clk_r vdd vdd sg13_lv_pmos w=1u l=0.13u              $ resets x_r within its off half period
+xan_r x_r clk_r vss vss sg13_lv_nmos w=0.5u l=2u               $ auxiliary, bounds the slow side, long for matching
+xap_r x_r clk_r vdd vdd sg13_lv_pmos w=0.5u l=1u               $ auxiliary, off while x_r converts
+xbn_r out_rise x_r vss vss sg13_lv_nmos w=0.5u l=0.13u         $ weak nmos, trips early on a falling x
+xbp_r out_rise x_r vdd vdd sg13_lv_pmos w=3u l=0.13u           $ fast full-rail edge for the comparator
 
-* PULL-UP, FALLING EDGE
-xm4 x in pu vdd sg13_lv_pmos w=8u l=0.25u                      $ 2 um2 of gate, twice M1's width for the weaker hole mobility
-xm5 pu clk vdd vdd sg13_lv_pmos w=4u l=0.13u                   $ switch, twice M2 for the pmos
-
-* AUXILIARY INVERTER
-* sets the slowest conversion, when the input device is near cut-off
-xma_n x clk vss vss sg13_lv_nmos w=0.3u l=0.13u                $ minimum, bounds the slow side at ss_cold
-xma_p x clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u                $ twice the nmos for matched bounds
-
-* EDGE BUFFERS
-* out_rise rises after the clock's rising edge, out_fall after its falling edge
-xbr_n out_rise x vss vss sg13_lv_nmos w=0.5u l=0.13u           $ drives the rising comparator's 1.6/4 um inverter
-xbr_p out_rise x vdd vdd sg13_lv_pmos w=1u l=0.13u             $ twice the nmos
-xbf1_n xb x vss vss sg13_lv_nmos w=0.5u l=0.13u                $ light load on x
-xbf1_p xb x vdd vdd sg13_lv_pmos w=1u l=0.13u                  $ twice the nmos
-xbf2_n out_fall xb vss vss sg13_lv_nmos w=0.5u l=0.13u         $ drives the falling comparator's input inverter
-xbf2_p out_fall xb vdd vdd sg13_lv_pmos w=1u l=0.13u           $ twice the nmos
+* FALLING-EDGE NODE
+xmi_f x_f in s_f vss sg13_lv_nmos w=4u l=0.5u                  $ mirrors the rising node
+xsw_f s_f clk_f vss vss sg13_lv_nmos w=2u l=0.13u              $ mirrors the rising node
+xpu_f x_f clk_f vdd vdd sg13_lv_pmos w=1u l=0.13u              $ mirrors the rising node
+xan_f x_f clk_f vss vss sg13_lv_nmos w=0.5u l=2u               $ mirrors the rising node
+xap_f x_f clk_f vdd vdd sg13_lv_pmos w=0.5u l=1u               $ mirrors the rising node
+xbn_f out_fall x_f vss vss sg13_lv_nmos w=0.5u l=0.13u         $ mirrors the rising node
+xbp_f out_fall x_f vdd vdd sg13_lv_pmos w=3u l=0.13u           $ mirrors the rising node
 .ends

@@ -1,14 +1,14 @@
 modedge: 4-bit 800 MS/s time-based flash ADC
 =============================================
 
-modedge is a 4-bit flash ADC for the receive path of a short-reach optical link on IHP SG13G2. Fifteen slices sample the differential input on both edges of a 400 MHz sub-clock. Each slice converts its input to time in a pseudo-differential VTC, and a rising-edge and a falling-edge time comparator decide which side came first. A fixed cap_cmim imbalance on each comparator places its threshold, and a 5-bit cap_cmim bank trims it by about ±2 LSB. A divide-by-2 flip-flop, two fan-out-of-2 clock trees, and a 2:1 mux with a retiming latch per slice deliver the 15-bit thermometer word at 800 MS/s. A foreground calibration block at 200 MHz sets the 30 trim codes.
+modedge is a 4-bit flash ADC for the receive path of a short-reach optical link on IHP SG13G2. Fifteen slices sample the differential input on both edges of a 400 MHz sub-clock, given as two complementary phases. Each slice converts its input to time in a pseudo-differential VTC with one conversion node per phase on each side, each discharged through its own NMOS input device, and a rising-edge and a falling-edge time comparator decide which side came first. A fixed cap_cmim imbalance on each comparator places its threshold, and a 5-bit cap_cmim bank trims it by about ±2 LSB. A divide-by-2 flip-flop with a differential slave, a fan-out-of-2 clock tree per phase and one for the main clock, and a 2:1 mux with a retiming latch per slice deliver the 15-bit thermometer word at 800 MS/s. A foreground calibration block at 200 MHz sets the 30 trim codes.
 
-Unless a line says otherwise, the figures below come from one CI run of the project (``bash .ci/run`` on a clean clone, the rehearsal of 21 December on commit 1ab8317), with the converter simulated as a schematic in ngspice at 20 ps and reltol 1e-3 and the mismatch samples that signoff seeds itself. The slice is drawn, but the converter benches still simulate its schematic, because the drawn comparator decides too late near its threshold at ss_cold (see Open items).
+Unless a line says otherwise, the figures below come from one CI run of the project (``bash .ci/run`` on a clean clone, the rehearsal of 21 December on commit 6d71377), with the converter simulated as a schematic in ngspice at 20 ps and reltol 1e-3 and the mismatch samples that signoff seeds itself. The slice is not drawn in its edge-split form yet, so every converter figure is from the slice schematic, which carries the first drawing's decision-path wiring as capacitors.
 
 SNDR budget
 -----------
 
-The budget is for a 390 MHz tone at -0.5 dBFS (7.55 LSB peak) at the worst corner, ss_cold (ss transistors, 1.14 V, -40 C, worst-case MIM). Each term is an rms error in LSB.
+The budget is for a 390 MHz tone at -0.5 dBFS (7.55 LSB peak) at the worst corner, ss_cold (ss transistors, 1.14 V, -40 C, worst-case MIM). Each term is an rms error in LSB, one figure per mismatch sample, from ``python3 -m flashadc.figures`` (its budget function) on the runs named beside each term.
 
 .. list-table::
    :header-rows: 1
@@ -20,22 +20,25 @@ The budget is for a 390 MHz tone at -0.5 dBFS (7.55 LSB peak) at the worst corne
      - 0.272
      - ideal 4-bit quantizer at this amplitude (measure.quantization_rms_lsb), 25.9 dB alone
    * - residual threshold error after trim
-     - 0.055 to 0.059
-     - trim bench, ss_cold, three mismatch samples, rms over the 30 comparators (schematic)
+     - 0.036 to 0.040
+     - trim bench, ss_cold, three mismatch samples, rms over the 30 comparators (schematic, the rehearsal's run)
    * - rise-to-fall sampling skew
-     - 0.40 to 0.48
-     - skew bench, ss_cold, three mismatch samples, rms skew over the slices of 61 to 73 ps (schematic)
+     - 0.037 to 0.039
+     - skew bench, ss_cold, three mismatch samples, rms skew over the slices of 5.6 to 6.0 ps (schematic, ``signoff sim`` of the skew bench on the rehearsal's cells)
+   * - sampling instant against threshold and slice
+     - 0.159 to 0.162
+     - the same skew runs, rms spread of all 30 instants about their mean of 12.2 to 12.4 ps
    * - VTC and comparator noise
-     - 0.011
-     - .noise estimate of the model bench at ss_cold, 0.30 mV rms at a VTC gate; ngspice has no periodic noise analysis, so this is an estimate
+     - 0.013
+     - .noise estimate of the model bench, 0.35 mV rms at a VTC gate, taken at tt because the ss_cold model runs had not reported; ngspice has no periodic noise analysis, so this is an estimate
    * - jitter
      - 0.015
      - 1 ps rms of the clock source and 0.5 ps rms for the tree, the tree part an estimate that was not simulated
    * - total
-     - 0.49 to 0.55
-     - 19.7 to 20.8 dB
+     - 0.320 to 0.322
+     - 24.43 to 24.48 dB
 
-The model bench gives 24.11 to 24.60 dB at ss_cold over its three mismatch samples (model with parameters from block runs at that corner). The two figures disagree because the model places the falling comparators' sampling instants at the outer slices 60 to 85 ps later than the transistors do (doc/model.rst), so at slices 1 and 15 it sees -15 and -19 ps of skew where single-slice transistor runs without mismatch show -82 and -105 ps. The budget, which takes the skew from the transistors, is the figure to design against. It misses the specification's 22 dB, and the skew term alone carries the miss.
+The budget meets the specification's 22 dB with about 2.4 dB to spare. The spread of the sampling instants over the thresholds, about 95 ps at the centre and 130 ps at the outer slices, is now its largest term after quantization, and the skew, which carried the first circuit's miss (0.40 to 0.48 LSB), has fallen to a tenth of that. The model bench gives 25.13 to 25.28 dB over the three ss_cold samples of the same CI run, about 0.7 dB above the budget, which the model's narrower spread of instants accounts for in part. The model's skew agrees with the skew bench within 7 ps, but its instants spread over less than the transistors' (doc/model.rst), so its SNDR leaves out part of the instant term and is expected to read high by a fraction of a dB.
 
 Pins
 ----
@@ -95,6 +98,8 @@ Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, worst-case passives) and 
 Results
 -------
 
+CI marks the rehearsal of 6d71377, sim a ``signoff sim`` run of one bench on the same cells, block a block testbench. A blank cell is a corner the row does not set, or a figure the rehearsal had not reported when this was written.
+
 .. list-table::
    :header-rows: 1
 
@@ -107,100 +112,112 @@ Results
    * - wrong codes, 390 and 210 MHz tones
      - 0
      - 0
-     - 0
-     - 0
-     - transistors
+     -
+     -
+     - transistors, sim
    * - codes seen on the slow ramp
      - 16
      - 16
-     - 
-     - 
-     - transistors
+     -
+     -
+     - transistors, CI
    * - DNL, worse edge
      - 0.5 LSB
-     - 0.25
-     - 
-     - 
-     - transistors
+     - 0.125
+     -
+     -
+     - transistors, CI
    * - missing codes
      - 0
      - 0
      - 0
      - 0
-     - transistors
+     - transistors, CI
    * - INL, worse edge
      - 0.75 LSB
-     - 0.33
-     - 0.39
-     - 0.46
-     - transistors
+     - 0.14
+     - 0.18
+     - 0.14
+     - transistors, CI
+   * - ramp-to-array distance (plan target 0.1 LSB)
+     - 
+     - 0.094
+     - 0.150
+     - 0.110
+     - transistors, CI
    * - missing codes with a 1 GHz clock (stretch)
      - 0
      - 0
-     - 
-     - 
-     - transistors
+     -
+     -
+     - transistors, CI
    * - residual threshold error after trim, 3 samples
      - 0.25 LSB
-     - 
-     - 0.12 to 0.16
-     - 0.084 to 0.12
-     - transistors
+     -
+     - 0.066
+     - 0.066 (first sample)
+     - transistors, CI
    * - pre-trim threshold sigma, 3 samples
      - reported
-     - 
-     - 0.58 to 0.89
-     - 0.88 to 1.06
-     - transistors
+     -
+     - 0.22 to 0.32
+     - 0.42 (first sample)
+     - transistors, CI
    * - rise-to-fall sampling skew, 3 samples
      - 20 ps
-     - 
-     - 114 to 131 (not met)
-     - 
-     - transistors
+     -
+     - 10.7 to 14.1
+     -
+     - transistors, sim
+   * - rise-to-fall skew without mismatch (plan target 10 ps)
+     -
+     - 6.2
+     - 5.0
+     - 4.6
+     - transistors, sim
    * - power, calibration idle
      - 10 mW
-     - 6.28
-     - 
-     - 
-     - transistors
+     - 9.57
+     -
+     -
+     - transistors, sim
    * - start-up, main-clock cycles
      - 4
      - 0
      - 1
      - 0
-     - transistors
+     - transistors, block
    * - SNDR at 390 MHz, -0.5 dBFS, 3 samples
      - 22 dB
-     - 24.79 to 25.17
-     - 24.11 to 24.60
-     - 25.37 to 25.64
-     - model
+     - 25.43 to 25.52
+     - 25.13 to 25.28
+     - 25.55 to 25.63
+     - model, CI
    * - INL agreement with the ramp
      - 0.2 LSB
-     - 0.18
-     - 0.40 (not met)
-     - 0.46 (not met)
-     - model against transistors
+     - 0.21 (not met)
+     - 0.19
+     - 0.17
+     - model against transistors, CI
 
-The skew row is not met. The model's INL agreement is not met either, and both are on the pending list with these figures.
+The power splits into about 3.6 mW for the divider and the three trees, 0.29 mW for the fifteen muxes (block testbenches at tt) and the rest, about 5.7 mW, for the fifteen slices, of which the comparators take about four fifths in a single-slice run.
 
 Curves
 ------
 
-INL and DNL of the slow whole-converter ramp at tt, after the SAR trim, for the rising and the falling comparators (linearity bench, schematic):
+INL and DNL of the slow whole-converter ramp at tt, after the SAR trim, for the rising and the falling comparators (linearity bench, schematic, the rehearsal's run):
 
 .. image:: ramp_inl_dnl.png
 
-Sampling instant of every comparator after its own sub-clock edge at ss_cold, three mismatch samples (skew bench, schematic). The rising comparators sample 70 to 115 ps after their edge at every threshold. The falling ones sample 40 to 80 ps after theirs near the centre and about 0 ps at the outer slices, where the weak side's PMOS is off and the decision rides on the strong side's early pull-up:
+Sampling instant of every comparator after its own leaf edge at ss_cold, three mismatch samples (skew bench, schematic, ``signoff sim signoff/adc.toml skew --corner ss_cold --samples 3`` on the cells of the rehearsal). Both edges sample about 95 ps after their edge at the centre slices and about 130 ps at the outer ones:
 
 .. image:: sampling_instants.png
 
-Spectrum of the model at ss_cold, 4096 words of a 390 MHz tone (model bench, first mismatch sample):
+Spectrum of the model at tt, 4096 words of a 390 MHz tone (model bench, first mismatch sample, the rehearsal's run, 25.48 dB). The ss_cold samples had not reported when this was written:
 
 .. image:: model_spectrum.png
 
-The drawn slice (layout/slice.py), 46.4 x 169.4 um, with the P and N halves mirrored about the clock spine and the trim MIMs over the comparators. It is DRC-clean, matches its schematic in LVS and meets its trim range at tt, ss_cold and ff_hot as an extracted netlist (``signoff run signoff/slice.toml``):
+The first drawing of the slice (layout/slice.py), 46.4 x 169.4 um, with the P and N halves mirrored about the clock spine and the trim MIMs over the comparators. It predates the edge-split VTC and is shown as it stands; it is DRC-clean but does not match the present schematic:
 
 .. image:: slice_layout.png
 
@@ -240,12 +257,11 @@ The calibration block walks the 30 comparators and runs a five-step SAR on each,
      - 39 uW
      - flow's power report
 
-Between calibrations the block gates its own clock. Its idle power is 39 uW at the fast corner from the flow's power report (a toggling clock pin, the gate's latch held closed, leakage included), which adds 0.04 mW to the converter's 6.28 mW at tt.
+Between calibrations the block gates its own clock. Its idle power is 39 uW at the fast corner from the flow's power report (a toggling clock pin, the gate's latch held closed, leakage included), which adds 0.04 mW to the converter's 9.57 mW at tt.
 
 Open items
 ----------
 
-- The rise-to-fall skew is 114 to 131 ps at ss_cold against 20 ps. It is a property of the VTC, and three replacement VTCs did not meet it at every corner (doc/vtc_candidates.rst).
-- The converter with the extracted slice gave 39 wrong codes at ss_cold, because the drawn trim bank is not binary around its middle code and, near its threshold, the drawn comparator's metastability filter passes the decision after the hold latch has shut. Every converter figure here is from the slice schematic.
-- The model's thresholds lie up to 0.46 LSB from the transistors' ramp transitions, and its outer falling sampling instants do not follow the transistors'.
-- signoff/pending lists every open item with its figure and reason.
+- The slice is not drawn in its edge-split form. The first drawing predates it and fails its own configuration's LVS, extraction, trim-range and fault checks.
+- The model's sampling instants lie 15 to 44 ps before the transistors' at tt and ss_cold, although its skew agrees within 7 ps (doc/model.rst).
+- The clock phases' mismatch sigma is 4.5 ps rms at ss_cold against a 4 ps target, the lowest VTC gain 0.25 ps/mV at ff_hot against 0.3 ps/mV, and the sampling instant 100 to 137 ps at ss_cold against 80 ps. These targets of the plan are on the pending list with their figures.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand, and each fault below was shown by hand on a concrete case. A second reading added row 11, and a reading of the plan revised after the first circuit added rows 12 to 16. Rows 1 to 11 are fixed in the design. Rows 12 to 16 name what has been run so far, and what stays open is on the pending list.
+The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand, and each fault below was shown by hand on a concrete case. A second reading added row 11, a reading of the plan revised after the first circuit added rows 12 to 16, and a reading of the edge-split VTC added rows 17 to 21. Rows 1 to 11 are fixed in the design. Rows 12 to 21 name what has been run so far, and what stays open is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,28 @@ The plan was read by reviewers who had no part in it, with only the requirements
      - loses margin against the CI limit
      - Multi-step searches in one ngspice run through a bench-side controller that steps trims and input levels between sub-clock periods, each bench priced from its run list, wall time and CPU minutes in the README.
      - CI wall time and each bench's CPU minutes in the README
+   * - 17
+     - QB made from Q by an inverter skews the two phases by about 100 ps at ss_cold and makes them overlap.
+     - blocks sampling_skew and sndr
+     - Q and QB come from two identical slave halves fed by the settled master nodes, each with its own keeper and driver, and neither phase is made from the other. The drivers' weak pull-ups leave a gap between the phases instead of an overlap.
+     - python3 -m flashadc.clock_phases at tt, ss_cold and ff_hot: the interval at every leaf and the overlap (doc/clock_phases.rst)
+   * - 18
+     - The skew's mismatch budget left out the divider and both trees, about 10 to 12 ps of sigma with minimum first levels.
+     - blocks sampling_skew
+     - The devices that carry each phase's rising edge, in the divider's slave and drivers and at every tree level, are long-channel and several times wider, and the reset devices are short and strong. The interval's sigma at ss_cold fell from 14.3 ps rms (seeds 1 to 3) to 4.5 ps rms, 2.96 to 5.41 ps by leaf (seeds 1 to 8), against the 4 ps target, which stays on the pending list. The skew bench then gave a worst slice of 10.7 to 14.1 ps over its three samples, inside the 20 ps row.
+     - python3 -m flashadc.clock_phases with mismatch seeds at ss_cold (doc/clock_phases.rst); skew bench at ss_cold with 3 samples
+   * - 19
+     - The power estimate left out the sizes chosen for matching, about 12 mW on the fifty-times route.
+     - blocks power on that route
+     - The tap-driving NMOS stays at 2.1/0.13 um and is matched by the VTC buffer's full-rail edge, the auxiliary NMOS are 0.75/3 um, and their load was counted in the clock leaf (about 75 fF a slice) before the trees were sized. The main tree is the same cell at a quarter of the width, since it drives only the retiming latches.
+     - power bench at tt; the clock's share from python3 -m flashadc.clock_phases and the muxes' from benches/blocks/output_mux.sp
+   * - 20
+     - The ss_cold decision budget asked for ten time constants of a NAND mutex that has only tens of mV of overdrive there.
+     - loses margin on residual_threshold and dnl
+     - The budget is the band of stale decisions about each threshold. The mutex devices are sized well above their wiring (τ = 102 ps), the requests arrive by 587 ps, and the band is under 0.002 LSB. A 2 ps race still takes 361 ps to reach the filter output, over the 150 ps line, and that line stays on the pending list.
+     - make decision at ss_cold (doc/decision_path.rst)
+   * - 21
+     - Holding the input-to-x capacitance to the first circuit's figure allows three to four times the shared-input limit.
+     - loses margin on inl and model_inl_agreement
+     - The kick charge per side and edge is the figure. With one input device per node the starting and the resetting node move their devices in opposite directions, so the net charge over a conversion is under 0.1 fC and the peak 4 to 7 fC, about half of the first circuit's.
+     - make candidates at tt, ss_cold and ff_hot (doc/vtc_candidates.rst); the linearity bench's ramp_array_distance_lsb at every corner

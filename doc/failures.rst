@@ -114,3 +114,29 @@ Model edges shifted by a start-up glitch
 ----------------------------------------
 
 In the CI rehearsal of 20 December the model bench gave 22.85 dB on the second ff_hot mismatch sample, against 25.5 dB on the others, with one comparator left at a rail code. The planted tap fault then stopped the same sample's run with "the trim does not slow its tap", so signoff counted no value and the fault check failed. In that sample the sub-clock leaf of the characterisation transient passed through half supply at 0 ns as the run started from zero, and the extraction took its edges by index, so it read the low trim code twice and the second input level at the wrong edge. Edges before the bench clock's first edge are now dropped. The same sample then gave 25.5 dB, and the fault gave 15.1 to 15.8 dB at ff_hot on all three samples (``signoff sim signoff/adc.toml model --corner ff_hot --samples 3``, on the project and on a patched copy).
+
+Shared input device lost the gain
+---------------------------------
+
+The first edge-split VTC shared one input NMOS per side between its two conversion nodes, with 2 um switches from each node onto the device's drain, as the plan's shared form has it. At each edge the switch connects x, charged to the supply, to the drain node, which the previous conversion left near ground and which carries the input device's linear-region gate-drain capacitance and three junctions. x fell most of the way to its buffer's threshold by charge sharing alone, and the gain was 0.03 to 0.05 ps/mV at tt in single-slice runs of the VTC. Smaller switches gave 0.11 ps/mV (doc/vtc_candidates.rst), because the switch then sets the current. The converter uses one input NMOS per node, at x, with its switch at the rail.
+
+Mutex too slow with the drawn wiring at ss_cold
+-----------------------------------------------
+
+With the first circuit's mutex (1 um NMOS stacks, 0.5 um PMOS) and the first drawing's wiring on its outputs (10 fF each), a near-tie run of the comparator alone at ss_cold gave a regeneration time constant of 200 to 280 ps. A race of 1 ps was granted about 1.56 ns after the bench's clock edge, after the hold latch had shut, so the latch would have kept the previous decision over an estimated 0.15 to 0.2 LSB about each threshold (races under about 2 ps at 0.7 ps/mV). The NAND devices are now 3 um NMOS and 2 um PMOS, the filter PMOS 1 um and the request inverters 0.6/2 um, which brings τ to 114 ps and the stale band under 0.003 LSB (doc/decision_path.rst).
+
+Sampling skew, edge-split VTC, attempt 1: divider mismatch
+----------------------------------------------------------
+
+With both edges converted through NMOS input devices and each comparator started by its own phase's leaf, the skew bench at ss_cold with three mismatch samples gave a worst slice of 19.3, 13.3 and 25.6 ps against the 20 ps limit (``signoff sim signoff/adc.toml skew --corner ss_cold --samples 3``, schematic, 20 ps and reltol 1e-3, with the first two-phase divider and trees and the slice before its mutex and auxiliary inverters were resized for power). Within each sample the slices share most of their skew (about -13, +6 and -18 ps), and the divider's two outputs alone differ by -9.9, +4.7 and -16.6 ps over the same three seeds in the clock bench (doc/clock_phases.rst), so the divider's near-minimum slave and driver devices carry the miss. The trees add a spread of about 10 ps across the slices of one sample. The devices that carry each phase's rising edge, in the divider and in both trees, were then sized for matching (doc/clock_phases.rst), and the same bench gave 14.1, 10.7 and 13.0 ps on the same three samples.
+
+Power over its limit with the edge-split slice
+----------------------------------------------
+
+The first edge-split converter drew 10.22 mW at tt against the 10 mW limit (``signoff sim signoff/adc.toml power --corner tt``, schematic). A single-slice run with the comparators on their own supply put 0.41 mW of each slice's 0.50 mW in the two comparators, and showed that the wiring allowance of the first drawing costs about 0.06 mW a slice and the mutex sized for a 102 ps time constant about 0.08 mW a slice. The auxiliary NMOS (0.75/3 um) made about a third of each clock leaf's 75 fF. The mutex went back to 3 um NMOS and 2 um PMOS (τ 114 ps, still a stale band under 0.003 LSB at ss_cold) and the auxiliary NMOS to 0.5/2 um, the same W/L on less than half the area. The same power run then gave 9.19 mW.
+
+
+Crossed slice runs on the drawn slice's taps
+--------------------------------------------
+
+The first ``make crossed`` on the edge-split cells gave 1 wrong decision at ss_cold_high and 3 at ss_cold_mim_bcs for the slice. The slice block simulated the slice schematic, but the slice bench still loaded the taps sized for the first drawing (flashadc/tables/threshold_taps_drawn.csv), which sit about 15 units short at the outer slices, so the trim range was spent before the crossing moved anything. The crossed runs now pass the schematic's own tap table to the slice bench, and every crossing passes (doc/crossed_corners.rst).

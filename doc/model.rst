@@ -6,13 +6,13 @@ The model (rtl/adc_model.sv) converts like the circuit: fifteen slices, each wit
 Equations
 ---------
 
-On every sub-clock leaf edge each of the 30 VTC sides integrates its own current over time, with the input as it arrives:
+Each VTC side has two conversion nodes. x_r converts while clk_r is high and x_f while clk_f is high, and each discharges through its switch and an NMOS input device, with its own pull-up, auxiliary inverter and output buffer. Both edges therefore follow the same equation. On every rising edge of the clk_r leaf the 30 rising-edge nodes, and on every rising edge of the clk_f leaf the 30 falling-edge nodes, each integrate their own current over time with the input as it arrives:
 
 .. math::
 
    Q_s = \int_0^{t_s} I_s\bigl(v_s(\tau) + k_s(V, \tau) + n_s\bigr)\, d\tau
 
-where I_s is the side's current against its gate voltage (pull-down on the rising edge, pull-up on the falling edge), v_s the pin voltage, k_s the kickback on the shared input at differential level V and time tau after the edge, n_s a Gaussian gate noise drawn once per conversion, and Q_s the charge that takes x to half supply. The integral runs in 5 ps steps, each taking the input at its midpoint, and the last step is cut at the crossing. The buffer's delay falls as x slews faster, so the VTC output arrives at
+where I_s is the current that discharges the node against its gate voltage, v_s the pin voltage, k_s the kickback on the shared input at differential level V and time tau after the edge of the node's own leaf, n_s a Gaussian gate noise drawn once per conversion, and Q_s the charge that takes the node to half supply. The integral runs in 5 ps steps, each taking the input at its midpoint, and the last step is cut at the crossing. The buffer's delay falls as x slews faster, so the VTC output arrives at
 
 .. math::
 
@@ -26,9 +26,9 @@ The comparator adds each first inverter's delay up to the mutex input,
 
    d_p = t_0 + k_p\,(C_p + c\,C_u), \qquad d_n = t_0 + k_n\,C_n + o
 
-with C_p the fixed imbalance of that slice (threshold_caps with its base unit), c the trim code, C_u one trim unit, C_n the n tap with its dummy bank at code 16, and o the offset of the second inverters and NAND inputs. The comparator reads 1 when the in_p side arrives first. The falling comparator takes the n-side VTC on in_p, as in the slice. The decision is stored when every side has arrived, or 1.15 ns after the edge.
+with C_p the fixed imbalance of that slice (threshold_caps with its base unit), c the trim code, C_u one trim unit, C_n the n tap with its dummy bank at code 16, and o the offset of the second inverters and NAND inputs. The comparator reads 1 when the in_p side arrives first. Both comparators take the p-side VTC on in_p, as in the slice, so a higher code raises the threshold on both edges. The decision is stored when every side has arrived, or 1.15 ns after the edge.
 
-The sub-clock leaf follows every rising edge of clk after its measured delay, with Gaussian jitter, and the model starts in the low phase. The mux select is the leaf itself, cal_rise and cal_fall hold it as in the output mux, and d follows the mux while the main-clock leaf is high.
+Every rising edge of clk raises the clk_r leaf and the clk_f leaf in turn, each after its own measured delay and with Gaussian jitter, and drops the other leaf at the same moment. The model starts with clk_r low. The mux select is the clk_r leaf, cal_rise and cal_fall hold it as in the output mux, and d follows the mux while the main-clock leaf is high.
 
 Parameters
 ----------
@@ -43,13 +43,13 @@ Every parameter comes from a fresh run at the corner, through $SIGNOFF_HEADER an
      - Run
    * - I_s, 21 points from 0.40 to 0.80 V
      - A
-     - staircase of the gate voltage with clk static and x held by a source through 1 milliohm (0.75 vdd for the pull-down, 0.25 vdd for the pull-up), every side of the 15-slice array
+     - staircase of the gate voltage with the edge's clock high and the other low, the edge's node held at 0.75 vdd by a source through 1 milliohm and the other node at vdd, every side of the 15-slice array
    * - Q_s
      - fC
-     - I_s times the time from the leaf edge to x at half supply, in a transient of the same array with each slice at its own V_k
+     - I_s times the time from the rising edge of the node's own leaf to the node at half supply, in a transient of the same array with each slice at its own V_k, clk_r and clk_f coming from complementary bench pulses through 50 ohm and a clock tree each
    * - tau_s, Q_b,s
      - ps, fC
-     - same transient, x crossing to the VTC output crossing at V_k and at 2 LSB from V_k towards the centre
+     - same transient, node crossing to the VTC output crossing at V_k and at 2 LSB from V_k towards the centre
    * - t_0, k_p, k_n
      - ps, ps/fF
      - same transient, VTC output to mutex input at trim codes 8 and 24 (p side) and the dummy bank (n side), counted from the side's mean output time
@@ -62,13 +62,13 @@ Every parameter comes from a fresh run at the corner, through $SIGNOFF_HEADER an
      - whole converter at -5.5, 0 and +5.5 LSB with the centre codes, input pin less its source
    * - leaf delays
      - ps
-     - same run, clk to the sub-clock and main-clock leaves
+     - same run, clk rising edge to the rising edges of the clk_r and clk_f leaves, and clk to the main-clock leaf
    * - o
      - ps
      - drawn with the row's seed from the kit's Pelgrom threshold terms, over the tap and request slews of the transient
    * - VTC noise
      - mV rms
-     - .noise of one VTC with x held, input-referred, up to 1/(2 x mean conversion)
+     - .noise of one VTC with clk_r high and x_r held, input-referred, up to 1/(2 x mean conversion); x_f has the same devices
    * - comparator noise
      - ps rms
      - .noise of the first inverter at its trip point up to 1/(2 x mean tap delay), over the VTC output's slew
@@ -76,7 +76,7 @@ Every parameter comes from a fresh run at the corner, through $SIGNOFF_HEADER an
      - ps rms
      - the bench's 1 ps and 0.5 ps for the tree, taken from the SNDR budget and not simulated here
 
-We take the staircase as a transient because the array's operating point at ss_cold did not converge in a DC sweep within minutes. The x node is brought out of copies of vtc and slice that the runner writes from the netlist, so the hold source can reach it. The tap delay runs to the mutex input because the second inverter trips well above half supply and the two taps fall at different rates. Delays to the tap's own half-supply crossing put the model's outer thresholds 1.2 LSB from the transistors at tt. The trim chord is taken between codes 8 and 24, because the tap delay bends with its capacitance and a chord between codes 0 and 31 left 0.1 to 0.2 LSB at code 16.
+We take the staircase as a transient because the array's operating point at ss_cold did not converge in a DC sweep within minutes. The nodes x_r and x_f are brought out of copies of vtc and slice that the runner writes from the netlist, so the hold sources can reach them. The tap delay runs to the mutex input because the second inverter trips well above half supply and the two taps fall at different rates. Delays to the tap's own half-supply crossing put the model's outer thresholds 1.2 LSB from the transistors at tt. The trim chord is taken between codes 8 and 24, because the tap delay bends with its capacitance and a chord between codes 0 and 31 left 0.1 to 0.2 LSB at code 16.
 
 Ports and files
 ---------------
@@ -103,19 +103,93 @@ Ports and files
    * - d[15:1]
      - thermometer word, retimed on the main clock
 
-The files under rtl/params are written by ``make model-params`` (tt, ss_cold and ff_hot, nominal and seeds 1 to 3) and committed. Their first line names the generator. Each entry is one line: grid, clock delays, jitter, noise, trim unit, kickback tables, one line per VTC side (Q_s, tau_s, Q_b,s and the logarithm of the current on the grid) and one per comparator (t_0, k_p, k_n, o, C_p, C_n). The model stops with $fatal on a missing or short file, and flashadc.model.read_parameters raises on the same faults.
+The files under rtl/params are written by ``make model-params`` (tt, ss_cold and ff_hot, nominal and seeds 1 to 3) and committed. Their first line names the generator. Each entry is one line: grid, clock delays, jitter, noise, trim unit, kickback tables, one line per VTC side (Q_s, tau_s, Q_b,s and the logarithm of the current on the grid) and one per comparator (t_0, k_p, k_n, o, C_p, C_n). The files are of format 4, in which kind 1 is the x_f discharge and the clock line's second value the clk_f leaf's rising delay. Format 2 held the earlier VTC's pull-up, and format 3 was the unkept attempt 2 below. The model stops with $fatal on a missing, short or other-format file, and flashadc.model.read_parameters raises on the same faults.
 
 Model bench
 -----------
 
-``python3 -m flashadc.model sndr`` is the command bench named model. It makes the parameters, trims all 30 comparators with the SAR of the transistor benches (start at 16, five steps from the MSB, keep a bit when the comparator reads 1 at V_k plus half a trim step, with cal_rise or cal_fall holding the edge) on a noise-free copy of the model, and converts a 390.04 MHz tone at 7.55 LSB peak with noise on. The SNDR comes from a coherent FFT of 4096 words (1997 cycles). The bench also prints the model's pre-trim errors and their sigma, and each comparator's sampling instant after its leaf edge, found as the skew bench does with a ramp of the tone's slope.
+``python3 -m flashadc.model sndr`` is the command bench named model. It makes the parameters, trims all 30 comparators with the SAR of the transistor benches (start at 16, five steps from the MSB, keep a bit when the comparator reads 1 at V_k plus half a trim step, with cal_rise or cal_fall holding the edge) on a noise-free copy of the model, and converts a 390.04 MHz tone at 7.55 LSB peak with noise on. The SNDR comes from a coherent FFT of 4096 words (1997 cycles). The bench also prints the model's pre-trim errors and their sigma, and each comparator's sampling instant after its own leaf's rising edge, found as the skew bench does with a ramp of the tone's slope. It also prints the skew as the skew bench counts it, the falling instant less the rising one less one main period, which in the model is the difference of the instants plus the clk_f leaf's delay less the clk_r leaf's. ``python3 -m flashadc.model instants FILE`` prints the same lines for a parameter file, at the SAR codes of the equations or, with ``--code N``, at one code for every comparator.
 
 With NOISE at 0 the model keeps the arrivals of the last conversion of each edge kind and reuses them while the input stays at the level they were taken at, because the trim codes act only after the integration. A level change during a reused conversion integrates the steps so far at the kept level and goes on live. The calibration testbench gave the same lines on all 12 parameter files with and without the reuse, and its run over them went from about 10 minutes to under a minute.
 
-Figures
--------
+Figures of the edge-split VTC
+-----------------------------
 
-The model bench was run with ``signoff sim signoff/adc.toml model --corner C --samples 0`` on the slice schematic, and at ss_cold and ff_hot also with ``--samples 2 --seed 1``. The CPU time covers the block runs (two ngspice processes), the Icarus run and the FFT.
+These are model figures on the slice schematic with the edge-split VTC and the top level of the two sub-clock trees, with the project's own header. The first table runs the model bench's SAR, tone and FFT in Icarus on each committed parameter file of ``make model-params``, nominal and seeds 1 to 3, with the tap table sized for this VTC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter files
+     - SNDR (dB)
+     - Model pre-trim sigma (LSB)
+     - Largest residual after the SAR (LSB)
+     - Skew, fall less rise less one main period (ps)
+   * - tt nominal
+     - 25.47
+     - 0.17
+     - 0.05
+     - -2.4 to -1.4
+   * - ss_cold nominal
+     - 25.06
+     - 0.14
+     - 0.05
+     - -3.3 to -2.3
+   * - ff_hot nominal
+     - 25.64
+     - 0.22
+     - 0.06
+     - -1.1 to -0.6
+   * - tt, seeds 1 to 3
+     - 25.29 to 25.44
+     - 0.19 to 0.25
+     - 0.05 to 0.06
+     - -12.7 to +7.0
+   * - ss_cold, seeds 1 to 3
+     - 24.61 to 24.93
+     - 0.17 to 0.21
+     - 0.05 to 0.08
+     - -17.8 to +8.7
+   * - ff_hot, seeds 1 to 3
+     - 25.54 to 25.63
+     - 0.23 to 0.30
+     - 0.06 to 0.07
+     - -8.9 to +5.4
+
+The nominal sampling instants after each comparator's own leaf edge run from about 65 ps at the centre to 82 ps at the ends at tt, 80 to 106 ps at ss_cold and 57 to 69 ps at ff_hot, and the rising and falling instants of a slice lie within 3 ps of each other. Both edges discharge a node through the same kind of device from a leaf edge of the same shape, so the model's skew is mostly the difference between the two leaf delays. With mismatch that difference is the kickback run's slice-1 leaves, which the model gives to every slice, so the sample rows' skews are one tree's draw and not a spread over slices. The comparison with the transistor skew bench, without mismatch, on the committed parameter files (``python3 -m flashadc.model instants FILE``, at the SAR codes of the equations) and the skew bench (``signoff sim signoff/adc.toml skew --corner tt,ss_cold,ff_hot --samples 0``, schematic, 20 ps and reltol 1e-3, instants bisected to 1 ps at the SAR codes of the array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model instants, all 30 comparators (ps)
+     - Skew bench instants (ps)
+     - Model skew, worst slice (ps)
+     - Skew bench skew, worst slice (ps)
+   * - tt
+     - 54 to 70
+     - 69 to 103
+     - -0.9
+     - +6.2
+   * - ss_cold
+     - 64 to 87
+     - 94 to 131
+     - -0.6
+     - -5.0
+   * - ff_hot
+     - 52 to 62
+     - 49 to 77
+     - -1.9
+     - -4.6
+
+Both follow the same shape, earliest at the centre slices and latest at the outer ones, and their skews stay within 7 ps of each other. The instants themselves do not agree within the 10 ps asked for: the model samples 15 to 33 ps early at tt and 30 to 44 ps early at ss_cold, and at ff_hot it spans only 10 ps where the transistors span 28 ps. The model integrates each node's current from the leaf's half-supply crossing, while the leaf takes 130 to 145 ps to rise and the switch turns on over that edge. That is the first suspect, and it has not been isolated. Because the skews agree, the model's SNDR still carries the converter's skew, but its instant-spread term is smaller than the transistors' (the datasheet's budget takes that term from the skew bench).
+
+The model bench itself (``CORNER=C python3 -m flashadc.model sndr``, its own block runs) was run before the tap table was sized for this VTC. It gave 25.33 dB at tt and 24.78 dB at ss_cold, with slice 15's rising comparator at code 31 and residuals of 0.34 and 0.52 LSB there. With the planted fault (the p-side tap-driving nmos of every comparator at half width, on a copy of the project, same tap table) it gave 19.09 dB at tt, with all 30 SAR codes at 0.
+
+Figures of the earlier VTC
+--------------------------
+
+The figures in this section and in the three after it were taken with the earlier VTC, whose falling edge pulled x up through a PMOS input device, and with parameter files of format 2. The model bench was run with ``signoff sim signoff/adc.toml model --corner C --samples 0`` on the slice schematic, and at ss_cold and ff_hot also with ``--samples 2 --seed 1``. The CPU time covers the block runs (two ngspice processes), the Icarus run and the FFT.
 
 .. list-table::
    :header-rows: 1

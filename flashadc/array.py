@@ -76,17 +76,49 @@ def input_sources(k, level):
     return lines
 
 
+# SINGLE-SLICE CLOCKS
+# the two last tree levels, so that a single slice sees the leaf edge of the array
+LEAF = ["xa_n_{name} clk_mid_{name} clk_in_{name} 0 0 sg13_lv_nmos w=3.6u l=0.35u ng=2",
+        "xa_p_{name} clk_mid_{name} clk_in_{name} vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=2",
+        "xb_n_{name} clk_{name} clk_mid_{name} 0 0 sg13_lv_nmos w=3.0u l=0.13u ng=2",
+        "xb_p_{name} clk_{name} clk_mid_{name} vdd vdd sg13_lv_pmos w=8.0u l=0.18u ng=2"]
+LEAF_WIRE = 8e-15  # F, as on every leaf of the array
+PHASES = {"rise": "r", "fall": "f"}
+
+
+def phase_clocks(corner, tag, delay):
+    """Leaves clk_r_TAG and clk_f_TAG of two complementary bench pulses, each behind 50 ohm and the last
+    two tree levels. The clk_r source starts its first rising edge at delay, the clk_f source half a
+    sub-clock period later; each source node is clk_source_r_TAG or clk_source_f_TAG."""
+    period = 2.0 / corner.fclk
+    lines = []
+    for phase, start in (("r", delay), ("f", delay + period / 2)):
+        name = f"{phase}_{tag}"
+        lines += [f"vclk_{name} clk_source_{name} 0 pulse(0 {{vdd}} {start:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} "
+                  f"{period / 2 - CLOCK_EDGE:.4e} {period:.4e})",
+                  f"rclk_{name} clk_source_{name} clk_in_{name} {CLOCK_RESISTANCE}"]
+        lines += [line.format(name=name) for line in LEAF]
+        lines += [f"cw_clk_{name} clk_{name} 0 {LEAF_WIRE:.3e}"]
+    return lines
+
+
 # SLICE ARRAY
+# the leaf probed for each comparator kind; each comparator decides on its leaf's rising edge
+LEAVES = {"rise": "sub_1", "fall": "sub_f_1"}
+
+
 def array_circuit(corner, levels, trims, stop=ARRAY_STOP, tap_table=None, bit_nodes=False):
-    """Fifteen slices with their taps, each with its own input, on the divider and sub-clock tree.
+    """Fifteen slices with their taps, each with its own input, on the divider and the two sub-clock trees.
 
     With bit_nodes every trim pin has its own node (bit_node) for a bench source, and trims is not read.
     """
     tap_table = tap_table or taptable.load()
     lines = ["vdd vdd 0 {vdd}"] + clock_source(corner, stop)
-    lines += ["xdivider clk clk_main clk_sub vdd 0 clock_divider",
-              spice_continued("xtree_sub clk_sub", [f"sub_{k}" for k in range(1, 17)], "vdd 0 clock_tree"),
-              "cw_clk_main clk_main 0 10f", "cw_clk_sub clk_sub 0 10f", "cdummy_sub sub_16 0 40f"]
+    lines += ["xdivider clk clk_main clk_r clk_f vdd 0 clock_divider",
+              spice_continued("xtree_rise clk_r", [f"sub_{k}" for k in range(1, 17)], "vdd 0 clock_tree"),
+              spice_continued("xtree_fall clk_f", [f"sub_f_{k}" for k in range(1, 17)], "vdd 0 clock_tree"),
+              "cw_clk_main clk_main 0 10f", "cw_clk_r clk_r 0 10f", "cw_clk_f clk_f 0 10f",
+              "cdummy_rise sub_16 0 75f", "cdummy_fall sub_f_16 0 75f"]
     for k in SLICES:
         if bit_nodes:
             trim_words = [bit_node(edge, k, bit) for edge in EDGES for bit in BITS]
@@ -97,15 +129,16 @@ def array_circuit(corner, levels, trims, stop=ARRAY_STOP, tap_table=None, bit_no
         lines += input_sources(k, levels[k - 1])
         lines += [f"rp{k} inp_source_{k} inp_{k} {INPUT_RESISTANCE}",
                   f"rn{k} inn_source_{k} inn_{k} {INPUT_RESISTANCE}",
-                  spice_continued(f"xs{k} inp_{k} inn_{k} sub_{k}",
+                  spice_continued(f"xs{k} inp_{k} inn_{k} sub_{k} sub_f_{k}",
                                   trim_words + [f"trp_{k} trn_{k} tfp_{k} tfn_{k} q_rise_{k} q_fall_{k}"], "vdd 0 slice"),
                   f"xt{k} trp_{k} trn_{k} tfp_{k} tfn_{k} 0 threshold_caps rise={rise_tap:.2f} fall={fall_tap:.2f}",
-                  f"cw_sub_{k} sub_{k} 0 8f"]
+                  f"cw_sub_{k} sub_{k} 0 8f", f"cw_sub_f_{k} sub_f_{k} 0 8f"]
     return lines
 
 
 def saved_vectors():
-    return ["v(sub_1)"] + [f"v(q_{edge}_{k})" for edge in EDGES for k in SLICES]
+    """Both probed leaves, then the rising and the falling decisions."""
+    return [f"v({LEAVES[edge]})" for edge in EDGES] + [f"v(q_{edge}_{k})" for edge in EDGES for k in SLICES]
 
 
 def array_body(corner, levels, trims, stop=ARRAY_STOP, tap_table=None, control=None):

@@ -4,7 +4,7 @@ import numpy as np
 from flashadc import controller, spice, taptable
 from flashadc.array import (CLOCK_EDGE, CLOCK_RESISTANCE, COMMON_MODE, INPUT_RESISTANCE,  # other modules import these from bench
                             JITTER_RMS, OPTIONS, SAMPLE_LEAD, SLICES, STEP, array_body, clock_source, crossings,
-                            spice_continued, trim_nodes)
+                            saved_vectors, spice_continued, trim_nodes)
 from flashadc.measure import LSB, THRESHOLDS
 from flashadc.search import bisect_thresholds, sar_trim
 
@@ -13,18 +13,20 @@ PARALLEL_RUNS = 4
 
 # FRESH ARRAY RUNS
 def sub_clock_edges(setup, name):
-    """Waveforms of an array run with the rising and falling edges of its sub-clock leaf; two of each at least."""
-    time, waves = spice.read_table(setup.folder / f"{name}_decisions.txt", 31)
+    """Waveforms of an array run with the rising edges of its two probed leaves, the clk_r leaf's for the
+    rising comparators and the clk_f leaf's for the falling ones; two of each at least."""
+    time, waves = spice.read_table(setup.folder / f"{name}_decisions.txt", len(saved_vectors()))
     half = setup.corner.half
     rises = crossings(time, waves[:, 0], half, True)
-    falls = crossings(time, waves[:, 0], half, False)
+    falls = crossings(time, waves[:, 1], half, True)
     if rises.size < 2 or falls.size < 2:
-        raise spice.SimulationError(f"{name}: the sub-clock made {rises.size} rising and {falls.size} falling edges")
+        raise spice.SimulationError(f"{name}: the sub-clock leaves made {rises.size} clk_r and {falls.size} clk_f "
+                                    "rising edges")
     return time, waves, rises, falls
 
 
 def decision_edges(setup, name):
-    """The sub-clock edges whose decisions read_decisions takes: the last but one of each kind."""
+    """The own edges whose decisions read_decisions takes: the last but one of each kind."""
     _, _, rises, falls = sub_clock_edges(setup, name)
     return rises[-2], falls[-2]
 
@@ -35,8 +37,8 @@ def read_decisions(setup, name):
     half = setup.corner.half
     at_rise = rises[-1] - SAMPLE_LEAD
     at_fall = falls[-1] - SAMPLE_LEAD
-    rise = [int(np.interp(at_rise, time, waves[:, k]) > half) for k in SLICES]
-    fall = [int(np.interp(at_fall, time, waves[:, 15 + k]) > half) for k in SLICES]
+    rise = [int(np.interp(at_rise, time, waves[:, 1 + k]) > half) for k in SLICES]
+    fall = [int(np.interp(at_fall, time, waves[:, 16 + k]) > half) for k in SLICES]
     return rise, fall
 
 
@@ -203,7 +205,7 @@ def adc_body(setup, trims, source_lines, stop, jitter_seed=None, name="adc"):
     lines += [f"rp vinp_source vinp {INPUT_RESISTANCE}", f"rn vinn_source vinn {INPUT_RESISTANCE}",
               spice_continued("xadc vinp vinn clk vdd 0", trim_words + ["0 0"] + [f"d_{k}" for k in SLICES], "adc")]
     lines += [f"xload_{k} load_{k} d_{k} vdd_load 0 sg13g2_buf_1" for k in SLICES]
-    saved = ["v(xadc.main_1)", "v(xadc.sub_1)"] + [f"v(d_{k})" for k in SLICES]
+    saved = ["v(xadc.main_1)", "v(xadc.sub_1)", "v(xadc.sub_f_1)"] + [f"v(d_{k})" for k in SLICES]
     lines += [OPTIONS, f".tran {STEP} {stop:.4e} uic", ".control", "run",
               spice_continued(f"wrdata {name}_words.txt", saved, ""), ".endc"]
     return "\n".join(lines)
@@ -213,16 +215,16 @@ def read_words(setup, name, settle):
     """Words read just before each rising edge of the main-clock leaf, with the sampling edge behind each.
 
     The word at a main rising edge holds what the retiming latch took at the main falling edge
-    before it; the mux then passed q_rise while the sub-clock leaf was low and q_fall while it
-    was high, and that comparator decided on the sub-clock edge of its own kind before that.
+    before it. The mux then passed q_rise while the clk_r leaf was low and q_fall while it was high,
+    and that comparator decided on the last rising edge of its own leaf (clk_r or clk_f) before that.
     """
-    time, waves = spice.read_table(setup.folder / f"{name}_words.txt", 17)
+    time, waves = spice.read_table(setup.folder / f"{name}_words.txt", 18)
     half = setup.corner.half
-    main, sub = waves[:, 0], waves[:, 1]
+    main, sub, sub_f = waves[:, 0], waves[:, 1], waves[:, 2]
     main_rises = crossings(time, main, half, True)
     main_falls = crossings(time, main, half, False)
-    sub_rises = crossings(time, sub, half, True)
-    sub_falls = crossings(time, sub, half, False)
+    rise_edges = crossings(time, sub, half, True)
+    fall_edges = crossings(time, sub_f, half, True)
     samples, codes, edges = [], [], []
     for edge in main_rises[main_rises > settle]:
         captures = main_falls[main_falls < edge]
@@ -230,11 +232,11 @@ def read_words(setup, name, settle):
             continue
         capture = captures[-1]
         falling = np.interp(capture, time, sub) > half
-        earlier = (sub_falls if falling else sub_rises)
+        earlier = fall_edges if falling else rise_edges
         earlier = earlier[earlier < capture]
         if earlier.size == 0:
             continue
-        bits = [np.interp(edge - 10e-12, time, waves[:, 1 + k]) > half for k in SLICES]
+        bits = [np.interp(edge - 10e-12, time, waves[:, 2 + k]) > half for k in SLICES]
         samples.append(earlier[-1])
         codes.append(int(sum(bits)))
         edges.append("fall" if falling else "rise")

@@ -1,4 +1,4 @@
-"""Single-slice comparison of VTC candidates: thresholds, sampling instants, skew, gain and input capacitance."""
+"""Single-slice comparison of VTC candidates: thresholds, sampling instants, skew, gain, g and kick charge."""
 import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,9 +8,11 @@ from pathlib import Path
 import numpy as np
 
 from flashadc import spice
-from flashadc.bench import OPTIONS, CLOCK_EDGE, CLOCK_RESISTANCE, COMMON_MODE, INPUT_RESISTANCE, SAMPLE_LEAD, crossings
+from flashadc.array import PHASES, phase_clocks
+from flashadc.bench import OPTIONS, COMMON_MODE, INPUT_RESISTANCE, SAMPLE_LEAD, crossings
 from flashadc.bench import spice_continued, trim_nodes
-from flashadc.measure import LSB, THRESHOLDS
+from flashadc.measure import LSB, THRESHOLDS, sampling_skew
+from flashadc.pelgrom import Instance, read_cells, tokens
 from flashadc.search import bisect_thresholds
 from flashadc.taps import load as load_taps
 from flashadc.taptable import TABLE
@@ -27,15 +29,9 @@ INSTANT_WIDTH = 1e-12
 SLOPE = 2 * np.pi * 390e6 * 7.55 * LSB  # V/s, the tone's peak slope
 SPAN = 1.0 * LSB
 GAIN_STEP = 2e-3  # V, differential
-WIRE = 8e-15  # F, leaf wire as in the array
 RAMPED = "both"  # input side that carries the ramp
-
-# LEAF DRIVER
-# the two last tree levels, so that the slice sees the leaf edge of the array
-LEAF = ["xa_n{k} ca_{k} clk_source_{k} 0 0 sg13_lv_nmos w=1.4u l=0.13u",
-        "xa_p{k} ca_{k} clk_source_{k} vdd vdd sg13_lv_pmos w=3.0u l=0.13u",
-        "xb_n{k} clkb_{k} ca_{k} 0 0 sg13_lv_nmos w=2.1u l=0.13u",
-        "xb_p{k} clkb_{k} ca_{k} vdd vdd sg13_lv_pmos w=4.9u l=0.13u"]
+OUTER = (1, 15)  # slices whose g and shared input node are given
+SHARED_NODE = "d"  # drain of the input device that both edges share
 
 
 def netlist(folder, cells):
@@ -77,20 +73,16 @@ class Bench:
         return CLOCK_DELAY + (DECISION_EDGE + 0.5) * self.period + 0.3e-9
 
     def body(self, levels, control):
-        corner, period = self.setup.corner, self.period
+        corner = self.setup.corner
         lines = ["vdd vdd 0 {vdd}"]
         for index, ((k, _), level) in enumerate(zip(self.copies, levels)):
             trims = trim_nodes(self.codes[index]) + trim_nodes(self.codes[index])
             rise_tap, fall_tap = self.taps[index]
-            lines += [f"vclk{index} clk_raw_{index} 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.1e} "
-                      f"{CLOCK_EDGE:.1e} {period / 2 - CLOCK_EDGE:.4e} {period:.4e})",
-                      f"rclk{index} clk_raw_{index} clk_source_{index} {CLOCK_RESISTANCE}"]
-            lines += [line.format(k=index).replace(f"clkb_{index}", f"clk_{index}") for line in LEAF]
-            lines += [f"cw{index} clk_{index} 0 {WIRE:.3e}"]
+            lines += phase_clocks(corner, index, CLOCK_DELAY)
             lines += sources(index, level)
             lines += [f"rp{index} inp_source_{index} inp_{index} {INPUT_RESISTANCE}",
                       f"rn{index} inn_source_{index} inn_{index} {INPUT_RESISTANCE}",
-                      spice_continued(f"xs{index} inp_{index} inn_{index} clk_{index}",
+                      spice_continued(f"xs{index} inp_{index} inn_{index} clk_r_{index} clk_f_{index}",
                                       trims + [f"trp_{index} trn_{index} tfp_{index} tfn_{index} "
                                                f"q_rise_{index} q_fall_{index}"], "vdd 0 slice"),
                       f"xt{index} trp_{index} trn_{index} tfp_{index} tfn_{index} 0 threshold_caps "
@@ -104,25 +96,68 @@ class Bench:
         extra = "".join(f".include {path}\n" for path in self.includes[1:])
         return spice.run(replace(self.setup, netlist=self.netlist), name, extra + self.body(levels, control), expect)
 
+    def leaf(self, index, edge):
+        """The leaf node whose rising edge is this copy's own edge of that kind."""
+        return f"clk_{PHASES[edge]}_{index}"
+
+    def own_edges(self, time, clock, edge, name, index):
+        """Rising edges of a leaf from just before the deciding one; two at least."""
+        # the leaf starts from zero, so its first crossings are start-up, not edges
+        times = crossings(time, clock, self.setup.corner.half, rising=True)
+        times = times[times > self.decision_start(edge)]
+        if times.size < 2:
+            raise spice.SimulationError(f"{name}: copy {index} saw {times.size} {edge} edges")
+        return times
+
     def decisions(self, levels, name):
         saved = []
         for index, (_, edge) in enumerate(self.copies):
-            saved += [f"v(clk_{index})", f"v(q_{edge}_{index})"]
+            saved += [f"v({self.leaf(index, edge)})", f"v(q_{edge}_{index})"]
         self.run(levels, [spice_continued(f"wrdata {name}.txt", saved, "")], name)
         time, waves = spice.read_table(self.setup.folder / f"{name}.txt", 2 * len(self.copies))
         half = self.setup.corner.half
         found, edges = [], []
         for index, (_, edge) in enumerate(self.copies):
             clock, output = waves[:, 2 * index], waves[:, 2 * index + 1]
-            # the leaf starts from zero, so its first crossings are start-up, not edges
-            times = crossings(time, clock, half, rising=edge == "rise")
-            times = times[times > self.decision_start(edge)]
-            if times.size < 2:
-                raise spice.SimulationError(f"{name}: copy {index} saw {times.size} {edge} edges")
+            times = self.own_edges(time, clock, edge, name, index)
             edges.append(times[0])
             found.append(int(np.interp(times[1] - SAMPLE_LEAD, time, output) > half))
         self.edges = edges
         return found
+
+    def conversions(self, levels, name, shared):
+        """Kick charge (C) into each input over the conversion after the deciding edge, net and at its
+        peak, by (side, "net" or "peak"); with shared, the voltage of each VTC's shared input node at
+        that edge (V) by side. One entry of each per copy."""
+        flat = spice.slice_is_flat(self.netlist)
+        saved = []
+        for index, (_, edge) in enumerate(self.copies):
+            other = "fall" if edge == "rise" else "rise"
+            saved += [f"v({self.leaf(index, edge)})", f"v({self.leaf(index, other)})"]
+            saved += [f"v(in{side}{where}_{index})" for side in ("p", "n") for where in ("_source", "")]
+            if shared:
+                saved += [f"v({spice.inner_node(f'xs{index}', (f'xvtc_{side}', SHARED_NODE), flat)})"
+                          for side in ("p", "n")]
+        self.run(levels, [spice_continued(f"wrdata {name}.txt", saved, "")], name)
+        width = 8 if shared else 6
+        time, waves = spice.read_table(self.setup.folder / f"{name}.txt", width * len(self.copies))
+        half = self.setup.corner.half
+        kicks, nodes = [], []
+        for index, (_, edge) in enumerate(self.copies):
+            columns = waves[:, width * index:width * (index + 1)]
+            start = self.own_edges(time, columns[:, 0], edge, name, index)[0]
+            ends = crossings(time, columns[:, 1], half, rising=True)
+            ends = ends[ends > start]
+            if ends.size == 0:
+                raise spice.SimulationError(f"{name}: copy {index} has no edge of the other leaf after its own")
+            kicks.append({(side, kind): measure(time, columns[:, 2 + 2 * number], columns[:, 3 + 2 * number],
+                                                start, ends[0])
+                          for number, side in enumerate(("p", "n"))
+                          for kind, measure in (("net", kick_charge), ("peak", peak_charge))})
+            if shared:
+                nodes.append({side: level_at(time, columns[:, 6 + number], start)
+                              for number, side in enumerate(("p", "n"))})
+        return kicks, nodes
 
 
 def sources(index, level):
@@ -223,26 +258,86 @@ def gains(bench, found):
     return list(np.abs(up - down) / (GAIN_STEP * 1e3))
 
 
-def input_capacitance(setup, cells):
-    """Gate-drain capacitance of the input devices (xm1, xm4) to x, one VTC at its switching point (F)."""
-    path = netlist(setup.folder, cells)
-    header = next(line for line in Path(path).read_text().splitlines() if line.lower().startswith(".subckt vtc "))
-    # clocked switches on, x held at half supply, input at the common mode
-    nodes = {"in": "in", "in_other": "in", "vdd": "vdd", "vss": "0", "clk": "half", "clk_b": "half", "window_r": "vdd", "window_fb": "0"}
-    call = " ".join(nodes.get(port, f"free_{port}") for port in header.split()[2:])
-    names = ["cgd_n", "cgdol_n", "cgd_p", "cgdol_p"]
-    body = "\n".join([
-        "vdd vdd 0 {vdd}", "vhalf half 0 {vdd/2}", f"vin in 0 {COMMON_MODE}", "vx xvtc.x 0 {vdd/2}", f"xvtc {call} vtc",
-        ".control", "op",
-        'echo "cgd_n = $&@n.xvtc.xm1.nsg13_lv_nmos[cgd]"', 'echo "cgdol_n = $&@n.xvtc.xm1.nsg13_lv_nmos[cgdol]"',
-        'echo "cgd_p = $&@n.xvtc.xm4.nsg13_lv_pmos[cgd]"', 'echo "cgdol_p = $&@n.xvtc.xm4.nsg13_lv_pmos[cgdol]"',
-        ".endc"])
-    values = spice.run(replace(setup, netlist=path), "input_capacitance", body, names)
-    return sum(abs(values[name]) for name in names)
+def kick_charge(time, source, node, start, stop, resistance=INPUT_RESISTANCE):
+    """Charge (C) that flows from the source through its resistor into the node between start and stop."""
+    return running_charge(time, source, node, start, stop, resistance)[-1]
+
+
+def peak_charge(time, source, node, start, stop, resistance=INPUT_RESISTANCE):
+    """The running charge of largest size inside the window (C, signed)."""
+    charge = running_charge(time, source, node, start, stop, resistance)
+    return charge[np.argmax(np.abs(charge))]
+
+
+def running_charge(time, source, node, start, stop, resistance=INPUT_RESISTANCE):
+    time, source, node = (np.asarray(values, dtype=float) for values in (time, source, node))
+    if time.ndim != 1 or time.size < 2 or source.shape != time.shape or node.shape != time.shape:
+        raise spice.SimulationError("kick charge needs a time, a source and a node record of one length")
+    if not np.all(np.isfinite(source)) or not np.all(np.isfinite(node)) or np.any(np.diff(time) <= 0):
+        raise spice.SimulationError("kick charge record is garbled")
+    if not time[0] <= start < stop <= time[-1]:
+        raise spice.SimulationError(f"window {start:.4e} to {stop:.4e} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate([[start], time[inside], [stop]])
+    current = (np.interp(moments, time, source) - np.interp(moments, time, node)) / resistance
+    return np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(moments))])
+
+
+def level_at(time, wave, moment):
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.size < 2 or wave.shape != time.shape or not time[0] <= moment <= time[-1]:
+        raise spice.SimulationError(f"record does not cover {moment:.4e} s")
+    return float(np.interp(moment, time, wave))
+
+
+def has_node(text, cell, node):
+    """True when the subcircuit names the node among its ports or on an element."""
+    cells = read_cells(text)
+    if cell not in cells:
+        raise ValueError(f"no subcircuit {cell} in the cells")
+    found = set(cells[cell].ports)
+    for line in cells[cell].lines:
+        if line[0] == "x":
+            found |= set(Instance.read(line).nodes)
+        elif line[0] in "crlv":
+            found |= set(tokens(line)[1:3])
+    return node.lower() in found
+
+
+def g_factor(threshold, reference):
+    """Threshold at a corner over the same threshold at tt."""
+    if not np.isfinite(threshold) or not np.isfinite(reference):
+        raise ValueError(f"threshold {threshold!r} or reference {reference!r} is not a number")
+    if abs(reference) < LSB:
+        raise ValueError(f"reference threshold {reference * 1e3:.1f} mV is too near zero for a ratio")
+    return threshold / reference
+
+
+def reference_file(cells, label):
+    """Where the thresholds at tt are kept: beside the candidate's taps, or in the tt run folder."""
+    return Path(cells) / "thresholds_tt.txt" if cells else Path(f"/tmp/candidates_{label}_tt") / "thresholds_tt.txt"
+
+
+def read_reference(path, copies):
+    """Thresholds at tt by (slice, edge), or None when the file is absent."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] not in EDGES:
+            raise ValueError(f"{path}: line {line!r} is not slice, edge and threshold")
+        found[int(words[0]), words[1]] = float(words[2])
+    missing = [copy for copy in copies if copy not in found]
+    if missing:
+        raise ValueError(f"{path} has no threshold for {missing}")
+    return found
 
 
 def characterise(setup, cells, copies, saved):
-    """Taps (sized at tt, or read back), thresholds, instants and gains of one group of copies."""
+    """Taps (sized at tt, or read back), thresholds, instants, deciding edges, gains and the conversion
+    run at V_k of one group of copies."""
     bench = Bench(setup, cells, copies)
     if saved is not None:
         if setup.corner.name == "tt":
@@ -251,8 +346,12 @@ def characterise(setup, cells, copies, saved):
         # taps sized at tt hold at every corner, as the fixed caps do
         units = [float(word) for word in saved.read_text().split()]
         bench.taps = [(value, value) for value in units]
+    shared = has_node(Path(bench.netlist).read_text(), "vtc", SHARED_NODE)
+    kicks, nodes = bench.conversions([THRESHOLDS[k - 1] for k, _ in copies], "conversion", shared)
     found = thresholds(bench)
-    return found, instants(bench, found), gains(bench, found), bench.count
+    moments = instants(bench, found)
+    edges = list(bench.edges)
+    return found, moments, edges, gains(bench, found), kicks, nodes, bench.count
 
 
 def main(argv=None):
@@ -268,33 +367,54 @@ def main(argv=None):
     RAMPED = arguments.ramped
     folder = Path(arguments.run_dir or f"/tmp/candidates_{arguments.label}_{arguments.corner}")
     groups = {edge: [(k, edge) for k in SLICES] for edge in EDGES}
+    copies = groups["rise"] + groups["fall"]
+    reference = reference_file(arguments.cells, arguments.label)
     try:
         setups = {edge: spice.setup(folder=folder / edge, corner=arguments.corner) for edge in EDGES}
-        capacitance = input_capacitance(setups["rise"], arguments.cells)
         with ThreadPoolExecutor(len(EDGES)) as pool:
             jobs = {edge: pool.submit(characterise, setups[edge], arguments.cells, groups[edge],
                                       Path(arguments.cells) / f"taps_{edge}.txt" if arguments.cells else None)
                     for edge in EDGES}
             results = {edge: job.result() for edge, job in jobs.items()}
+        if arguments.corner == "tt":
+            reference.parent.mkdir(parents=True, exist_ok=True)
+            levels = list(results["rise"][0]) + list(results["fall"][0])
+            reference.write_text("".join(f"{k} {edge} {level:.6e}\n" for (k, edge), level in zip(copies, levels)))
+        at_tt = read_reference(reference, copies)
     except (spice.SimulationError, ValueError) as error:
         print(f"candidates: {error}", file=sys.stderr)
         return 1
-    copies = groups["rise"] + groups["fall"]
-    found = list(results["rise"][0]) + list(results["fall"][0])
-    moments = list(results["rise"][1]) + list(results["fall"][1])
-    gain = list(results["rise"][2]) + list(results["fall"][2])
-    print(f"{arguments.label} at {arguments.corner}, {results['rise'][3] + results['fall'][3]} runs")
+
+    found, moments, edges, gain, kicks, nodes = ([value for edge in EDGES for value in results[edge][column]]
+                                                 for column in range(6))
+    print(f"{arguments.label} at {arguments.corner}, {results['rise'][6] + results['fall'][6]} runs")
     for (k, edge), level, moment, slope in zip(copies, found, moments, gain):
         print(f"slice {k:2d} {edge:4s}: threshold error {(level - THRESHOLDS[k - 1]) / LSB:+.3f} LSB, "
               f"instant {moment * 1e12:6.1f} ps, gain {slope:.3f} ps/mV")
-    for (k, edge), level in zip(copies, found):
-        if k != 8:
-            print(f"g {edge} slice {k} = {level / THRESHOLDS[k - 1]:.3f}")
-    print(f"input_to_x_ff = {capacitance * 1e15:.2f}")
-    for k in SLICES:
-        rise = moments[copies.index((k, "rise"))]
-        fall = moments[copies.index((k, "fall"))]
-        print(f"skew slice {k} = {(fall - rise) * 1e12:.1f} ps")
+
+    # skew from absolute instants, each falling edge one main period after its rising edge
+    rise = [edges[copies.index((k, "rise"))] + moments[copies.index((k, "rise"))] for k in SLICES]
+    fall = [edges[copies.index((k, "fall"))] + moments[copies.index((k, "fall"))] for k in SLICES]
+    skew = sampling_skew(rise, fall, 1.0 / spice.CORNERS[arguments.corner].fclk)
+    for k, value in zip(SLICES, skew.skews):
+        print(f"skew slice {k} = {value * 1e12:.1f} ps")
+
+    if at_tt is None:
+        print(f"g: no thresholds at tt in {reference}")
+    else:
+        for (k, edge), level in zip(copies, found):
+            if k in OUTER:
+                print(f"g {edge} slice {k} = {g_factor(level, at_tt[k, edge]):.3f}")
+
+    # the net charge is what the conversion leaves on the input, the peak what it holds there on the way
+    for (k, edge), kick in zip(copies, kicks):
+        print(f"kick slice {k} {edge}: " + ", ".join(
+            f"{side} {kick[side, 'net'] * 1e15:+.2f} fC (peak {kick[side, 'peak'] * 1e15:+.2f} fC)" for side in ("p", "n")))
+    if not nodes:
+        print(f"the vtc has no node {SHARED_NODE}")
+    for (k, edge), node in zip(copies, nodes):
+        if k in OUTER:
+            print(f"node {SHARED_NODE} slice {k} {edge} at its edge: p {node['p']:.3f} V, n {node['n']:.3f} V")
     return 0
 
 

@@ -27,19 +27,20 @@ RUN_LIMIT = 250e-9  # s, about twice the longest search, so a stop that is never
 class Schedule:
     """Sub-clock edges of the run and the switch, read and trim times around them.
 
-    Edge 0 of each kind is the first one whose input switch comes after the start-up halt. The
-    inputs change at each own edge's switch, as edge_levels places it, and a decision is read just
-    before the switch that follows it, when the comparator's hold latch has shut.
+    A comparator's own edge is the rising edge of its leaf, clk_r's for the rising comparators and
+    clk_f's for the falling ones. Edge 0 of each kind is the first one whose input switch comes after
+    the start-up halt. The inputs change at each own edge's switch, as edge_levels places it, and a
+    decision is read just before the switch that follows it, when the comparator's hold latch has shut.
     """
-    rise: float  # s, rising edge 0
-    fall: float  # s, falling edge 0
+    rise: float  # s, clk_r leaf rising edge 0
+    fall: float  # s, clk_f leaf rising edge 0
     period: float  # s, sub-clock period
 
     @classmethod
     def after(cls, start, last_rise, last_fall, period):
         if not 0 < last_rise < start or not 0 < last_fall < start or abs(last_rise - last_fall) > period:
-            raise spice.SimulationError(f"sub-clock edges at {last_rise:.4e} s (rising) and {last_fall:.4e} s "
-                                        f"(falling) do not fit a start-up halt at {start:.4e} s")
+            raise spice.SimulationError(f"sub-clock edges at {last_rise:.4e} s (clk_r) and {last_fall:.4e} s "
+                                        f"(clk_f) do not fit a start-up halt at {start:.4e} s")
         rise, fall = last_rise, last_fall
         draft = cls(rise, fall, period)
         while draft.switch("rise", 0) < start + SWITCH_MARGIN:
@@ -273,11 +274,11 @@ class Outcome:
     def comparison(self, setup):
         """Count of comparator decisions, of repeated ones, and of reads from the record that differ
         from the decision used."""
-        time, waves = spice.read_table(self.record, 1 + 2 * len(SLICES))
+        time, waves = spice.read_table(self.record, len(array.saved_vectors()))
         half = setup.corner.half
         counts = {"decisions": 0, "repeated": 0, "open": 0, "late": 0, "repeat": 0}
         for entry in self.steps:
-            columns = waves[:, 1:16] if entry.kind == "rise" else waves[:, 16:31]
+            columns = waves[:, 2:17] if entry.kind == "rise" else waves[:, 17:32]
             counts["decisions"] += len(entry.decisions)
             counts["repeated"] += len(entry.decisions) * entry.repeat
             for label, moment in self.reads(entry).items():
@@ -378,8 +379,8 @@ def run(setup, name, programs, periods=PERIODS):
         period = 2.0 / corner.fclk
         start = FIRST_HALT * period
         session.advance([start], first=True)
-        found = session.values([f"meas tran last_rise when v(sub_1)={corner.half} rise=last",
-                                f"meas tran last_fall when v(sub_1)={corner.half} fall=last"], ["last_rise", "last_fall"])
+        found = session.values([f"meas tran last_{edge} when v({array.LEAVES[edge]})={corner.half} rise=last"
+                                for edge in EDGES], ["last_rise", "last_fall"])
         schedule = Schedule.after(start, found["last_rise"], found["last_fall"], period)
         outcome = Outcome(None, None, schedule)
 
@@ -438,9 +439,9 @@ def read_step(session, schedule, edge, index, half):
     schedule put it."""
     expected = schedule.edge(edge, index)
     names = ["last_edge"] + [f"d_{k}" for k in SLICES]
-    commands = [f"meas tran last_edge when v(sub_1)={half} {edge}=last"]
+    commands = [f"meas tran last_edge when v({array.LEAVES[edge]})={half} rise=last"]
     commands += [f"meas tran d_{k} find v(q_{edge}_{k}) at={schedule.read(edge, index):.9e}" for k in SLICES]
     found = session.values(commands, names)
     if abs(found["last_edge"] - expected) > EDGE_TOLERANCE:
-        raise spice.SimulationError(f"{edge} sub-clock edge at {found['last_edge']:.6e} s, expected {expected:.6e} s")
+        raise spice.SimulationError(f"{edge} leaf edge at {found['last_edge']:.6e} s, expected {expected:.6e} s")
     return [int(found[f"d_{k}"] > half) for k in SLICES]

@@ -9,9 +9,12 @@ from pathlib import Path
 from typing import Callable
 
 from flashadc import spice
+from flashadc.taptable import TABLE
 
 PARALLEL_RUNS = 2
 STARTUP_CYCLES_MAX = 4  # the start-up row's limit, counted the same way by the divider bench
+PHASE_INTERVAL_MAX_PS = 3.0  # clk_r leaf rise to clk_f leaf rise, less one main period
+PHASE_OVERLAP_MAX_PS = 3.0  # both phases above the switch threshold
 
 
 # CORNERS
@@ -139,9 +142,13 @@ def complete(values, stop_ns):
 
 BLOCKS = (
     Block("clock_divider", committed("benches/blocks/clock_divider.sp"),
-          ("startup_cycles", "sub_duty_cycle_pct", "sub_minus_main_delay_ps", "clock_total_power_mw"),
-          f"startup_cycles <= {STARTUP_CYCLES_MAX}, run to 30.1 ns",
-          lambda values: complete(values, 30.1) and values["startup_cycles"] <= STARTUP_CYCLES_MAX),
+          ("startup_cycles", "phase_interval_worst_ps", "phase_overlap_worst_ps", "phase_duty_cycle_pct",
+           "phase_minus_main_delay_ps", "clock_total_power_mw"),
+          f"startup_cycles <= {STARTUP_CYCLES_MAX}, |phase_interval_worst_ps| <= {PHASE_INTERVAL_MAX_PS}, "
+          f"phase_overlap_worst_ps < {PHASE_OVERLAP_MAX_PS}, run to 30.1 ns",
+          lambda values: complete(values, 30.1) and values["startup_cycles"] <= STARTUP_CYCLES_MAX
+          and abs(values["phase_interval_worst_ps"]) <= PHASE_INTERVAL_MAX_PS
+          and values["phase_overlap_worst_ps"] < PHASE_OVERLAP_MAX_PS),
     Block("clock_tree", committed("benches/blocks/clock_tree.sp"),
           ("sub_delay_rise_ps", "sub_rise_fall_diff_ps", "sub_leaf_rise_10_90_ps", "sub_duty_cycle_pct",
            "main_duty_cycle_pct", "sub_tree_power_mw", "main_tree_power_mw"),
@@ -157,9 +164,9 @@ BLOCKS = (
 def slice_trim_range(corner, folder):
     from flashadc import slicebench
     folder.mkdir(parents=True, exist_ok=True)
-    # the drawn slice, as its own configuration judges it
-    setup = spice.Setup(corner, header(corner), spice.own_netlist(folder, spice.EXTRACTED), folder, False)
-    return {"wrong_decisions": float(len(slicebench.trim_range(setup)))}
+    # the slice schematic with its own taps: the drawn slice predates the two clock phases
+    setup = spice.Setup(corner, header(corner), spice.own_netlist(folder), folder, False)
+    return {"wrong_decisions": float(len(slicebench.trim_range(setup, TABLE)))}
 
 
 BLOCKS += (

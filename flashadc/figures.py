@@ -80,8 +80,9 @@ def budget(folder):
     for sample in sorted(spec.glob("skew/ss_cold_sample_*")):
         number = sample.name.rsplit("_", 1)[1]
         trim = spec / "trim" / f"ss_cold_sample_{number}" / "command.log"
-        _, _, skew = instants(sample / "command.log")
+        rise, fall, skew = instants(sample / "command.log")
         skew_rms = float(np.sqrt(np.mean(skew**2))) * 1e-12
+        spread = float(np.std(np.concatenate([rise, fall]))) * 1e-12
         residual = residuals(trim)
         noise = vtc_noise_volts(spec / "model" / f"ss_cold_sample_{number}" / "command.log")
         rows.append({
@@ -89,11 +90,14 @@ def budget(folder):
             "residual_rms_lsb": float(np.sqrt(np.mean(residual**2))),
             "skew_rms_ps": skew_rms * 1e12,
             "skew_error_rms_lsb": measure.skew_error_rms_lsb(skew_rms, TONE, AMPLITUDE_LSB),
+            "instant_spread_rms_ps": spread * 1e12,
+            "instant_error_rms_lsb": measure.instant_error_rms_lsb(spread, TONE, AMPLITUDE_LSB),
             # the two sides of a VTC pair are independent, so their noise adds in power
             "noise_rms_lsb": math.sqrt(2) * noise / LSB,
             "jitter_rms_lsb": jitter_rms_lsb(),
         })
-        terms = [rows[-1][key] for key in ("residual_rms_lsb", "skew_error_rms_lsb", "noise_rms_lsb", "jitter_rms_lsb")]
+        terms = [rows[-1][key] for key in ("residual_rms_lsb", "skew_error_rms_lsb", "instant_error_rms_lsb",
+                                           "noise_rms_lsb", "jitter_rms_lsb")]
         rows[-1]["total_rms_lsb"] = math.sqrt(measure.quantization_rms_lsb(AMPLITUDE_LSB) ** 2 + sum(t * t for t in terms))
         rows[-1]["budget_sndr_db"] = measure.sndr_budget_db(AMPLITUDE_LSB, terms)
     if not rows:

@@ -362,12 +362,13 @@ class Startup:
     settle_time: float  # s, supply first at 98 % of its final value
 
 
-def startup_cycles(time, supply, subclock, period=MAIN_PERIOD, clock_start=None, run=8, margin=16):
-    """Main-clock cycles from supply settling to the first run of cycles that each hold one sub-clock toggle."""
+def startup_cycles(time, supply, rise_phase, fall_phase, period=MAIN_PERIOD, clock_start=None, run=8, margin=16):
+    """Main-clock cycles from supply settling to the first run of cycles in which each sub-clock phase toggles once."""
     time = _vector("time", time, 2)
     supply = _vector("supply", supply, 2)
-    subclock = _vector("subclock", subclock, 2)
-    _same_length(time=time, supply=supply, subclock=subclock)
+    rise_phase = _vector("rise_phase", rise_phase, 2)
+    fall_phase = _vector("fall_phase", fall_phase, 2)
+    _same_length(time=time, supply=supply, rise_phase=rise_phase, fall_phase=fall_phase)
     if np.any(np.diff(time) <= 0):
         raise ValueError("time must rise strictly")
     period = _scalar("period", period, positive=True)
@@ -390,23 +391,18 @@ def startup_cycles(time, supply, subclock, period=MAIN_PERIOD, clock_start=None,
     tolerance = 1e-9
     simulated = int(math.floor((time[-1] - settle) / period + tolerance))
 
-    # Sub-clock crossings of half supply
-    difference = subclock - 0.5 * supply
-    high = difference >= 0
-    change = np.flatnonzero(high[1:] != high[:-1])
-    fraction = difference[change] / (difference[change] - difference[change + 1])
-    crossings = time[change] + fraction * (time[change + 1] - time[change])
-
     # Toggles per main-clock cycle, from the cycle that holds the settling point
     first_cycle = int(math.floor((settle - origin) / period + tolerance))
     last_cycle = int(math.floor((time[-1] - origin) / period + tolerance)) - 1
     if last_cycle < first_cycle:
         return Startup(None, simulated, settle)
-    cycle_of = np.floor((crossings - origin) / period + tolerance).astype(int)
-    cycle_of = cycle_of[(cycle_of >= first_cycle) & (cycle_of <= last_cycle)] - first_cycle
-    toggles = np.bincount(cycle_of, minlength=last_cycle - first_cycle + 1)
+    good = np.ones(last_cycle - first_cycle + 1, dtype=bool)
+    for phase in (rise_phase, fall_phase):
+        crossings = _half_supply_crossings(time, supply, phase)
+        cycle_of = np.floor((crossings - origin) / period + tolerance).astype(int)
+        cycle_of = cycle_of[(cycle_of >= first_cycle) & (cycle_of <= last_cycle)] - first_cycle
+        good &= np.bincount(cycle_of, minlength=good.size) == 1
 
-    good = toggles == 1
     start = None
     for index in range(good.size - run + 1):
         if np.all(good[index:index + run]):
@@ -422,6 +418,14 @@ def startup_cycles(time, supply, subclock, period=MAIN_PERIOD, clock_start=None,
     return Startup(max(cycles, 0), simulated, settle)
 
 
+def _half_supply_crossings(time, supply, wave):
+    difference = wave - 0.5 * supply
+    high = difference >= 0
+    change = np.flatnonzero(high[1:] != high[:-1])
+    fraction = difference[change] / (difference[change] - difference[change + 1])
+    return time[change] + fraction * (time[change + 1] - time[change])
+
+
 # BUDGET
 def skew_error_rms_lsb(skew, frequency, amplitude_lsb):
     """Rms error of two channels sampling dt apart, each dt/2 from the mean instant."""
@@ -429,6 +433,14 @@ def skew_error_rms_lsb(skew, frequency, amplitude_lsb):
     frequency = _scalar("frequency", frequency, positive=True)
     amplitude_lsb = _scalar("amplitude_lsb", amplitude_lsb, positive=True)
     return 2 * math.pi * frequency * amplitude_lsb * (abs(skew) / 2) / math.sqrt(2)
+
+
+def instant_error_rms_lsb(spread, frequency, amplitude_lsb):
+    """Rms error of comparators whose sampling instants scatter with the given rms about their mean."""
+    spread = _scalar("spread", spread)
+    frequency = _scalar("frequency", frequency, positive=True)
+    amplitude_lsb = _scalar("amplitude_lsb", amplitude_lsb, positive=True)
+    return 2 * math.pi * frequency * amplitude_lsb * abs(spread) / math.sqrt(2)
 
 
 def trim_residual_max_lsb(step_lsb=TRIM_STEP_LSB):

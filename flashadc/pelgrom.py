@@ -11,8 +11,8 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from flashadc import spice, taps
-from flashadc.bench import (CLOCK_EDGE, CLOCK_RESISTANCE, COMMON_MODE, INPUT_RESISTANCE, OPTIONS, STEP,
-                            spice_continued, trim_nodes)
+from flashadc.array import PHASES, phase_clocks
+from flashadc.bench import CLOCK_EDGE, COMMON_MODE, INPUT_RESISTANCE, OPTIONS, STEP, spice_continued, trim_nodes
 from flashadc.measure import LSB, THRESHOLDS
 from flashadc.timestep import CLOCK_DELAY
 
@@ -31,7 +31,7 @@ TOTAL_BUDGET_LSB = 0.2
 PARALLEL_RUNS = 2
 COPIES_PER_DECK = 10
 DECISION = 2  # the first comes out of the operating point, which the later ones never see
-DECISION_WINDOW = 1.0e-9  # s, after the falling clock edge of that decision
+DECISION_WINDOW = 1.0e-9  # s, after the clk_f source edge of that decision
 GATE_NODE = "pelgrom_gate"
 CLONE = "pelgrom"
 
@@ -639,7 +639,7 @@ def port_node(port, copy, code):
     trim = re.fullmatch(r"trim_(rise|fall)_(\d+)", port)
     if trim:
         return trim_nodes(code)[int(trim.group(2))]
-    if port in ("inp", "inn", "clk") or re.fullmatch(r"(tap|q)_\w+", port):
+    if port in ("inp", "inn", "clk_r", "clk_f") or re.fullmatch(r"(tap|q)_\w+", port):
         return f"{port}_{copy}"
     if port == "vdd":
         return "vdd"
@@ -649,9 +649,10 @@ def port_node(port, copy, code):
 
 
 def deck(corner, cells, copies, level, tap_pair):
-    """Copies of one slice, each on its own clock source and inputs.
+    """Copies of one slice, each on its own pair of phase sources and inputs.
 
-    Each mutex input is timed from its own clock source's edge, at the decision taps.py reads.
+    Each mutex input is timed from the rising edge of its comparator's phase source, at the decision
+    taps.py reads.
     """
     period = 2.0 / corner.fclk
     stop = CLOCK_DELAY + (DECISION - 0.5) * period + DECISION_WINDOW
@@ -660,10 +661,8 @@ def deck(corner, cells, copies, level, tap_pair):
     lines, control = ["vdd vdd 0 {vdd}"], []
     for copy, (change, model) in enumerate(copies):
         differential = level + (change.step if change.kind == "input" else 0.0)
-        lines += [f"vclk{copy} clk_source_{copy} 0 pulse(0 {{vdd}} {CLOCK_DELAY - CLOCK_EDGE / 2:.4e} "
-                  f"{CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} {period / 2 - CLOCK_EDGE:.4e} {period:.4e})",
-                  f"rclk{copy} clk_source_{copy} clk_{copy} {CLOCK_RESISTANCE}",
-                  f"vp{copy} inp_source_{copy} 0 {COMMON_MODE + differential / 2:.7f}",
+        lines += phase_clocks(corner, copy, CLOCK_DELAY - CLOCK_EDGE / 2)
+        lines += [f"vp{copy} inp_source_{copy} 0 {COMMON_MODE + differential / 2:.7f}",
                   f"vn{copy} inn_source_{copy} 0 {COMMON_MODE - differential / 2:.7f}",
                   f"rp{copy} inp_source_{copy} inp_{copy} {INPUT_RESISTANCE}",
                   f"rn{copy} inn_source_{copy} inn_{copy} {INPUT_RESISTANCE}",
@@ -673,7 +672,7 @@ def deck(corner, cells, copies, level, tap_pair):
         for edge, comparator in COMPARATORS.items():
             for node in MUTEX_INPUTS:
                 name = f"c{copy}_{edge}_{node}"
-                control += [f"meas tran {name} trig v(clk_source_{copy}) val={half} {edge}={DECISION} "
+                control += [f"meas tran {name} trig v(clk_source_{PHASES[edge]}_{copy}) val={half} rise={DECISION} "
                             f"targ v(xs{copy}.{comparator}.{node}) val={half} rise={DECISION}", f"print {name}"]
     # The bench's step and reltol are kept. At ss_cold they gave totals within 0.01 LSB of 5 ps
     # and 1e-4 for slices 1, 8 and 15, and no device moved by more than 0.03 LSB.

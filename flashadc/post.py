@@ -7,12 +7,12 @@ from flashadc import measure, spice
 
 
 def startup(folder):
-    time, waves = spice.read_table(folder / "startup.txt", 2)
-    result = measure.startup_cycles(time, waves[:, 0], waves[:, 1])
+    time, waves = spice.read_table(folder / "startup.txt", 3)
+    result = measure.startup_cycles(time, waves[:, 0], waves[:, 1], waves[:, 2])
     print(f"divider_cycles_simulated = {result.simulated_cycles}")
     if result.cycles is None:
         # no settled run in the record: the count is at least what was simulated
-        print("startup: the sub-clock never toggled on 8 consecutive cycles with 16 more simulated")
+        print("startup: the two sub-clock phases never toggled together on 8 consecutive cycles with 16 more simulated")
         print(f"divider_cycles = {result.simulated_cycles}")
     else:
         print(f"divider_cycles = {result.cycles}")

@@ -203,7 +203,7 @@ def skew(setup):
     (rise_codes, rise_offsets), (fall_codes, fall_offsets) = outcome.rise, outcome.fall
     show_trims(list(zip(rise_codes, fall_codes)))
 
-    # Instants against the rising edge and the falling edge that follows it
+    # Instants against the clk_r leaf edge and the clk_f leaf edge that follows it
     schedule = outcome.schedule
     period = 1.0 / setup.corner.fclk
     rise_edge = schedule.rise

@@ -5,7 +5,7 @@ import sys
 from flashadc import spice
 from flashadc.candidates import Bench
 from flashadc.measure import THRESHOLDS
-from flashadc.taptable import DRAWN
+from flashadc.taptable import DRAWN, TABLE
 
 SLICES = (1, 8, 15)
 EDGES = ("rise", "fall")
@@ -30,10 +30,11 @@ def wrong_decisions(reads, cases):
     return wrong
 
 
-def trim_range(setup):
-    """The wrong decisions of the slice at its corner, as (slice, edge, code, read)."""
+def trim_range(setup, table=DRAWN):
+    """The wrong decisions of the slice at its corner, as (slice, edge, code, read); the drawn slice's
+    taps by default, the schematic's with table=TABLE."""
     cases = copies()
-    bench = Bench(setup, None, [(k, edge) for k, edge, _ in cases], codes=[code for _, _, code in cases], table=DRAWN)
+    bench = Bench(setup, None, [(k, edge) for k, edge, _ in cases], codes=[code for _, _, code in cases], table=table)
     reads = bench.decisions([THRESHOLDS[k - 1] for k, _, _ in cases], "trim_range")
     for (k, edge, code), read in zip(cases, reads):
         print(f"slice {k} {edge} code {code}: reads {read}", flush=True)

@@ -22,14 +22,19 @@ def deck(corner, taps, flat=False):
     An extracted slice is flat, so its requests carry their path joined by '_'.
     """
     half = corner.half
-    # the extracted requests may pulse while the supply settles, so the count starts one sub-clock period in
+    # The extracted requests may pulse while the supply settles, so the count starts one sub-clock period
+    # in, and each comparator's requests are timed from its own leaf's next rising edge, so that both
+    # come from the same conversion.
     settled = f"td={2 / corner.fclk:.4e} rise=1"
     control = []
     for k in SLICES:
         rise_p, rise_n, fall_p, fall_n = (spice.inner_node(f"xs{k}", (f"xcomp_{edge}", f"req_{side}"), flat)
                                           for edge in ("rise", "fall") for side in ("p", "n"))
-        control += [f"meas tran a when v({rise_p})={half} {settled}", f"meas tran b when v({rise_n})={half} {settled}",
-                    f"meas tran c when v({fall_p})={half} {settled}", f"meas tran d when v({fall_n})={half} {settled}",
+        control += [f"meas tran er when v(sub_{k})={half} {settled}", f"meas tran ef when v(sub_f_{k})={half} {settled}",
+                    f"meas tran a when v({rise_p})={half} rise=1 td=$&er",
+                    f"meas tran b when v({rise_n})={half} rise=1 td=$&er",
+                    f"meas tran c when v({fall_p})={half} rise=1 td=$&ef",
+                    f"meas tran d when v({fall_n})={half} rise=1 td=$&ef",
                     "let dr = (a - b) * 1e12", "let df = (c - d) * 1e12",
                     f'echo "rise_{k} = $&dr"', f'echo "fall_{k} = $&df"']
     return array.array_body(corner, list(THRESHOLDS), [(16, 16)] * 15, tap_table=taps, control=control)

@@ -10,8 +10,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from flashadc import spice, taps
-from flashadc.bench import (CLOCK_EDGE, CLOCK_RESISTANCE, COMMON_MODE, INPUT_RESISTANCE, SAMPLE_LEAD,
-                            crossings, spice_continued, trim_nodes)
+from flashadc.array import PHASES, phase_clocks
+from flashadc.bench import CLOCK_EDGE, COMMON_MODE, INPUT_RESISTANCE, SAMPLE_LEAD, crossings, spice_continued, trim_nodes
 from flashadc.measure import LSB, THRESHOLDS
 from flashadc.search import bisect_thresholds
 
@@ -27,8 +27,8 @@ WIDTH = 0.005 * LSB  # V
 PARALLEL_RUNS = 2
 
 # SUB-CLOCK TIMING
-CLOCK_DELAY = 0.3e-9  # s, first rising edge
-STOP_AFTER_READ = 0.1e-9  # s
+CLOCK_DELAY = 0.3e-9  # s, middle of the first rising edge of the clk_r source
+STOP_AFTER_READ = 0.2e-9  # s, past the leaf edge two inverters behind the source
 DECISIONS_BEFORE_READ = 2  # of each edge kind
 
 
@@ -120,12 +120,12 @@ def choose(rows, tolerance=TOLERANCE_LSB):
 
 # DECKS
 def read_edge(period, edge):
-    """Time of the clock edge before which the decision of that edge kind is read."""
+    """Time of the source edge before which the decision of that edge kind is read."""
     return CLOCK_DELAY + (DECISIONS_BEFORE_READ + (0.5 if edge == "fall" else 0.0)) * period
 
 
 def deck(setup, setting, edge, levels, slices=SLICES, name="deck"):
-    """One copy of each slice on its own clock source, at its own static input."""
+    """One copy of each slice on its own pair of phase sources, at its own static input."""
     period = 2.0 / setup.corner.fclk  # sub-clock
     stop = read_edge(period, edge) + STOP_AFTER_READ
     tap_table = taps.load()
@@ -133,17 +133,15 @@ def deck(setup, setting, edge, levels, slices=SLICES, name="deck"):
     lines = ["vdd vdd 0 {vdd}"]
     for k, level in zip(slices, levels):
         rise_tap, fall_tap = tap_table[k]
-        lines += [f"vclk{k} clk_source_{k} 0 pulse(0 {{vdd}} {CLOCK_DELAY - CLOCK_EDGE / 2:.4e} {CLOCK_EDGE:.1e} "
-                  f"{CLOCK_EDGE:.1e} {period / 2 - CLOCK_EDGE:.4e} {period:.4e})",
-                  f"rclk{k} clk_source_{k} clk_{k} {CLOCK_RESISTANCE}",
-                  f"vp{k} inp_source_{k} 0 {COMMON_MODE + level / 2:.7f}",
+        lines += phase_clocks(setup.corner, k, CLOCK_DELAY - CLOCK_EDGE / 2)
+        lines += [f"vp{k} inp_source_{k} 0 {COMMON_MODE + level / 2:.7f}",
                   f"vn{k} inn_source_{k} 0 {COMMON_MODE - level / 2:.7f}",
                   f"rp{k} inp_source_{k} inp_{k} {INPUT_RESISTANCE}",
                   f"rn{k} inn_source_{k} inn_{k} {INPUT_RESISTANCE}",
-                  spice_continued(f"xs{k} inp_{k} inn_{k} clk_{k}",
+                  spice_continued(f"xs{k} inp_{k} inn_{k} clk_r_{k} clk_f_{k}",
                                   trims + [f"trp_{k} trn_{k} tfp_{k} tfn_{k} q_rise_{k} q_fall_{k}"], "vdd 0 slice"),
                   f"xt{k} trp_{k} trn_{k} tfp_{k} tfn_{k} 0 threshold_caps rise={rise_tap:.2f} fall={fall_tap:.2f}"]
-    saved = [f"v(clk_{k}) v(q_{edge}_{k})" for k in slices]
+    saved = [f"v(clk_{PHASES[edge]}_{k}) v(q_{edge}_{k})" for k in slices]
     lines += [f".options method=gear reltol={setting.reltol:g}",
               f".tran {setting.step * 1e12:g}p {stop:.4e}",
               ".control", "run", spice_continued(f"wrdata {name}_decisions.txt", saved, ""), ".endc"]
@@ -151,13 +149,13 @@ def deck(setup, setting, edge, levels, slices=SLICES, name="deck"):
 
 
 def read_decisions(setup, name, edge, slices=SLICES):
-    """Each copy's decision, read just before the last clock edge of its own kind."""
+    """Each copy's decision, read just before the last rising edge of its own leaf."""
     time_points, waves = spice.read_table(setup.folder / f"{name}_decisions.txt", 2 * len(slices))
     half = setup.corner.half
     decisions = []
     for index, k in enumerate(slices):
         clock, output = waves[:, 2 * index], waves[:, 2 * index + 1]
-        edges = crossings(time_points, clock, half, rising=edge == "rise")
+        edges = crossings(time_points, clock, half, rising=True)
         if edges.size < DECISIONS_BEFORE_READ + 1:
             raise spice.SimulationError(f"{name}: slice {k} saw {edges.size} {edge} edges, "
                                         f"{DECISIONS_BEFORE_READ + 1} are needed")

@@ -23,12 +23,14 @@ module adc_model #(
   localparam int POINTS = 41;
   localparam real STEP = 5.0;          // ps, integration step
   localparam real WINDOW = 1150.0;     // ps, longest conversion looked at
+  localparam int FORMAT = 4;
 
   // PARAMETERS
   real vdd;
   int  grid_count;
   real grid_first, grid_step;           // V
-  real sub_delay[0:1], main_delay[0:1];  // ps, clk edge to leaf, rising and falling
+  real sub_delay[0:1];                  // ps, clk edge to the rising edge of the clk_r leaf and of the clk_f leaf
+  real main_delay[0:1];                 // ps, clk edge to main-clock leaf, rising and falling
   real jitter_bench, jitter_tree;       // ps rms
   real noise_vtc;                       // V rms at a VTC's gate, .noise estimate
   real noise_comparator;                // ps rms on a comparator's race
@@ -65,7 +67,7 @@ module adc_model #(
     int    fd, count, k, side, kind, level, point, vtcs, comparators, kicks;
     string key, first_line;
     real   value, a, b, c, e, f, g;
-    bit    ended;
+    bit    ended, formatted;
 
     fd = $fopen(PARAMETERS, "r");
     if (fd == 0) $fatal(1, "adc_model: cannot open parameter file '%s'", PARAMETERS);
@@ -76,6 +78,7 @@ module adc_model #(
     comparators = 0;
     kicks = 0;
     ended = 0;
+    formatted = 0;
     grid_count = 0;
     kick_levels = 0;
     while (!ended && $fscanf(fd, "%s", key) == 1) begin
@@ -84,7 +87,9 @@ module adc_model #(
         continue;
       end
       if (key == "format") begin
-        if ($fscanf(fd, "%d", count) != 1 || count != 2) $fatal(1, "adc_model: %s has an unknown format", PARAMETERS);
+        if ($fscanf(fd, "%d", count) != 1 || count != FORMAT)
+          $fatal(1, "adc_model: %s is not of format %0d", PARAMETERS, FORMAT);
+        formatted = 1;
       end
       else if (key == "corner") count = $fscanf(fd, "%s", key);
       else if (key == "seed") count = $fscanf(fd, "%d", count);
@@ -154,6 +159,7 @@ module adc_model #(
       else $fatal(1, "adc_model: unknown entry '%s' in %s", key, PARAMETERS);
     end
     $fclose(fd);
+    if (!formatted) $fatal(1, "adc_model: %s gives no format", PARAMETERS);
     if (!ended || vtcs != 4 * SLICES || comparators != 2 * SLICES || kicks != 4 * kick_levels)
       $fatal(1, "adc_model: %s is incomplete (%0d VTC sides, %0d comparators, %0d kick tables)",
              PARAMETERS, vtcs, comparators, kicks);
@@ -191,8 +197,11 @@ module adc_model #(
   endfunction
 
   // CLOCKS
+  // sub_leaf is the clk_r leaf and sub_f_leaf the clk_f leaf. The two phases are complementary, so each
+  // main-clock edge raises one leaf and drops the other after that leaf's rising delay.
   logic sub_state = 1'b0;  // the divider may start in either phase, the model starts low
   logic sub_leaf = 1'b0;
+  logic sub_f_leaf = 1'b1;
   logic main_leaf = 1'b0;
   real  jitter_rms;
 
@@ -204,6 +213,7 @@ module adc_model #(
     delay = sub_delay[sub_state ? 0 : 1] + (NOISE ? jitter_rms * gaussian() : 0.0);
     if (delay < 0.0) delay = 0.0;
     sub_leaf <= #(delay) sub_state;
+    sub_f_leaf <= #(delay) ~sub_state;
   end
 
   always @(clk) main_leaf <= #(main_delay[clk ? 0 : 1]) clk;
@@ -212,8 +222,9 @@ module adc_model #(
   logic [15:1] q_rise = '0;
   logic [15:1] q_fall = '0;
 
-  // Every side integrates its current from the leaf edge until it has moved the charge to its buffer's
-  // threshold; the comparator then adds each first inverter's tap delay and the earlier input wins.
+  // Every side integrates its input device's current from its own phase's leaf edge until it has moved the
+  // charge to its buffer's threshold; the comparator then adds each first inverter's tap delay and the
+  // earlier input wins.
   real accumulated[0:59], arrival[0:59], gate_noise[0:59];  // by kind and side
   int  remaining[0:1];
 
@@ -304,9 +315,8 @@ module adc_model #(
 
     decisions = (kind == 0) ? q_rise : q_fall;
     for (k = 1; k <= SLICES; k++) begin
-      // the falling comparator's in_p comes from the n-side VTC
-      first = kind * 30 + (k - 1) * 2 + (kind == 0 ? 0 : 1);
-      second = kind * 30 + (k - 1) * 2 + (kind == 0 ? 1 : 0);
+      first = kind * 30 + (k - 1) * 2;
+      second = first + 1;
       code = (kind == 0) ? trim_rise[5*k-1 -: 5] : trim_fall[5*k-1 -: 5];
       index = comparator_index(kind, k);
       cap_p = tap_cap_p[index] + code * unit_cap;
@@ -323,10 +333,10 @@ module adc_model #(
   endtask
 
   always @(posedge sub_leaf) convert(0);
-  always @(negedge sub_leaf) convert(1);
+  always @(posedge sub_f_leaf) convert(1);
 
   // OUTPUT MUX AND RETIMING
-  // the select is the sub-clock leaf, so the mux passes the comparator that decided half a period earlier
+  // the select is the clk_r leaf, so the mux passes the comparator that decided half a period earlier
   logic pick;
   assign pick = cal_fall | (sub_leaf & ~cal_rise);
 

@@ -7,7 +7,7 @@ import numpy as np
 from test_measure import startup_record
 import pytest
 
-from flashadc import bench, controller, post, run, spice
+from flashadc import bench, controller, post, run, spice, taptable, toplevel
 from flashadc.measure import LSB, MAIN_PERIOD
 
 CORNER = spice.CORNERS["tt"]
@@ -189,18 +189,20 @@ def test_skew_ramp_crosses_the_threshold_at_its_offset(edge, offset):
 
 # WORDS
 MAIN_START = 0.4e-9  # s, first main rising edge
-SUB_DELAY = 60 * PS  # s, sub-clock edge after the main rising edge
+SUB_DELAY = 60 * PS  # s, clk_r leaf edge after the main rising edge
+SUB_F_DELAY = 75 * PS  # s, clk_f leaf edge after the main rising edge, apart from the clk_r one
 MAIN_CYCLES = 14
 CODES = [0, 3, 15, 7, 8, 1, 12, 9, 4, 14, 2, 11, 6, 10, 5]  # before the first main edge, then after each
 BUBBLE = (8, 13)  # segment and extra bit set in it
 
 
-def words_record(folder, sub_start_high=False, vectors=17):
+def words_record(folder, sub_start_high=False, vectors=18):
     main_rises = MAIN_START + MAIN_PERIOD * np.arange(MAIN_CYCLES)
     main_edges = np.sort(np.concatenate([main_rises, main_rises + MAIN_PERIOD / 2]))
     time = np.arange(0.0, main_rises[-1] + MAIN_PERIOD / 2 + 0.2e-9, STEP)
     main = toggling(time, main_edges)
     sub = toggling(time, main_rises + SUB_DELAY, sub_start_high)
+    sub_f = toggling(time, main_rises + SUB_F_DELAY, not sub_start_high)
 
     # data settle 40 ps after each main rising edge
     bits = []
@@ -208,7 +210,7 @@ def words_record(folder, sub_start_high=False, vectors=17):
         levels = [VDD if k <= code or (segment, k) == BUBBLE else 0.0 for segment, code in enumerate(CODES)]
         changes = [(rise + 40 * PS, level) for rise, level in zip(main_rises, levels[1:])]
         bits.append(stepped(time, levels[0], changes))
-    write_wrdata(folder / "adc_words.txt", time, ([main, sub] + bits)[:vectors])
+    write_wrdata(folder / "adc_words.txt", time, ([main, sub, sub_f] + bits)[:vectors])
     return main_rises
 
 
@@ -218,14 +220,16 @@ def test_words_and_their_sampling_edges(tmp_path, sub_start_high):
     settle = main_rises[5] + 0.1e-9
     samples, codes, edges = bench.read_words(setup_in(tmp_path), "adc", settle)
 
-    # a word at main edge n was captured at the main fall before it, when the sub-clock had last moved at
-    # main edge n - 1, so the last sub edge of the other kind is the one at main edge n - 2
+    # a word at main edge n was captured at the main fall before it, when the leaves had last moved at
+    # main edge n - 1, so the own leaf's rising edge is the one at main edge n - 2; a falling
+    # comparator's is the clk_f leaf's, not the clk_r leaf's falling edge
     read = range(6, MAIN_CYCLES)
     expected_codes = [CODES[n] + (1 if n == BUBBLE[0] else 0) for n in read]
     assert list(codes) == expected_codes
-    assert samples == pytest.approx([main_rises[n - 2] + SUB_DELAY for n in read], abs=1e-15)
     sub_high = [(n % 2 == 1) != sub_start_high for n in read]
     assert edges == ["fall" if high else "rise" for high in sub_high]
+    delays = [SUB_F_DELAY if high else SUB_DELAY for high in sub_high]
+    assert samples == pytest.approx([main_rises[n - 2] + delay for n, delay in zip(read, delays)], abs=1e-15)
 
 
 def test_words_read_before_the_main_edge(tmp_path):
@@ -242,7 +246,7 @@ def test_no_words_after_settle_raises(tmp_path):
 
 
 def test_words_file_with_wrong_columns_raises(tmp_path):
-    words_record(tmp_path, vectors=16)
+    words_record(tmp_path, vectors=17)
     with pytest.raises(spice.SimulationError):
         bench.read_words(setup_in(tmp_path), "adc", 0.0)
 
@@ -254,20 +258,22 @@ def test_missing_words_file_raises(tmp_path):
 
 # DECISIONS
 SUB_PERIOD = 2 * MAIN_PERIOD
-SUB_EDGES = 0.5e-9 + MAIN_PERIOD * np.arange(6)  # s, alternating edges of the sub-clock leaf
+SUB_EDGES = 0.5e-9 + MAIN_PERIOD * np.arange(6)  # s, alternating edges of the clk_r leaf
+PHASE_LAG = 20 * PS  # s, clk_f leaf edge after the opposite clk_r leaf edge
 DECISION_DELAY = 150 * PS  # s, comparator output after its own edge
 
 
 def decisions_record(folder, start_high=False, edges=SUB_EDGES):
     time = np.arange(0.0, edges[-1] + 0.4e-9, STEP)
     sub = toggling(time, edges, start_high)
+    sub_f = toggling(time, edges + PHASE_LAG, not start_high)
     rises = [edge for index, edge in enumerate(edges) if (index % 2 == 0) != start_high]
-    falls = [edge for index, edge in enumerate(edges) if (index % 2 == 0) == start_high]
+    falls = [edge + PHASE_LAG for index, edge in enumerate(edges) if (index % 2 == 0) == start_high]
 
     generator = np.random.default_rng(11)
     rise_bits = generator.integers(0, 2, (len(rises), 15))
     fall_bits = generator.integers(0, 2, (len(falls), 15))
-    vectors = [sub]
+    vectors = [sub, sub_f]
     for own, bits in ((rises, rise_bits), (falls, fall_bits)):
         for k in range(15):
             changes = [(edge + DECISION_DELAY, VDD * bits[index, k]) for index, edge in enumerate(own)]
@@ -306,8 +312,9 @@ def test_too_few_sub_clock_edges_raise(tmp_path, start_high, reader):
 
 
 def test_decisions_file_with_wrong_columns_raises(tmp_path):
+    # one leaf and the decisions, as a record of the one-phase slice held them
     time = np.arange(0.0, 1e-9, STEP)
-    write_wrdata(tmp_path / "array_decisions.txt", time, [time * 0.0] * 30)
+    write_wrdata(tmp_path / "array_decisions.txt", time, [time * 0.0] * 31)
     with pytest.raises(spice.SimulationError):
         bench.read_decisions(setup_in(tmp_path), "array")
 
@@ -389,6 +396,8 @@ def controlled_array(threshold):
 @pytest.mark.parametrize("path", ["fresh", "controlled"])
 @pytest.mark.parametrize("step_lsb", [0.10, 0.16, 0.25])
 def test_sar_rounds_to_the_nearest_code(monkeypatch, step_lsb, path):
+    # a tap table of its own, with about 5.5 units a LSB, so the half step does not follow the sizing
+    monkeypatch.setattr(taptable, "load", lambda *args: {k: (5.5 * (k - 8), 5.9 * (k - 8)) for k in range(1, 16)})
     threshold, fake_run = comparator_array(step_lsb)
     if path == "fresh":
         monkeypatch.setattr(bench, "array_run", fake_run)
@@ -418,8 +427,8 @@ def test_sar_levels_need_a_rising_tap_table():
 
 # START-UP FIGURE
 def startup_file(folder, toggle_start, stop=45e-9, step=10 * PS):
-    time, supply, subclock = startup_record(toggle_start, stop, supply=VDD, step=step)
-    write_wrdata(folder / "startup.txt", time, [supply, subclock])
+    time, supply, rise, fall = startup_record(toggle_start, stop, supply=VDD, step=step)
+    write_wrdata(folder / "startup.txt", time, [supply, rise, fall])
 
 
 def test_startup_of_a_healthy_divider(tmp_path, capsys):
@@ -444,3 +453,18 @@ def test_startup_of_a_dead_divider(tmp_path, capsys):
 def test_startup_without_a_record_raises(tmp_path):
     with pytest.raises(spice.SimulationError):
         post.startup(tmp_path)
+
+
+# TOP LEVEL
+def test_top_level_feeds_each_slice_both_phases():
+    text = toplevel.netlist({k: (0.0, 0.0) for k in bench.SLICES}).replace("\n+", "")
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line and line[0] in "xc"}
+    assert lines["xdivider"] == ["xdivider", "clk", "clk_main", "clk_r", "clk_f", "vdd", "vss", "clock_divider"]
+    for tree, root, leaf in (("xtree_rise", "clk_r", "sub"), ("xtree_fall", "clk_f", "sub_f"),
+                             ("xtree_main", "clk_main", "main")):
+        assert lines[tree][1:18] == [root] + [f"{leaf}_{k}" for k in range(1, 17)]
+    assert lines["cdummy_rise"][1] == "sub_16" and lines["cdummy_fall"][1] == "sub_f_16"
+    for k in bench.SLICES:
+        assert lines[f"xslice_{k}"][1:5] == ["vinp", "vinn", f"sub_{k}", f"sub_f_{k}"]
+        assert lines[f"xmux_{k}"][3:5] == [f"sub_{k}", f"main_{k}"]
+        assert lines[f"cw_sub_f_{k}"][1] == f"sub_f_{k}"

@@ -147,9 +147,13 @@ def test_deck_drives_every_trim_bit_from_its_own_source():
     assert len(slices) == 15
     for words in slices:
         k = words[0][2:]
-        assert words[4:14] == [f"trim_{edge}_{k}_{bit}" for edge in array.EDGES for bit in array.BITS]
+        assert words[3:5] == [f"sub_{k}", f"sub_f_{k}"]
+        assert words[5:15] == [f"trim_{edge}_{k}_{bit}" for edge in array.EDGES for bit in array.BITS]
         assert words[-3:] == ["vdd", "0", "slice"]
+    assert "xdivider clk clk_main clk_r clk_f vdd 0 clock_divider" in body
     assert ".tran 20p" in body and "uic" in body
+    saved = body.replace("\n+", "").split(".save ")[1].splitlines()[0].split()
+    assert saved[:2] == ["v(sub_1)", "v(sub_f_1)"] and len(saved) == 32
 
 
 # READING DECISIONS
@@ -184,11 +188,13 @@ def write_record(path, time, waves):
 def test_comparison_counts_decisions_that_change(tmp_path):
     plan = Schedule(2.0e-9, 3.25e-9, PERIOD)
     time = np.linspace(0.0, 12e-9, 2401)
-    waves = np.zeros((time.size, 31))
+    waves = np.zeros((time.size, 32))  # two leaves, then 15 rising and 15 falling decisions
     # rising comparator 1 decides 1 late in its evaluation and falls back before the next own edge
-    waves[(time > plan.other("rise", 1, True) - 0.1e-9) & (time < plan.edge("rise", 2) - 0.2e-9), 1] = VDD
+    waves[(time > plan.other("rise", 1, True) - 0.1e-9) & (time < plan.edge("rise", 2) - 0.2e-9), 2] = VDD
     # rising comparator 2 decided 1 at edge 0 and holds it through edge 1
-    waves[time > plan.edge("rise", 0) + 0.2e-9, 2] = VDD
+    waves[time > plan.edge("rise", 0) + 0.2e-9, 3] = VDD
+    # falling comparator 1 would count if the rising reads took the falling columns
+    waves[:, 17] = VDD
     write_record(tmp_path / "record.txt", time, waves)
     decisions = [0] * 15
     decisions[0] = decisions[1] = 1

@@ -3,7 +3,7 @@ import stat
 
 import pytest
 
-from flashadc import crossed, spice
+from flashadc import crossed, spice, taptable
 
 
 @pytest.fixture
@@ -158,3 +158,27 @@ def test_slice_bench_is_measured_not_built():
     block = next(block for block in crossed.BLOCKS if block.name == "slice")
     assert block.build is None and block.measure is not None
     assert block.passes({"wrong_decisions": 0.0}) and not block.passes({"wrong_decisions": 1.0})
+
+
+def test_slice_bench_simulates_the_schematic(kit, monkeypatch, tmp_path):
+    from flashadc import slicebench
+    seen = []
+    monkeypatch.setattr(slicebench, "trim_range", lambda setup, table: seen.append((setup, table)) or [])
+    block = next(block for block in crossed.BLOCKS if block.name == "slice")
+    assert block.measure(spice.CORNERS["tt"], tmp_path / "slice") == {"wrong_decisions": 0.0}
+    setup, table = seen[0]
+    assert table == taptable.TABLE
+    text = setup.netlist.read_text()
+    assert text == "".join((spice.ROOT / "cells" / f"{name}.spice").read_text() for name in spice.CELLS
+                           if (spice.ROOT / "cells" / f"{name}.spice").exists())
+
+
+def test_divider_bench_judges_the_phases():
+    block = next(block for block in crossed.BLOCKS if block.name == "clock_divider")
+    good = {"sim_end_ns": 30.1, "startup_cycles": 1.0, "phase_interval_worst_ps": -2.5, "phase_overlap_worst_ps": -10.0}
+    assert block.passes(good)
+    assert not block.passes({**good, "phase_interval_worst_ps": -3.5})
+    assert not block.passes({**good, "phase_interval_worst_ps": 3.5})
+    assert not block.passes({**good, "phase_overlap_worst_ps": 4.0})
+    assert not block.passes({**good, "startup_cycles": 5.0})
+    assert not block.passes({**good, "sim_end_ns": 29.0})

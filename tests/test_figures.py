@@ -30,6 +30,24 @@ def test_budget_terms_follow_the_skew():
     assert row["budget_sndr_db"] < 25.9
 
 
+def test_budget_counts_the_spread_of_the_instants(tmp_path):
+    copy = tmp_path / "spec"
+    shutil.copytree(CASE, copy)
+    log = copy / "skew" / "ss_cold_sample_1" / "command.log"
+    lines = log.read_text().splitlines()
+    # instants of 100 and 120 ps, half of each, scatter by 10 ps rms about their mean
+    for index, line in enumerate(lines):
+        if line.startswith("sampling instant rise"):
+            lines[index] = "sampling instant rise, after its edge (ps): " + " ".join(["100.0"] * 15)
+        if line.startswith("sampling instant fall"):
+            lines[index] = "sampling instant fall, after its edge (ps): " + " ".join(["120.0"] * 15)
+    log.write_text("\n".join(lines) + "\n")
+    row, = figures.budget(copy)
+    slope = 2 * math.pi * 390e6 * 7.55 / math.sqrt(2)
+    assert row["instant_spread_rms_ps"] == pytest.approx(10.0)
+    assert row["instant_error_rms_lsb"] == pytest.approx(slope * 10e-12, rel=1e-6)
+
+
 def test_missing_noise_line_fails(tmp_path):
     copy = tmp_path / "spec"
     shutil.copytree(CASE, copy)

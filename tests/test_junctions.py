@@ -2,36 +2,46 @@
 import pytest
 
 from flashadc import spice
+from flashadc.pelgrom import Instance, read_cells
 
 # kit defaults for one finger: z1 = 0.34 um of diffusion beyond the gate
 Z1 = 0.34e-6
 
 
+def vtc_devices():
+    """An input nmos of the vtc (gate on in) and its first pmos, as ngspice names their instances."""
+    cell = read_cells((spice.ROOT / "cells" / "vtc.spice").read_text())["vtc"]
+    instances = [Instance.read(line) for line in cell.lines if line.startswith("x")]
+    nmos = next(item.name for item in instances if item.model == "sg13_lv_nmos" and item.nodes[1] == "in")
+    pmos = next(item.name for item in instances if item.model == "sg13_lv_pmos")
+    return {"nmos": f"{nmos}.nsg13_lv_nmos", "pmos": f"{pmos}.nsg13_lv_pmos"}
+
+
+DEVICES = vtc_devices()
+
+
 @pytest.fixture(scope="module")
 def junctions():
     setup = spice.setup(folder="/tmp/flashadc_test_junctions", corner="tt")
-    names = ("nmos_as", "nmos_ad", "nmos_ps", "nmos_pd", "pmos_as", "pmos_pd")
-    body = "\n".join([
-        "x1 in clk rise fall vdd 0 vtc", "vdd vdd 0 1.2", "vin in 0 0.6", "vclk clk 0 0", ".control", "op",
-        "let nmos_as = @n.x1.xm1.nsg13_lv_nmos[as]", "let nmos_ad = @n.x1.xm1.nsg13_lv_nmos[ad]",
-        "let nmos_ps = @n.x1.xm1.nsg13_lv_nmos[ps]", "let nmos_pd = @n.x1.xm1.nsg13_lv_nmos[pd]",
-        "let pmos_as = @n.x1.xm4.nsg13_lv_pmos[as]", "let pmos_pd = @n.x1.xm4.nsg13_lv_pmos[pd]",
-    ] + [f'echo "{name} = $&{name}"' for name in names] + [".endc"])
-    return spice.run(setup, "junctions", body, names)
+    names = [f"{kind}_{value}" for kind in DEVICES for value in ("w", "as", "ad", "ps", "pd")]
+    lines = ["x1 in clk_r clk_f rise fall vdd 0 vtc", "vdd vdd 0 1.2", "vin in 0 0.6", "vclk_r clk_r 0 0",
+             "vclk_f clk_f 0 0", ".control", "op"]
+    for kind, device in DEVICES.items():
+        lines += [f"let {kind}_{value} = @n.x1.{device}[{value}]" for value in ("w", "as", "ad", "ps", "pd")]
+    lines += [f'echo "{name} = $&{name}"' for name in names] + [".endc"]
+    return spice.run(setup, "junctions", "\n".join(lines), names)
 
 
-def test_input_nmos_gets_drain_and_source_areas(junctions):
-    # xm1 is 4 um wide, one finger
-    assert junctions["nmos_as"] == pytest.approx(4e-6 * Z1, rel=1e-6)
-    assert junctions["nmos_ad"] == pytest.approx(4e-6 * Z1, rel=1e-6)
+@pytest.mark.parametrize("kind", sorted(DEVICES))
+def test_one_finger_gets_drain_and_source_areas(junctions, kind):
+    width = junctions[f"{kind}_w"]
+    assert 0.3e-6 <= width <= 20e-6
+    assert junctions[f"{kind}_as"] == pytest.approx(width * Z1, rel=1e-6)
+    assert junctions[f"{kind}_ad"] == pytest.approx(width * Z1, rel=1e-6)
 
 
-def test_input_nmos_gets_perimeters(junctions):
-    assert junctions["nmos_ps"] == pytest.approx(2 * (4e-6 + Z1), rel=1e-6)
-    assert junctions["nmos_pd"] == pytest.approx(2 * (4e-6 + Z1), rel=1e-6)
-
-
-def test_input_pmos_gets_area_and_perimeter(junctions):
-    # xm4 is 8 um wide, one finger
-    assert junctions["pmos_as"] == pytest.approx(8e-6 * Z1, rel=1e-6)
-    assert junctions["pmos_pd"] == pytest.approx(2 * (8e-6 + Z1), rel=1e-6)
+@pytest.mark.parametrize("kind", sorted(DEVICES))
+def test_one_finger_gets_perimeters(junctions, kind):
+    width = junctions[f"{kind}_w"]
+    assert junctions[f"{kind}_ps"] == pytest.approx(2 * (width + Z1), rel=1e-6)
+    assert junctions[f"{kind}_pd"] == pytest.approx(2 * (width + Z1), rel=1e-6)

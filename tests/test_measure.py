@@ -15,6 +15,7 @@ from flashadc.measure import (
     quantization_rms_lsb,
     ramp_linearity,
     sampling_skew,
+    instant_error_rms_lsb,
     skew_error_rms_lsb,
     sndr_budget_db,
     sndr_db,
@@ -422,16 +423,25 @@ def test_offset_time_error():
 
 
 # START-UP
-def startup_record(toggle_start=None, stop=45e-9, glitch=None, supply=1.2, step=10 * PS):
-    time = np.arange(0.0, stop + step / 2, step)
-    vdd = supply * np.clip(time / 5e-9, 0.0, 1.0)
+def phase_record(time, toggle_start, stop, glitch, vdd):
     state = np.zeros(time.size, dtype=bool)
     if toggle_start is not None:
         edges = np.arange(toggle_start, stop + MAIN_PERIOD, MAIN_PERIOD)
         state = np.searchsorted(edges, time, side="right") % 2 == 1
     if glitch is not None:
         state ^= (time >= glitch[0]) & (time < glitch[1])
-    return time, vdd, vdd * state
+    return vdd * state
+
+
+def startup_record(toggle_start=None, stop=45e-9, glitch=None, supply=1.2, step=10 * PS,
+                   fall_start="same", fall_glitch=None):
+    """Supply ramp and the two phases; the falling phase starts with the rising one unless given."""
+    time = np.arange(0.0, stop + step / 2, step)
+    vdd = supply * np.clip(time / 5e-9, 0.0, 1.0)
+    fall_start = toggle_start if fall_start == "same" else fall_start
+    rise = phase_record(time, toggle_start, stop, glitch, vdd)
+    fall = vdd - phase_record(time, fall_start, stop, fall_glitch, vdd)
+    return time, vdd, rise, fall
 
 
 def test_late_toggling_is_counted():
@@ -439,6 +449,11 @@ def test_late_toggling_is_counted():
     assert result.cycles == 5
     assert result.settle_time == pytest.approx(4.9e-9)
     assert result.simulated_cycles == 32
+
+
+def test_late_toggling_of_either_phase_is_counted():
+    assert startup_cycles(*startup_record(5.3e-9, fall_start=10.1e-9)).cycles == 5
+    assert startup_cycles(*startup_record(10.1e-9, fall_start=5.3e-9)).cycles == 5
 
 
 def test_count_is_rounded_up():
@@ -449,10 +464,19 @@ def test_count_is_rounded_up():
 def test_double_toggle_breaks_the_run():
     result = startup_cycles(*startup_record(10.1e-9, stop=50e-9, glitch=(15.5e-9, 15.7e-9)))
     assert result.cycles == 10
+    result = startup_cycles(*startup_record(10.1e-9, stop=50e-9, fall_glitch=(15.5e-9, 15.7e-9)))
+    assert result.cycles == 10
 
 
 def test_absent_toggling_gives_no_figure():
     result = startup_cycles(*startup_record(None))
+    assert result.cycles is None
+    assert result.simulated_cycles == 32
+
+
+@pytest.mark.parametrize("rise_start, fall_start", [(None, 0.6e-9), (0.6e-9, None)], ids=["rise", "fall"])
+def test_absent_toggling_on_one_phase_gives_no_figure(rise_start, fall_start):
+    result = startup_cycles(*startup_record(rise_start, fall_start=fall_start))
     assert result.cycles is None
     assert result.simulated_cycles == 32
 
@@ -466,25 +490,34 @@ def test_truncated_record_gives_no_figure():
     assert truncated.simulated_cycles == 27
 
 
+@pytest.mark.parametrize("rise_start, fall_start", [(0.6e-9, 10.1e-9), (10.1e-9, 0.6e-9)], ids=["fall", "rise"])
+def test_one_late_phase_in_a_truncated_record_gives_no_figure(rise_start, fall_start):
+    assert startup_cycles(*startup_record(rise_start, stop=40e-9, fall_start=fall_start)).cycles == 5
+    assert startup_cycles(*startup_record(rise_start, stop=39e-9, fall_start=fall_start)).cycles is None
+
+
 def garbled_startups():
-    time, vdd, clock = startup_record(10.1e-9)
+    time, vdd, rise, fall = startup_record(10.1e-9)
     cases = {
-        "time missing": (None, vdd, clock),
-        "supply missing": (time, None, clock),
-        "clock missing": (time, vdd, None),
-        "empty": ([], [], []),
-        "nan supply": (time, np.where(np.arange(time.size) == 9, np.nan, vdd), clock),
-        "time backwards": (time[::-1], vdd, clock),
-        "length": (time, vdd[:-1], clock),
-        "dead supply": (time, np.zeros(time.size), clock),
+        "time missing": (None, vdd, rise, fall),
+        "supply missing": (time, None, rise, fall),
+        "rise phase missing": (time, vdd, None, fall),
+        "fall phase missing": (time, vdd, rise, None),
+        "empty": ([], [], [], []),
+        "nan supply": (time, np.where(np.arange(time.size) == 9, np.nan, vdd), rise, fall),
+        "nan fall phase": (time, vdd, rise, np.where(np.arange(time.size) == 9, np.nan, fall)),
+        "time backwards": (time[::-1], vdd, rise, fall),
+        "length": (time, vdd[:-1], rise, fall),
+        "fall phase length": (time, vdd, rise, fall[:-1]),
+        "dead supply": (time, np.zeros(time.size), rise, fall),
     }
     return [pytest.param(*values, id=name) for name, values in cases.items()]
 
 
-@pytest.mark.parametrize("time, supply, clock", garbled_startups())
-def test_garbled_startup_raises(time, supply, clock):
+@pytest.mark.parametrize("time, supply, rise, fall", garbled_startups())
+def test_garbled_startup_raises(time, supply, rise, fall):
     with pytest.raises(ValueError):
-        startup_cycles(time, supply, clock)
+        startup_cycles(time, supply, rise, fall)
 
 
 # BUDGET
@@ -513,3 +546,12 @@ def test_garbled_budget_raises(errors):
 def test_garbled_skew_budget_raises(arguments):
     with pytest.raises(ValueError):
         skew_error_rms_lsb(*arguments)
+
+
+def test_instant_spread_error_is_the_tone_slope_times_the_spread():
+    slope = 2 * math.pi * 390e6 * 7.55 / math.sqrt(2)
+    assert instant_error_rms_lsb(10 * PS, 390e6, 7.55) == pytest.approx(slope * 10 * PS)
+    assert instant_error_rms_lsb(20 * PS, 390e6, 7.55) == pytest.approx(2 * slope * 10 * PS)
+    with pytest.raises(ValueError):
+        instant_error_rms_lsb(10 * PS, 0.0, 7.55)
+

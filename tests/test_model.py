@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -108,7 +109,7 @@ def test_parameter_file_round_trip(tmp_path):
     assert again.comparator["rise", 3] == pytest.approx(parameters.comparator["rise", 3], rel=1e-3, abs=1e-15)
 
 
-@pytest.mark.parametrize("change", ["missing", "generator", "cut", "number", "entry", "vtc"])
+@pytest.mark.parametrize("change", ["missing", "generator", "cut", "number", "entry", "vtc", "format"])
 def test_bad_parameter_file_raises(tmp_path, change):
     path = tmp_path / "params.txt"
     lines = NOMINAL.read_text().splitlines()
@@ -126,6 +127,9 @@ def test_bad_parameter_file_raises(tmp_path, change):
         path.write_text("\n".join(lines) + "\n")
     elif change == "entry":
         path.write_text("\n".join(lines[:-1] + ["gain 3", "end"]) + "\n")
+    elif change == "format":
+        # format 2 held the pull-up edge, with the n side on the falling comparator's in_p
+        path.write_text("\n".join("format 2" if line.startswith("format ") else line for line in lines) + "\n")
     else:
         path.write_text("\n".join(line for line in lines if not line.startswith("vtc 7 1 0 ")) + "\n")
     with pytest.raises(ValueError):
@@ -140,6 +144,17 @@ def test_centre_slice_without_kickback_sits_near_zero():
         parameters.kick[key] = np.zeros_like(parameters.kick[key])
     for edge in model.EDGES:
         assert abs(model.static_threshold(parameters, edge, 8, 16)) < 0.15 * LSB
+
+
+def test_falling_comparator_takes_the_p_side_on_in_p():
+    # a p side that needs twice the charge converts later, so the threshold moves up on both edges
+    parameters = model.read_parameters(NOMINAL)
+    before = {edge: model.static_threshold(parameters, edge, 8, 16) for edge in model.EDGES}
+    for edge in model.EDGES:
+        item = parameters.vtc[edge, 8, "p"]
+        parameters.vtc[edge, 8, "p"] = model.Side(2 * item.charge, item.tau, 2 * item.buffer_charge)
+    for edge in model.EDGES:
+        assert model.static_threshold(parameters, edge, 8, 16) > before[edge] + 2 * LSB
 
 
 def test_higher_code_raises_the_threshold():
@@ -159,10 +174,80 @@ def test_icarus_sar_matches_the_equations(tmp_path):
     assert record.codes.min() <= 1 and record.codes.max() >= 14
 
 
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+def test_icarus_refuses_an_older_format(tmp_path):
+    path = tmp_path / "params.txt"
+    lines = NOMINAL.read_text().splitlines()
+    path.write_text("\n".join("format 2" if line.startswith("format ") else line for line in lines) + "\n")
+    with pytest.raises(spice.SimulationError, match="format"):
+        model.icarus(tmp_path, path, 1, False, 0)
+
+
+LEAF_BENCH = """`timescale 1ps / 1fs
+module leaf_bench;
+  logic clk = 1'b0;
+  logic [15:1] d;
+  real last_clk;
+  adc_model #(.PARAMETERS("{parameters}"), .NOISE(1'b0)) converter (
+      .vinp(0.6), .vinn(0.6), .clk(clk), .trim_rise('0), .trim_fall('0), .cal_rise(1'b0), .cal_fall(1'b0), .d(d));
+  always #625 clk = ~clk;
+  always @(posedge clk) last_clk = $realtime;
+  always @(posedge converter.sub_leaf) $display("clk_r leaf %0.2f", $realtime - last_clk);
+  always @(posedge converter.sub_f_leaf) $display("clk_f leaf %0.2f", $realtime - last_clk);
+  initial #12000 $finish;
+endmodule
+"""
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+def test_icarus_leaves_rise_in_turn_after_their_own_delays(tmp_path):
+    lines = NOMINAL.read_text().splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("clock "))
+    words = lines[index].split()
+    words[1:3] = ["400.00", "700.00"]
+    lines[index] = " ".join(words)
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    source = tmp_path / "leaf_bench.sv"
+    source.write_text(LEAF_BENCH.replace("{parameters}", str(path)))
+    binary = tmp_path / "leaf_bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(model.MODEL), str(source)], check=True)
+    output = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True).stdout
+    leaves = [line.rsplit(" ", 1) for line in output.splitlines() if " leaf " in line]
+    assert [name for name, _ in leaves[:4]] == ["clk_r leaf", "clk_f leaf"] * 2
+    assert {name: float(value) for name, value in leaves} == {"clk_r leaf": 400.0, "clk_f leaf": 700.0}
+
+
+# CHARACTERISATION DECK
+def deck_lines():
+    setup = spice.Setup(spice.CORNERS["tt"], "", Path("cells.spice"), Path("."), False)
+    return model.characterisation_body(setup).splitlines()
+
+
+def test_deck_drives_two_complementary_trees():
+    lines = deck_lines()
+    rise = next(line for line in lines if line.startswith("vclk_rise "))
+    fall = next(line for line in lines if line.startswith("vclk_fall "))
+    assert "pulse(0 1.2 " in rise and "pulse(1.2 0 " in fall
+    assert any(line.startswith("xtree_rise clk_rise sub_1 ") for line in lines)
+    assert any(line.startswith("xtree_fall clk_fall sub_f_1 ") for line in lines)
+    assert any(line.startswith("xs_15 inp_15 inn_15 sub_15 sub_f_15 ") for line in lines)
+
+
+def test_falling_staircase_holds_x_f_with_clk_f_high():
+    lines = deck_lines()
+    start = lines.index("alter vhold_x_r dc = 1.2000")
+    assert lines[start - 2].startswith("alter @vclk_rise[pulse] = [ 0.0 0.0 ")
+    assert lines[start - 1].startswith("alter @vclk_fall[pulse] = [ 1.2 1.2 ")
+    assert lines[start + 1] == "alter vhold_x_f dc = 0.9000"
+    assert lines[start + 3].startswith("wrdata model_dc_fall.txt i(vh_x_f_p_1)")
+
+
 # BLOCK-RUN CELLS
-BLOCKS = """.subckt vtc in clk out_rise out_fall vdd vss
-xpd x in vss vss sg13_lv_nmos w=1u l=0.13u
-xbuffer out_rise x vdd vdd sg13_lv_pmos w=1u l=0.13u
+BLOCKS = """.subckt vtc in clk_r clk_f out_rise out_fall vdd vss
+xin_r x_r in vss vss sg13_lv_nmos w=1u l=0.13u
+xin_f x_f in vss vss sg13_lv_nmos w=1u l=0.13u
+xbuffer out_rise x_r vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends
 .subckt time_comparator in_p in_n clk code_0 code_1 code_2 code_3 code_4 tap_p tap_n q vdd vss
 xi2p_n req_p tap_p vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -171,9 +256,11 @@ xi2n_n req_n tap_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 """
 
 FLAT_SLICE = """* slice, extracted
-.subckt slice inp inn clk tap_rise_p tap_rise_n tap_fall_p tap_fall_n vdd vss
-X0 xvtc_p_x inp vss vss sg13_lv_nmos w=1u l=0.13u
-X1 xvtc_n_x inn vss vss sg13_lv_nmos w=1u l=0.13u
+.subckt slice inp inn clk_r clk_f tap_rise_p tap_rise_n tap_fall_p tap_fall_n vdd vss
+X0 xvtc_p_x_r inp vss vss sg13_lv_nmos w=1u l=0.13u
+X1 xvtc_n_x_r inn vss vss sg13_lv_nmos w=1u l=0.13u
+X10 xvtc_p_x_f inp vss vss sg13_lv_nmos w=1u l=0.13u
+X11 xvtc_n_x_f inn vss vss sg13_lv_nmos w=1u l=0.13u
 X2 xcomp_rise_req_p tap_rise_p vss vss sg13_lv_nmos w=0.5u l=0.13u
 X3 xcomp_rise_req_n tap_rise_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 X4 xcomp_fall_req_p tap_fall_p vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -185,8 +272,8 @@ X9 xcomp_fall_xdummy_b0 tap_fall_n cap_cmim l=1u w=1u m=2
 Cw0 tap_rise_p vss 1.5f
 Cw1 tap_rise_p tap_rise_n 2.5e-16
 Cw2 xcomp_rise_xtrim_b0 tap_rise_p 0.5f
-Cw3 clk tap_fall_n 2e-16
-Cw4 xvtc_p_x vss 3f
+Cw3 clk_f tap_fall_n 2e-16
+Cw4 xvtc_p_x_r vss 3f
 Cw5 tap_fall_n tap_fall_n 9f
 .ends slice
 """
@@ -198,20 +285,28 @@ def test_flat_slice_brings_out_the_x_nets(tmp_path):
     assert spice.slice_is_flat(path)
     cells = pelgrom.read_cells(model.probe_cells(path.read_text(), True))
     probe = cells["model_slice"]
-    assert probe.ports[-2:] == ["xvtc_p_x", "xvtc_n_x"]
+    assert probe.ports[-4:] == ["xvtc_p_x_r", "xvtc_p_x_f", "xvtc_n_x_r", "xvtc_n_x_f"]
     assert probe.lines == pelgrom.read_cells(FLAT_SLICE)["slice"].lines
-    assert cells["model_vtc"].ports[-1] == "x"
+    assert cells["model_vtc"].ports[-2:] == ["x_r", "x_f"]
 
 
 def test_schematic_slice_swaps_its_vtcs():
     text, _ = pelgrom.cell_text()
     assert not spice.slice_is_flat(spice.ROOT / "cells" / "slice.spice")
     probe = pelgrom.read_cells(model.probe_cells(text, False))["model_slice"]
-    assert probe.ports[-2:] == ["x_p", "x_n"]
+    assert probe.ports[-4:] == ["x_r_p", "x_f_p", "x_r_n", "x_f_n"]
     assert sum(line.endswith("model_vtc") for line in probe.lines) == 2
+    vtcs = [pelgrom.Instance.read(line) for line in probe.lines if line.endswith("model_vtc")]
+    assert sorted(instance.nodes[-2:] for instance in vtcs) == [["x_r_n", "x_f_n"], ["x_r_p", "x_f_p"]]
 
 
-@pytest.mark.parametrize("net", ["xvtc_n_x", "xcomp_fall_req_p"])
+def test_vtc_without_its_falling_node_raises():
+    text = BLOCKS.replace("x_f", "x_other") + FLAT_SLICE
+    with pytest.raises(ValueError, match="x_f"):
+        model.probe_cells(text, True)
+
+
+@pytest.mark.parametrize("net", ["xvtc_n_x_f", "xcomp_fall_req_p"])
 def test_flat_slice_without_a_probed_net_raises(net):
     text = FLAT_SLICE.replace(net, "renamed") + BLOCKS
     with pytest.raises(ValueError, match=net):

@@ -4,9 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from flashadc.pelgrom import (COMPARATORS, Change, Device, Terms, attribute, combine, devices, evaluate, flatten,
-                              groups, input_sigma, label, perturbed_cells, race_nodes, read_cells, read_terms, refer,
-                              rss, time_gain)
+from flashadc import spice
+from flashadc.pelgrom import (COMPARATORS, Change, Device, Terms, attribute, combine, deck, devices, evaluate, flatten,
+                              groups, input_sigma, label, perturbed_cells, race_nodes, races, read_cells, read_terms,
+                              refer, rss, time_gain)
 
 CASES = Path(__file__).parent / "cases"
 MODELS = CASES / "nokit_models"
@@ -67,10 +68,11 @@ def test_device_outside_every_race_adds_nothing():
 
 # GROUPED COPIES
 def test_grouped_devices_are_read_at_their_own_mutex_input():
-    p_side = Device(("xvtc_p", "xm1"), "sg13_lv_nmos", 4e-6, 0.5e-6, 1.0, "in")
-    n_side = Device(("xvtc_n", "xm1"), "sg13_lv_nmos", 4e-6, 0.5e-6, 1.0, "in")
+    # both comparators take in_p from the p-side VTC, whose input device serves both edges
+    p_side = Device(("xvtc_p", "xmi"), "sg13_lv_nmos", 4e-6, 0.5e-6, 1.0, "in")
+    n_side = Device(("xvtc_n", "xmi"), "sg13_lv_nmos", 4e-6, 0.5e-6, 1.0, "in")
     reached = {("rise", "req_p"): {p_side.path}, ("rise", "req_n"): {n_side.path},
-               ("fall", "req_p"): {n_side.path}, ("fall", "req_n"): {p_side.path}}
+               ("fall", "req_p"): {p_side.path}, ("fall", "req_n"): {n_side.path}}
     reference = {(edge, node): 300e-12 for edge in COMPARATORS for node in ("req_p", "req_n")}
     delays = dict(reference)
     delays["rise", "req_p"] += 1e-12
@@ -78,8 +80,8 @@ def test_grouped_devices_are_read_at_their_own_mutex_input():
     delays["fall", "req_p"] += 5e-12
     delays["fall", "req_n"] += 7e-12
     found = attribute(Change("gate", (p_side, n_side), 2e-3), delays, reference, reached, False)
-    assert found[label("gate", p_side)] == pytest.approx({"rise": 1e-12, "fall": -7e-12})
-    assert found[label("gate", n_side)] == pytest.approx({"rise": -3e-12, "fall": 5e-12})
+    assert found[label("gate", p_side)] == pytest.approx({"rise": 1e-12, "fall": 5e-12})
+    assert found[label("gate", n_side)] == pytest.approx({"rise": -3e-12, "fall": -7e-12})
 
 
 def test_no_two_devices_of_a_group_reach_one_mutex_input():
@@ -214,3 +216,43 @@ def test_bad_numbers_are_refused():
         rss([0.1, float("nan")])
     with pytest.raises(ValueError):
         time_gain(1e-12, 1e-12)
+
+
+# SLICE CELLS
+SHARED_VTC = """.subckt vtc in clk_r clk_f out_rise out_fall vdd vss
+xmi d in vss vss sg13_lv_nmos w=4u l=0.5u
+xsw_r x_r clk_r d vss sg13_lv_nmos w=2u l=0.13u
+xpu_r x_r clk_r vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbn_r out_rise x_r vss vss sg13_lv_nmos w=1u l=0.13u
+xbp_r out_rise x_r vdd vdd sg13_lv_pmos w=2u l=0.13u
+xsw_f x_f clk_f d vss sg13_lv_nmos w=2u l=0.13u
+xpu_f x_f clk_f vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbn_f out_fall x_f vss vss sg13_lv_nmos w=1u l=0.13u
+xbp_f out_fall x_f vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends
+"""
+
+
+def slice_cells(vtc=SHARED_VTC):
+    names = ("slice", "time_comparator", "trim_bank", "threshold_caps")
+    text = "".join((spice.ROOT / "cells" / f"{name}.spice").read_text() for name in names)
+    return read_cells(text + vtc)
+
+
+def test_shared_input_device_races_at_both_edges_of_its_side():
+    found = races(slice_cells())
+    for side, other in (("p", "n"), ("n", "p")):
+        device = (f"xvtc_{side}", "xmi")
+        assert device in found["rise", f"req_{side}"] and device in found["fall", f"req_{side}"]
+        assert device not in found["rise", f"req_{other}"] and device not in found["fall", f"req_{other}"]
+
+
+def test_each_comparator_is_timed_from_its_own_phase():
+    text = deck(spice.CORNERS["tt"], slice_cells(), [(Change("reference"), "slice")], 0.0, (0.0, 0.0))
+    lines = text.replace("\n+", "").splitlines()
+    copy = next(line.split() for line in lines if line.startswith("xs0 "))
+    assert copy[1:5] == ["inp_0", "inn_0", "clk_r_0", "clk_f_0"]
+    for edge, phase in (("rise", "r"), ("fall", "f")):
+        timed = [line for line in lines if line.startswith(f"meas tran c0_{edge}_")]
+        assert len(timed) == 2
+        assert all(f"trig v(clk_source_{phase}_0) " in line and " rise=2 targ" in line for line in timed)

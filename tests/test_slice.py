@@ -37,7 +37,7 @@ def runs():
     }
     setups = {corner: spice.setup(folder=f"/tmp/flashadc_test_slice_{corner}", corner=corner)
               for corner in ("tt", "ff_hot")}
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(2) as pool:
         futures = {name: pool.submit(array, setups[corner], name, levels, trims)
                    for name, (corner, levels, trims) in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
@@ -65,21 +65,22 @@ def test_threshold_rises_with_the_code(runs, corner):
 
 def test_each_decision_changes_only_after_its_own_edge(runs):
     setup, _ = runs["toggle"]
-    time, waves = spice.read_table(setup.folder / "toggle_decisions.txt", 31)
+    time, waves = spice.read_table(setup.folder / "toggle_decisions.txt", 32)
     half = setup.corner.half
-    clock = waves[:, 0] > half
-    for column in range(1, 31):
+    clocks = {"rise": waves[:, 0] > half, "fall": waves[:, 1] > half}
+    for column in range(2, 32):
+        clock = clocks["rise" if column < 17 else "fall"]
         level = waves[:, column] > half
         changes = np.flatnonzero(level[1:] != level[:-1]) + 1
         changes = changes[time[changes] > 1.0e-9]
         assert changes.size >= 1, f"column {column} never changed"
-        # rising comparators move while the sub-clock is high, falling ones while it is low; the hold
-        # latch's enable trails the clock by two inverters, so a flip begun in the window may end just after
+        # each comparator moves while its own leaf (clk_r or clk_f) is high; the hold latch's enable
+        # trails the clock by two inverters, so a flip begun in the window may end just after
         late = np.searchsorted(time, time[changes] - ENABLE_TRAIL)
-        own = clock[changes] | clock[late] if column <= 15 else ~clock[changes] | ~clock[late]
+        own = clock[changes] | clock[late]
         assert np.all(own), f"column {column} changed outside its own half period at {time[changes][~own]}"
 
 
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
-        spice.read_table(tmp_path / "absent.txt", 31)
+        spice.read_table(tmp_path / "absent.txt", 32)

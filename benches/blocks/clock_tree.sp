@@ -8,55 +8,88 @@ clock tree testbench
 
 .include cells/clock_tree.spice
 
-.param tmain=1.25n tedge=40p
-.param cslice=30f cwire=5f clatch=5f
+.param tmain=1.25n tedge=30p
+.param cslice=75f cwire=8f clatch=5f cmainwire=5f
 
-* Each leaf carries its slice (30 fF) or latch (5 fF) input plus 5 fF of wire.
-* Wiring inside the tree is not modelled.
+* Sub-clock leaves 1 to 15 carry one slice clock pin of their phase (75 fF), 8 fF of wire
+* and a mux select gate, leaf 16 a slice pin alone, as in the top level. Each main leaf
+* carries a latch (5 fF) plus 5 fF. Wiring inside the tree is not modelled.
 
 * SUPPLIES
 vsub vdd_sub 0 {vsup}
 vmain vdd_main 0 {vsup}
 
-* SUB-CLOCK TREE, 400 MHz, SLICE LOADS
-vin_sub in_sub 0 pulse(0 {vsup} 0.2n {tedge} {tedge} {tmain-tedge} {2*tmain})
+* ONE SUB-CLOCK PHASE TREE, 400 MHz, SLICE LOADS
+vin_sub sub_src 0 pulse(0 {vsup} 0.2n {tedge} {tedge} {tmain-tedge} {2*tmain})
+rin_sub sub_src in_sub 50
 xsub in_sub s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 vdd_sub 0 clock_tree
 cs1 s1 0 {cslice+cwire}
+xsn1 0 s1 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsp1 vdd_sub s1 vdd_sub vdd_sub sg13_lv_pmos w=0.8u l=0.13u
 cs2 s2 0 {cslice+cwire}
+xsn2 0 s2 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsp2 vdd_sub s2 vdd_sub vdd_sub sg13_lv_pmos w=0.8u l=0.13u
 cs3 s3 0 {cslice+cwire}
+xsn3 0 s3 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsp3 vdd_sub s3 vdd_sub vdd_sub sg13_lv_pmos w=0.8u l=0.13u
 cs4 s4 0 {cslice+cwire}
+xsn4 0 s4 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsp4 vdd_sub s4 vdd_sub vdd_sub sg13_lv_pmos w=0.8u l=0.13u
 cs5 s5 0 {cslice+cwire}
+xsn5 0 s5 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsp5 vdd_sub s5 vdd_sub vdd_sub sg13_lv_pmos w=0.8u l=0.13u
 cs6 s6 0 {cslice+cwire}
+xsn6 0 s6 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsp6 vdd_sub s6 vdd_sub vdd_sub sg13_lv_pmos w=0.8u l=0.13u
 cs7 s7 0 {cslice+cwire}
+xsn7 0 s7 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsp7 vdd_sub s7 vdd_sub vdd_sub sg13_lv_pmos w=0.8u l=0.13u
 cs8 s8 0 {cslice+cwire}
+xsn8 0 s8 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsp8 vdd_sub s8 vdd_sub vdd_sub sg13_lv_pmos w=0.8u l=0.13u
 cs9 s9 0 {cslice+cwire}
+xsn9 0 s9 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsp9 vdd_sub s9 vdd_sub vdd_sub sg13_lv_pmos w=0.8u l=0.13u
 cs10 s10 0 {cslice+cwire}
+xsn10 0 s10 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsp10 vdd_sub s10 vdd_sub vdd_sub sg13_lv_pmos w=0.8u l=0.13u
 cs11 s11 0 {cslice+cwire}
+xsn11 0 s11 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsp11 vdd_sub s11 vdd_sub vdd_sub sg13_lv_pmos w=0.8u l=0.13u
 cs12 s12 0 {cslice+cwire}
+xsn12 0 s12 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsp12 vdd_sub s12 vdd_sub vdd_sub sg13_lv_pmos w=0.8u l=0.13u
 cs13 s13 0 {cslice+cwire}
+xsn13 0 s13 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsp13 vdd_sub s13 vdd_sub vdd_sub sg13_lv_pmos w=0.8u l=0.13u
 cs14 s14 0 {cslice+cwire}
+xsn14 0 s14 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsp14 vdd_sub s14 vdd_sub vdd_sub sg13_lv_pmos w=0.8u l=0.13u
 cs15 s15 0 {cslice+cwire}
-cs16 s16 0 {cslice+cwire}
+xsn15 0 s15 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsp15 vdd_sub s15 vdd_sub vdd_sub sg13_lv_pmos w=0.8u l=0.13u
+cs16 s16 0 {cslice}
 
 * MAIN-CLOCK TREE, 800 MHz, LATCH LOADS
-vin_main in_main 0 pulse(0 {vsup} 0.2n {tedge} {tedge} {tmain/2-tedge} {tmain})
-xmain in_main m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 vdd_main 0 clock_tree
-cm1 m1 0 {clatch+cwire}
-cm2 m2 0 {clatch+cwire}
-cm3 m3 0 {clatch+cwire}
-cm4 m4 0 {clatch+cwire}
-cm5 m5 0 {clatch+cwire}
-cm6 m6 0 {clatch+cwire}
-cm7 m7 0 {clatch+cwire}
-cm8 m8 0 {clatch+cwire}
-cm9 m9 0 {clatch+cwire}
-cm10 m10 0 {clatch+cwire}
-cm11 m11 0 {clatch+cwire}
-cm12 m12 0 {clatch+cwire}
-cm13 m13 0 {clatch+cwire}
-cm14 m14 0 {clatch+cwire}
-cm15 m15 0 {clatch+cwire}
-cm16 m16 0 {clatch+cwire}
+vin_main main_src 0 pulse(0 {vsup} 0.2n {tedge} {tedge} {tmain/2-tedge} {tmain})
+rin_main main_src in_main 50
+xmain in_main m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 vdd_main 0 clock_tree scale=0.25
+cm1 m1 0 {clatch+cmainwire}
+cm2 m2 0 {clatch+cmainwire}
+cm3 m3 0 {clatch+cmainwire}
+cm4 m4 0 {clatch+cmainwire}
+cm5 m5 0 {clatch+cmainwire}
+cm6 m6 0 {clatch+cmainwire}
+cm7 m7 0 {clatch+cmainwire}
+cm8 m8 0 {clatch+cmainwire}
+cm9 m9 0 {clatch+cmainwire}
+cm10 m10 0 {clatch+cmainwire}
+cm11 m11 0 {clatch+cmainwire}
+cm12 m12 0 {clatch+cmainwire}
+cm13 m13 0 {clatch+cmainwire}
+cm14 m14 0 {clatch+cmainwire}
+cm15 m15 0 {clatch+cmainwire}
+cm16 m16 0 {clatch+cmainwire}
 
 .csparam tmain={tmain}
 .options method=gear reltol=1e-4

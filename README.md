@@ -1,13 +1,13 @@
 # modedge: 4-bit, 800 MS/s time-based flash ADC on IHP SG13G2
 
-modedge is the ADC of the receive path of a short-reach optical link. Fifteen slices sample the differential input on both edges of a 400 MHz sub-clock, so the converter delivers 800 MS/s from a clock tree that runs at half rate. Each slice converts its input to time in a pseudo-differential VTC (clocked pull-down for the rising edge, clocked pull-up for the falling edge, and an auxiliary clocked inverter that bounds the conversion time), and two time comparators decide which side arrived first. A fixed cap_cmim imbalance on each comparator's inputs places its threshold, and a 5-bit binary-weighted cap_cmim bank trims it. A divide-by-2 flip-flop feeds two fan-out-of-2 inverter trees, and a 2:1 mux with a retiming latch per slice outputs the 15-bit thermometer code on the main clock.
+modedge is the ADC of the receive path of a short-reach optical link. Fifteen slices sample the differential input on both edges of a 400 MHz sub-clock, so the converter delivers 800 MS/s from a clock tree that runs at half rate. The sub-clock comes as two complementary phases, clk_r and clk_f, each rising on a main-clock edge. Each slice converts its input to time in a pseudo-differential VTC whose sides each have two conversion nodes, one per phase. Each node is discharged through its own NMOS input device while its phase is high, with a clocked pull-up, an auxiliary clocked inverter that bounds the conversion time, and an output buffer. The rising comparator races the two sides' clk_r nodes and the falling comparator their clk_f nodes, so both edges convert through the same kind of device. A fixed cap_cmim imbalance on each comparator's inputs places its threshold, and a 5-bit binary-weighted cap_cmim bank trims it. A divide-by-2 flip-flop with a differential slave gives both phases, each with its own fan-out-of-2 inverter tree, and a 2:1 mux with a retiming latch per slice outputs the 15-bit thermometer code on the main clock.
 
 ```
  vinp,vinn ──┬──────────┬─── ... ──┐           clk 800 MHz
           ┌──┴───┐   ┌──┴───┐   ┌──┴────┐   ┌────┴─────┐
-          │slice1│   │slice2│   │slice15│   │ divider  │─► clk_sub ─► FO2 tree ─► slices, mux selects
-          │VTC R F│  │      │   │       │   └──────────┘   clk_main ─► FO2 tree ─► retiming latches
-          └┬──┬──┘   └──────┘   └───────┘
+          │slice1│   │slice2│   │slice15│   │ divider  │─► clk_r ─► FO2 tree ─┐
+          │VTC R F│  │      │   │       │   │  Q, QB   │─► clk_f ─► FO2 tree ─┴► slices, mux selects
+          └┬──┬──┘   └──────┘   └───────┘   └──────────┘   clk_main ─► FO2 tree ─► retiming latches
   threshold caps   q_rise, q_fall ─► output mux + retiming ─► d_k
 ```
 
@@ -15,40 +15,37 @@ Full scale is 0.6 Vpp differential at 0.6 V common mode (one LSB is 37.5 mV), fr
 
 ## Results
 
-Figures from the CI rehearsal of 21 December on commit 1ab8317, a clean clone of this project run with `bash .ci/run` with an empty HOME (schematic of the converter, ngspice at 20 ps and reltol 1e-3, fixed seeds). The slice schematic no longer carries its wire allowance, which went when the slice was drawn. doc/datasheet.rst gives the same figures with the SNDR budget and the main curves.
+Figures of the edge-split converter on its schematic (kit transistors and cap_cmim, plain wire-load estimates, ngspice at 20 ps and reltol 1e-3, fixed seeds). Rows marked CI come from the CI rehearsal of 21 December on commit 6d71377, a clean clone run with `bash .ci/run` with an empty HOME, which had not finished all its benches when this was written. Rows marked sim come from `signoff sim signoff/adc.toml BENCH --corner C` on the same cells. doc/datasheet.rst gives the SNDR budget and the main curves.
 
-| Row (specification) | Limit | Figure | Corners | Status |
-|---|---|---|---|---|
-| conversion_typical: wrong codes, 390 MHz and 210 MHz tones | 0 | 0 | tt | met |
-| conversion: wrong codes, same tones | 0 | 0, 0, 0 | tt, ss_cold, ff_hot | met |
-| ramp_codes: codes seen on the ramp | 16 | 16 | tt | met on the schematic |
-| dnl: worst edge | 0.5 LSB | 0.25 LSB | tt | met on the schematic |
-| missing_codes | 0 | 0, 0, 0 | tt, ss_cold, ff_hot | met |
-| inl: worst edge | 0.75 LSB | 0.33, 0.39, 0.46 LSB | tt, ss_cold, ff_hot | met |
-| fast_missing_codes (stretch), 1 GHz clock | 0 | 0 (INL 0.33 LSB) | tt | met |
-| residual_threshold after trim, 3 mismatch samples | 0.25 LSB | 0.12 to 0.16 LSB, 0.084 to 0.12 LSB | ss_cold, ff_hot | met |
-| pretrim_sigma (stretch), 3 mismatch samples | reported | 0.58 to 0.89 LSB, 0.88 to 1.06 LSB | ss_cold, ff_hot | reported |
-| sampling_skew, 3 mismatch samples | 20 ps | 114 to 131 ps | ss_cold | not met after three VTC attempts, pending |
-| power, calibration idle | 10 mW | 6.28 mW | tt | met |
-| startup: main-clock cycles | 4 | 0, 1, 0 | tt, ss_cold, ff_hot | met |
-| slice_trim_range, drawn slice (extracted) | 0 decisions | 0, 0, 0 | tt, ss_cold, ff_hot | met (signoff run signoff/slice.toml, fourth drawing) |
-| sndr: model, 390 MHz tone, 3 mismatch samples | 22 dB | 24.79 to 25.17, 24.11 to 24.60, 25.37 to 25.64 dB | tt, ss_cold, ff_hot | met on the model, which understates the outer slices' skew (see below) |
-| sndr_typical (stretch) | 24.5 dB | 24.79 to 25.17 dB | tt | met on the model |
-| model_inl_agreement: model against the transistor ramp | 0.2 LSB | 0.18, 0.40, 0.46 LSB | tt, ss_cold, ff_hot | not met, pending |
-| calibration_errors, calibration_step, calibration_reset | 0, 1 step, 0 | 0, 0, 0 over 12 parameter files | Icarus | met |
-| logic_setup_slack, logic_hold_slack, logic_route_violations | 0 ns, 0 ns, 0 | 0.64 ns, 0.116 ns, 0 | slow and fast Liberty, 5% derate | met |
+| Row (specification) | Limit | Figure | Corners | Source | Status |
+|---|---|---|---|---|---|
+| conversion_typical: wrong codes, 390 MHz and 210 MHz tones | 0 | 0 | tt | sim (before the clock was sized for matching) | met |
+| conversion: wrong codes, same tones | 0 | 0 at tt; ss_cold and ff_hot in CI | tt, ss_cold, ff_hot | sim, CI | met at tt |
+| ramp_codes: codes seen on the ramp | 16 | 16 | tt | CI | met on the schematic |
+| dnl: worst edge | 0.5 LSB | 0.125 LSB | tt | CI | met on the schematic |
+| missing_codes | 0 | 0, 0, 0 | tt, ss_cold, ff_hot | CI | met |
+| inl: worst edge | 0.75 LSB | 0.14, 0.18, 0.14 LSB | tt, ss_cold, ff_hot | CI | met |
+| fast_missing_codes (stretch), 1 GHz clock | 0 | 0 (INL 0.13 LSB) | tt | CI | met |
+| residual_threshold after trim, 3 mismatch samples | 0.25 LSB | 0.066 LSB in each sample at ss_cold, 0.066 LSB in the first at ff_hot | ss_cold, ff_hot | CI | met where reported |
+| pretrim_sigma (stretch), 3 mismatch samples | reported | 0.22 to 0.32 LSB at ss_cold, 0.42 LSB in the first sample at ff_hot | ss_cold, ff_hot | CI | reported |
+| sampling_skew, 3 mismatch samples | 20 ps | 10.7 to 14.1 ps | ss_cold | sim | met |
+| power, calibration idle | 10 mW | 9.57 mW | tt | sim | met |
+| startup: main-clock cycles | 4 | 0, 1, 0 in the divider bench (make crossed, locked corners); the start-up deck of the whole converter in CI | tt, ss_cold, ff_hot | block bench | met in the block bench |
+| sndr: model, 390 MHz tone, 3 mismatch samples | 22 dB | 25.43 to 25.52, 25.13 to 25.28, 25.55 to 25.63 dB | tt, ss_cold, ff_hot | CI | met |
+| sndr_typical (stretch) | 24.5 dB | 25.43 to 25.52 dB | tt | CI | met |
+| model_inl_agreement: model against the transistor ramp | 0.2 LSB | 0.21, 0.19, 0.17 LSB | tt, ss_cold, ff_hot | CI | not met at tt, pending |
+| calibration_errors, calibration_step, calibration_reset | 0, 1 step, 0 | 0, 0, 0 over 12 parameter files | Icarus | make calibration on the committed parameters | met |
+| logic_setup_slack, logic_hold_slack, logic_route_violations | 0 ns, 0 ns, 0 | 0.64 ns, 0.116 ns, 0 | slow and fast Liberty | earlier CI, logic unchanged | met |
 
-The worst pre-trim error in those samples is 3.0 LSB (ss_cold, third sample), and no comparator ended at a rail code. The nominal pre-trim errors and the factor g at three corners are in doc/pretrim.rst.
+The start-up deck of the whole converter, the tone at ss_cold and ff_hot and the third skew sample had not reported in the rehearsal when this was written. The SNDR budget with the transistors' skew and sampling instants is in doc/datasheet.rst.
 
-The linearity bench also bisects the slice-array thresholds at the same trims. The ramp's transitions lay up to 0.32 LSB (tt), 0.43 LSB (ss_cold) and 0.42 LSB (ff_hot) from them. In an earlier rehearsal with the wire allowance they lay 0.27, 0.45 and 0.38 LSB away, compressed towards zero on the rising edge at every corner, by up to 5% of the threshold at the outer slices, and spread outwards on the falling edge at ss_cold by up to 6%. The whole converter shares one input node and one 25 ohm source among fifteen slices, where the array gives each slice its own, so VTC kickback is the first suspect. The model comparison will have to carry this difference.
+The nominal pre-trim errors are within 0.27 LSB at every corner, and both edges share a corner factor g of 0.98 (doc/pretrim.rst). No comparator ended at a rail code.
 
-One slice is drawn (layout/slice.py, `make layout`): every transistor and MIM is a kit PCell made by KLayout, placed and wired by gdstk, with the P and N halves mirrored about the clock spine and the inputs on the outer edges. signoff/slice.toml judges it alone. The drawing is DRC-clean, matches the schematic in LVS, and its swapped-input fault is caught. The extracted netlist meets the trim range at tt, ss_cold and ff_hot (signoff run signoff/slice.toml, SIGNOFF PASS), with each comparator's hold latch open two inverter delays past its clock edge and the drawn slice's own taps, sized on its extraction in the middle of the three corners (flashadc/tables/threshold_taps_drawn.csv, `make taps-drawn`). In the converter the drawn slice still fails at ss_cold, where its trim bank is not binary around the middle code and its metastability filter passes a near-threshold decision after the latch has shut (doc/failures.rst). Until both are mended, the converter benches simulate the slice schematic with taps sized on it (flashadc/tables/threshold_taps.csv, `make taps`).
+The VTC converts both edges through NMOS input devices, on two conversion nodes per side that run on complementary sub-clock phases. Two forms were compared on one slice at tt, ss_cold and ff_hot (doc/vtc_candidates.rst): one input device shared by both nodes, and one device per node. The shared form loses most of its gain to charge sharing between the node and the device's drain (0.11 ps/mV at tt, g of 0.83 at ss_cold), so each node has its own device. Its rising and falling comparators then sample within 3 ps of each other without mismatch at every corner, and the skew bench gives 4.6 to 6.2 ps worst slice at tt, ss_cold and ff_hot without mismatch (signoff sim of the skew bench with no samples). The two phases come from a divider with a differential slave, each through its own tree, with the devices on each phase's rising edge sized for matching. Their interval sits within 0.6 ps of one main period at every leaf and corner, with a mismatch sigma of 4.5 ps rms at ss_cold (doc/clock_phases.rst). The decision path meets its stale-decision band at ss_cold with the first drawing's wiring loads (0.0023 LSB against 0.05 LSB, doc/decision_path.rst), and the Pelgrom sum is 0.23 to 0.33 LSB per comparator at ss_cold, against 0.43 to 0.92 LSB for the first circuit (doc/mismatch.rst). The clock blocks, the output mux and the slice pass their block testbenches at six crossings of the supply, temperature, process and MIM ranges (doc/crossed_corners.rst).
 
-![Slice layout](doc/slice_layout.png)
+The first drawing of the slice (layout/slice.py, `make layout`) predates the edge-split VTC. It still builds and is DRC-clean, but it cannot match the new schematic, so signoff/slice.toml fails its LVS, extraction, trim-range and fault checks, each on the pending list until the slice is drawn again. Until then the slice schematic carries the first drawing's decision-path wiring as capacitors (10 fF on each NAND output, 5 fF on each filter output, 15 fF on each tap port).
 
-The VTC was not changed. Two families of replacement VTC, pulse-gated input windows and matched conversion windows, were compared on one slice at tt, ss_cold and ff_hot, and none kept the skew within 10 ps at every corner together with the falling comparators' factor g and the gain floor (doc/vtc_candidates.rst, with the three recorded attempts in doc/failures.rst). The Pelgrom sum over the slice (doc/mismatch.rst) puts the pre-trim mismatch at 0.42 to 0.92 LSB per comparator, led by the minimum auxiliary inverters and the comparators' input inverters, which agrees with the trim bench's samples. The clock blocks, the output mux and the slice were run at six crossings of the supply, temperature, process and MIM ranges (doc/crossed_corners.rst), and the slice misses its trim range at one of them.
-
-The transistor figures above come from the schematic (kit transistors and cap_cmim, plain wire-load estimates), simulated in ngspice, and the SNDR and agreement figures from the real-number model (rtl/adc_model.sv, doc/model.rst), whose parameters come from block runs on the same schematic at each corner. No converter figure comes from an extracted layout yet. The model's SNDR meets 22 dB, but its falling comparators sample 60 to 85 ps later than the transistors' at the outer slices, so it carries only part of the sampling_skew miss. The budget with the transistors' skew at ss_cold gives 19.7 to 20.8 dB (doc/datasheet.rst), and that is the figure to design against. The calibration logic (rtl/calibration.sv, doc/calibration.rst) sets all 30 codes in 1380 cycles at 200 MHz, and its codes equal an exhaustive search on the model at every parameter file. Rows that are not met are listed, with their reasons, in signoff/pending, which CI prints.
+The transistor figures above come from the schematic (kit transistors and cap_cmim, plain wire-load estimates), simulated in ngspice, and the SNDR and agreement figures from the real-number model (rtl/adc_model.sv, doc/model.rst), whose parameters come from block runs on the same schematic at each corner. No converter figure comes from an extracted layout. The model follows the edge-split VTC from its own block runs; its skew agrees with the skew bench within 7 ps, but its sampling instants lie 15 to 44 ps early at tt and ss_cold (doc/model.rst). The calibration logic (rtl/calibration.sv, doc/calibration.rst) sets all 30 codes in 1380 cycles at 200 MHz, and its codes equal an exhaustive search on the model at every parameter file. Rows that are not met are listed, with their reasons, in signoff/pending, which CI prints.
 
 ## Ports of the top level (cells/adc.spice)
 
@@ -69,13 +66,13 @@ The supplies follow the clock in the port list, ahead of the 150 trim bits, beca
 |---|---|
 | cells/ | one SPICE subcircuit a block; cells/adc.spice is generated by flashadc/toplevel.py |
 | benches/ | plain ngspice decks (start-up, power) and block testbenches |
-| flashadc/ | measurements, searches, bench runner and its search controller, sizing and tap tables, single-slice candidate runs, Pelgrom sum, crossed corners (pytest in tests/) |
+| flashadc/ | measurements, searches, bench runner and its search controller, sizing and tap tables, single-slice candidate runs, decision-path and clock-phase benches, Pelgrom sum, crossed corners (pytest in tests/) |
 | layout/ | the slice's layout script (gdstk, with the kit's PCells through KLayout) |
 | rtl/ | the real-number model (adc_model.sv) with its per-corner parameter files (rtl/params, generated by `make model-params`), and the calibration logic (calibration.sv) |
 | tb/ | the calibration testbench around the model and the calibration reset test, in Icarus |
 | flow/ | the OpenROAD flow script for the calibration logic, with its configuration, constraints and hooks |
 | signoff/ | adc.toml (the converter), slice.toml (the drawn slice), the locked limits and the pending list |
-| doc/ | datasheet, design review, failure notes, model and calibration notes, time-step, pre-trim, VTC candidate, mismatch and crossed-corner notes, and the datasheet's plots (generated by `python3 -m flashadc.figures` from a CI run folder) |
+| doc/ | datasheet, design review, failure notes, model and calibration notes, time-step, pre-trim, VTC candidate (with the shared-input candidate's cell in doc/candidates/shared), decision-path, clock-phase, mismatch and crossed-corner notes, and the datasheet's plots (generated by `python3 -m flashadc.figures` from a CI run folder) |
 
 ## Tools
 
@@ -90,13 +87,13 @@ python3 -m pip install numpy pytest gdstk && make tone CORNER=tt   # main job: t
 bash .ci/run                                                 # tests: installs what it uses, runs pytest, signoff and prints signoff/pending
 ```
 
-`make check` is the test command (pytest, then `signoff run` on signoff/adc.toml and signoff/slice.toml, then the pending list). Other targets: `make tables` (gm/ID and delay tables), `make taps` (fixed threshold imbalance of the top level), `make taps-drawn` (the drawn slice's, on its extraction), `make netlist` (top level), `make timestep` (time-step comparison, doc/timestep.rst), `make pretrim` (pre-trim errors at three corners), `make candidates CELLS=folder CORNER=name` (one slice's thresholds, sampling instants, skew and gain with the cell files of a folder in place of the project's), `make pelgrom CORNER=name` (mismatch sum, doc/mismatch.rst), `make crossed` (block testbenches at crossed corners, doc/crossed_corners.rst), `make model CORNER=name` (the model's block runs, trim and 390 MHz tone), `make model-params` (the committed parameter files), `make calibration` (the calibration testbench and reset test) and `make flow` (the calibration logic through OpenROAD).
+`make check` is the test command (pytest, then `signoff run` on signoff/adc.toml and signoff/slice.toml, then the pending list). Other targets: `make tables` (gm/ID and delay tables), `make taps` (fixed threshold imbalance of the top level), `make taps-drawn` (the drawn slice's, on its extraction), `make netlist` (top level), `make timestep` (time-step comparison, doc/timestep.rst), `make pretrim` (pre-trim errors at three corners), `make candidates CELLS=folder CORNER=name` (one slice's thresholds, sampling instants, skew and gain with the cell files of a folder in place of the project's), `make pelgrom CORNER=name` (mismatch sum, doc/mismatch.rst), `make decision` (the decision path at ss_cold, doc/decision_path.rst), `python3 -m flashadc.clock_phases` (the two phases' interval, overlap and mismatch at the leaves, doc/clock_phases.rst), `make crossed` (block testbenches at crossed corners, doc/crossed_corners.rst), `make model CORNER=name` (the model's block runs, trim and 390 MHz tone), `make model-params` (the committed parameter files), `make calibration` (the calibration testbench and reset test) and `make flow` (the calibration logic through OpenROAD).
 
 The trim, skew, tone and linearity benches search trim codes and thresholds through a bench-side controller (flashadc/controller.py). It drives an interactive ngspice over a pipe, halts the array run between sub-clock periods and sets each trim bit's source and each slice's input source for the next step, so that a whole search pays its start-up once. The trim bench is one such run per sample. `python3 -m flashadc.controller_check` compares the controller's codes and thresholds with fresh runs of the array.
 
 ## CI time
 
-The CI rehearsal of 21 December on commit 1ab8317 (`bash .ci/run` on a clean clone with an empty HOME, eight cores, every part built) took 36 minutes (2150 s): 0.9 of pytest, 27 in the converter's spec check, 7 in its three planted-fault checks and under a minute for the drawn slice's configuration. It ended SIGNOFF OPEN on the converter, with every failure on the pending list, and SIGNOFF PASS on the drawn slice. The rehearsal on commit 2a89b00, with the tap table of the earlier search, took 42 minutes, and the one on a669a2a 45. The one before that, on commit 07d3183, took 73 minutes (58 in the spec check), when the calibration testbench's model integrated every edge even at a static input, and ended SIGNOFF FAIL on the model fault (doc/failures.rst). That clone had no shared folder beside it, so its lock check was not applicable.
+The benches' run lists did not change with the edge-split VTC. The whole converter grew from about 2620 to 2720 transistors (4%), the falling phase's tree being most of it, and the slice from 134 to 136, so each run was priced at about 4% more than before. The CI rehearsal of 6d71377 (`bash .ci/run` on a clean clone with an empty HOME, eight cores, every part built) was far slower than that: its four whole-converter ramps ran for about 50 minutes each, side by side with the trim and skew runs, against 18 to 20 minutes in the rehearsal of 1ab8317, and the whole rehearsal had run for over an hour when this was written. The cause was not isolated; the larger clock trees with two-finger devices and the extra falling-phase tree are the first suspects. The 65 minutes asked for this change and the 30-minute aim are on the pending list (ci_time). The table below is from the rehearsal of 1ab8317 on the first circuit.
 
 | Bench | Runs in CI | Wall minutes of each run in the rehearsal | Priced core-minutes each |
 |---|---|---|---|
