@@ -17,6 +17,7 @@ TONES = (  # name, frequency, differential peak amplitude, samples, segments
 LEAD_PERIODS = 4  # main periods before the first word counted
 RAMP_SEGMENTS = 4
 RAMP_STEP = 0.125 * LSB  # per sub-clock period
+FAST_RAMP_STEP = 0.25 * LSB  # away from the nominal clock, where only missing codes are judged
 RAMP_START = -8 * LSB
 RAMP_STOP = 8 * LSB
 
@@ -95,29 +96,37 @@ def ramp_sources(start_time, stop, slope):
 
 
 def linearity(setup):
-    trims = bench.sar(setup)
-    show_trims(trims)
+    # Only missing codes are judged away from the nominal clock, so that run takes a coarser ramp and
+    # neither the array thresholds nor the model.
+    nominal = setup.corner.fclk == spice.NOMINAL_FCLK
+    step = RAMP_STEP if nominal else FAST_RAMP_STEP
+    with ThreadPoolExecutor(1) as pool:
+        blocks = pool.submit(model.parameters_for, setup) if nominal else None
+        trims = bench.sar(setup)
+        show_trims(trims)
 
-    period = 1.0 / setup.corner.fclk
-    sub_period = 2 * period
-    slope = RAMP_STEP / sub_period
-    span = (RAMP_STOP - RAMP_START) / slope
-    length = span / RAMP_SEGMENTS
-    lead = 3 * sub_period
-    stop = lead + length + 3 * sub_period
-    jobs = []
-    for segment in range(RAMP_SEGMENTS):
-        start = segment * length - lead
-        jobs.append((f"ramp_{segment}", ramp_sources(start, stop, slope), stop, lead, None))
+        period = 1.0 / setup.corner.fclk
+        sub_period = 2 * period
+        slope = step / sub_period
+        span = (RAMP_STOP - RAMP_START) / slope
+        length = span / RAMP_SEGMENTS
+        lead = 3 * sub_period
+        stop = lead + length + 3 * sub_period
+        jobs = []
+        for segment in range(RAMP_SEGMENTS):
+            start = segment * length - lead
+            jobs.append((f"ramp_{segment}", ramp_sources(start, stop, slope), stop, lead, None))
 
-    # Array thresholds at the same trims, beside the ramp
-    with ThreadPoolExecutor(2) as pool:
-        ramp = pool.submit(segment_runs, setup, [tuple(pair) for pair in trims], jobs)
-        array = pool.submit(bench.bisect, setup, trims)
-        results = ramp.result()
-        rise, fall = array.result()
-    print("array thresholds rise (mV): " + " ".join(f"{value * 1e3:.2f}" for value in rise))
-    print("array thresholds fall (mV): " + " ".join(f"{value * 1e3:.2f}" for value in fall))
+        # array thresholds at the same trims, beside the ramp
+        with ThreadPoolExecutor(2) as runs:
+            ramp = runs.submit(segment_runs, setup, [tuple(pair) for pair in trims], jobs)
+            array = runs.submit(bench.bisect, setup, trims) if nominal else None
+            results = ramp.result()
+            if array:
+                rise, fall = array.result()
+                print("array thresholds rise (mV): " + " ".join(f"{value * 1e3:.2f}" for value in rise))
+                print("array thresholds fall (mV): " + " ".join(f"{value * 1e3:.2f}" for value in fall))
+        parameters = blocks.result() if blocks else None
 
     voltages, codes, edges = [], [], []
     for segment, (samples, words, kinds) in enumerate(results):
@@ -138,16 +147,19 @@ def linearity(setup):
     show("missing_codes", result.missing_codes)
     show("dnl_max_lsb", result.dnl_max_lsb)
     show("inl_max_lsb", result.inl_max_lsb)
+    print(f"ramp bracket: each transition lies within +-{step / 2 / LSB:.4f} LSB of the transistors' own, "
+          f"because the ramp moves {step / LSB:.3f} LSB between samples of one edge", flush=True)
+    if not nominal:
+        print(f"at {setup.corner.fclk / 1e6:.0f} MHz only missing codes are judged; array thresholds and model not run")
+        return
     distance = measure.transition_difference(result.transitions, {"rise": rise, "fall": fall})
     show("ramp_array_distance_lsb", max(distance.values()))
 
-    # Model at the same codes, after the ramp so that no more than two block runs are added at once
-    predicted, agreement = model.inl_error(setup, trims, result.transitions)
+    # model at the same codes, from block runs made beside the SAR
+    predicted, agreement = model.inl_error(parameters, trims, result.transitions)
     for edge in measure.EDGES:
         print(f"model thresholds {edge} (mV): " + " ".join(f"{value * 1e3:.2f}" for value in predicted[edge]))
     show("model_inl_error_lsb", max(agreement.values()))
-    print(f"ramp bracket: each transition lies within +-{RAMP_STEP / 2 / LSB:.4f} LSB of the transistors' own, "
-          "because the ramp moves 0.125 LSB between samples of one edge", flush=True)
 
 
 def trim(setup):

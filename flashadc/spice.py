@@ -11,6 +11,7 @@ CELLS = ("vtc", "trim_bank", "time_comparator", "slice", "threshold_caps",
 EXTRACTED = ROOT / "build" / "extracted" / "slice.spice"  # signoff extract signoff/slice.toml slice (make extracted)
 TOP = ROOT / "cells" / "adc.spice"  # included by the whole-ADC decks, as signoff lists leaf cells only
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+NOMINAL_FCLK = 800e6  # Hz, main clock
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -22,7 +23,7 @@ class Corner:
     vdd: float
     temp: float
     cap: str
-    fclk: float = 800e6
+    fclk: float = NOMINAL_FCLK
     seed: int | None = None
 
     @property
@@ -96,7 +97,7 @@ def setup(default_corner="tt", folder=None, corner=None, slice_netlist=None):
         process = os.environ["SIGNOFF_PROCESS"]
         cap = os.environ.get("SIGNOFF_CAP") or "typ"
         seed = os.environ.get("SIGNOFF_SEED") or None
-        fclk = float(os.environ.get("SIGNOFF_FCLK") or 800e6)
+        fclk = float(os.environ.get("SIGNOFF_FCLK") or NOMINAL_FCLK)
         corner = Corner(name, process, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
                         cap, fclk, int(seed) if seed else None)
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
