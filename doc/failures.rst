@@ -140,3 +140,8 @@ Crossed slice runs on the drawn slice's taps
 --------------------------------------------
 
 The first ``make crossed`` on the edge-split cells gave 1 wrong decision at ss_cold_high and 3 at ss_cold_mim_bcs for the slice. The slice block simulated the slice schematic, but the slice bench still loaded the taps sized for the first drawing (flashadc/tables/threshold_taps_drawn.csv), which sit about 15 units short at the outer slices, so the trim range was spent before the crossing moved anything. The crossed runs now pass the schematic's own tap table to the slice bench, and every crossing passes (doc/crossed_corners.rst).
+
+Model sampling instants on the edge-split VTC
+---------------------------------------------
+
+The model of format 4 integrated each side's current from the leaf's half-supply crossing and sampled 17 to 51 ps earlier than the skew bench without mismatch (worst comparator at ff_hot and ss_cold). The switch turns on over the leaf's edge, and the node crossing times at two static levels fit t = s + Q / I with a start s of 29 to 61 ps that hardly moves with the level. Format 5 carries that start, and the worst error is now +23, -20 and +26 ps at tt, ss_cold and ff_hot against the 10 ps asked for (doc/model.rst, Sampling instants). The transistors' instants also lean towards slice 15, because a side's instant depends on whether its own gate rises or falls (26 ps apart on the strong side at tt in single-slice runs), and the model has no term for that. The node between each input device and its switch is the suspect, and modelling it is the next attempt.

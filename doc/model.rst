@@ -10,15 +10,15 @@ Each VTC side has two conversion nodes. x_r converts while clk_r is high and x_f
 
 .. math::
 
-   Q_s = \int_{s_s}^{t_s} I_s\bigl(v_s(\tau) + k_s(V, \tau) + n_s\bigr)\, d\tau
+   Q_s = \int_0^{t_s} I_s\bigl(v_s(\tau) + k_s(V, \tau) + n_s\bigr)\, d\tau
 
-where I_s is the current that discharges the node against its gate voltage, v_s the pin voltage, k_s the kickback on the shared input at differential level V and time tau after the edge of the node's own leaf, n_s a Gaussian gate noise drawn once per conversion, and Q_s the charge that takes the node to half supply. The start s_s stands for the switch, which turns on over the leaf's 115 to 145 ps edge, so the first part of the conversion takes time that the input does not move. The integral runs in 5 ps steps, each taking the input at its midpoint, the step that holds s_s counts in part, and the last step is cut at the crossing. The buffer's delay falls as x slews faster, so the VTC output arrives at
+where I_s is the current that discharges the node against its gate voltage, v_s the pin voltage, k_s the kickback on the shared input at differential level V and time tau after the edge of the node's own leaf, n_s a Gaussian gate noise drawn once per conversion, and Q_s the charge that takes the node to half supply. The integral runs in 5 ps steps, each taking the input at its midpoint, and the last step is cut at the crossing. The buffer's delay falls as x slews faster, so the VTC output arrives at
 
 .. math::
 
-   a_s = s_s + (t_s - s_s)\Bigl(1 + \frac{Q_{b,s}}{Q_s}\Bigr) + \tau_s
+   a_s = t_s + \tau_s + Q_{b,s}\,\frac{t_s}{Q_s}
 
-where Q_s / (t_s - s_s) is the conversion's mean current.
+where Q_s / t_s is the conversion's mean current.
 
 The comparator adds each first inverter's delay up to the mutex input,
 
@@ -44,9 +44,9 @@ Every parameter comes from a fresh run at the corner, through $SIGNOFF_HEADER an
    * - I_s, 21 points from 0.40 to 0.80 V
      - A
      - staircase of the gate voltage with the edge's clock high and the other low, the edge's node held at 0.75 vdd by a source through 1 milliohm and the other node at vdd, every side of the 15-slice array
-   * - s_s, Q_s
-     - ps, fC
-     - the time t from the rising edge of the node's own leaf to the node at half supply at V_k and at 2 LSB from V_k towards the centre, fitted to t = s_s + Q_s / I_s with s_s held between 0 and t / 2, in a transient of the same array with each slice at its own V_k, clk_r and clk_f coming from complementary bench pulses through 50 ohm and a clock tree each
+   * - Q_s
+     - fC
+     - I_s times the time from the rising edge of the node's own leaf to the node at half supply, in a transient of the same array with each slice at its own V_k, clk_r and clk_f coming from complementary bench pulses through 50 ohm and a clock tree each
    * - tau_s, Q_b,s
      - ps, fC
      - same transient, node crossing to the VTC output crossing at V_k and at 2 LSB from V_k towards the centre

@@ -23,7 +23,7 @@ module adc_model #(
   localparam int POINTS = 41;
   localparam real STEP = 5.0;          // ps, integration step
   localparam real WINDOW = 1150.0;     // ps, longest conversion looked at
-  localparam int FORMAT = 5;
+  localparam int FORMAT = 4;
 
   // PARAMETERS
   real vdd;
@@ -41,7 +41,6 @@ module adc_model #(
   real kick[0:2*LEVELS_MAX*2*POINTS-1]; // V, by kind, level, side and time
   real log_current[0:2*16*2*GRID_MAX-1];
   real charge[0:2*16*2-1];              // fC, to the buffer threshold
-  real start[0:2*16*2-1];               // ps, the current counts from here on
   real buffer[0:2*16*2-1];              // ps, buffer delay tau
   real buffer_charge[0:2*16*2-1];       // fC, the buffer adds buffer_charge over the mean current
   real tap_intrinsic[0:2*16-1];         // ps
@@ -134,11 +133,9 @@ module adc_model #(
         kicks++;
       end
       else if (key == "vtc") begin
-        if ($fscanf(fd, "%d %d %d %f %f %f %f", k, side, kind, a, e, b, c) != 7 || k < 1 || k > SLICES
-            || grid_count == 0)
+        if ($fscanf(fd, "%d %d %d %f %f %f", k, side, kind, a, b, c) != 6 || k < 1 || k > SLICES || grid_count == 0)
           $fatal(1, "adc_model: bad vtc entry in %s", PARAMETERS);
         charge[side_index(kind, k, side)] = a;
-        start[side_index(kind, k, side)] = e;
         buffer[side_index(kind, k, side)] = b;
         buffer_charge[side_index(kind, k, side)] = c;
         for (point = 0; point < grid_count; point++) begin
@@ -225,8 +222,8 @@ module adc_model #(
   logic [15:1] q_rise = '0;
   logic [15:1] q_fall = '0;
 
-  // Every side integrates its input device's current from its start after its own phase's leaf edge, as
-  // the switch turns on over that edge, until it has moved the charge to its buffer's threshold; the comparator then adds each first inverter's tap delay and the
+  // Every side integrates its input device's current from its own phase's leaf edge until it has moved the
+  // charge to its buffer's threshold; the comparator then adds each first inverter's tap delay and the
   // earlier input wins.
   real accumulated[0:59], arrival[0:59], gate_noise[0:59];  // by kind and side
   int  remaining[0:1];
@@ -240,7 +237,7 @@ module adc_model #(
   int  cache_steps[0:1];
 
   task automatic integrate(input int kind, input real tau, input real in_p, input real in_n);
-    real level, vp, vn, position, flow, target, counted;
+    real level, vp, vn, position, flow, target;
     int  index, side, table_index, low;
 
     // each step takes its input and kickback at its midpoint
@@ -258,17 +255,13 @@ module adc_model #(
         if (low > grid_count - 2) low = grid_count - 2;
         position = position - low;
         low = table_index * GRID_MAX + low;
-        counted = (tau + STEP - start[table_index]) / STEP;
-        if (counted < 0.0) counted = 0.0;
-        if (counted > 1.0) counted = 1.0;
-        flow = counted * $exp(log_current[low] * (1.0 - position) + log_current[low + 1] * position);
+        flow = $exp(log_current[low] * (1.0 - position) + log_current[low + 1] * position);
         accumulated[side] += flow * STEP * 1e3;  // fC, current in A over STEP ps
         target = charge[table_index];
-        if (flow > 0.0 && accumulated[side] >= target) begin
+        if (accumulated[side] >= target) begin
           // the buffer's slope term takes the conversion's mean current, so it moves smoothly with the input
-          arrival[side] = tau + STEP - (accumulated[side] - target) / (flow * 1e3) - start[table_index];
-          arrival[side] = start[table_index] + arrival[side] * (1.0 + buffer_charge[table_index] / target)
-                          + buffer[table_index];
+          arrival[side] = tau + STEP - (accumulated[side] - target) / (flow * 1e3);
+          arrival[side] = arrival[side] * (1.0 + buffer_charge[table_index] / target) + buffer[table_index];
           remaining[kind]--;
         end
       end

@@ -152,31 +152,9 @@ def test_falling_comparator_takes_the_p_side_on_in_p():
     before = {edge: model.static_threshold(parameters, edge, 8, 16) for edge in model.EDGES}
     for edge in model.EDGES:
         item = parameters.vtc[edge, 8, "p"]
-        parameters.vtc[edge, 8, "p"] = model.Side(2 * item.charge, item.start, item.tau, 2 * item.buffer_charge)
+        parameters.vtc[edge, 8, "p"] = model.Side(2 * item.charge, item.tau, 2 * item.buffer_charge)
     for edge in model.EDGES:
         assert model.static_threshold(parameters, edge, 8, 16) > before[edge] + 2 * LSB
-
-
-def test_side_fit_recovers_start_and_charge():
-    table = np.log(np.linspace(2e-5, 6e-5, model.GRID_COUNT))
-    first, second = 0.58, 0.62
-    start, charge = 45e-12, 3e-15
-    times = [start + charge / np.exp(model.grid_log(table, gate)) for gate in (first, second)]
-    side = model.fit_side(table, first, second, times[0], times[1], 20e-12, 20e-12)
-    assert side.start == pytest.approx(start, abs=0.1e-12)
-    assert side.charge == pytest.approx(charge, rel=1e-3)
-    assert side.buffer_charge == 0.0 and side.tau == pytest.approx(20e-12)
-
-
-def test_later_start_delays_the_sampling_instant():
-    parameters = model.read_parameters(NOMINAL)
-    late = model.read_parameters(NOMINAL)
-    for key, item in parameters.vtc.items():
-        late.vtc[key] = model.Side(item.charge, item.start + 20e-12, item.tau, item.buffer_charge)
-    for edge in model.EDGES:
-        before = model.sampling_instant(parameters, edge, 8, 16)
-        after = model.sampling_instant(late, edge, 8, 16)
-        assert 15e-12 < after - before < 25e-12
 
 
 def test_higher_code_raises_the_threshold():
