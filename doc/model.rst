@@ -182,7 +182,44 @@ The nominal sampling instants after each comparator's own leaf edge run from abo
      - -1.9
      - -4.6
 
-Both follow the same shape, earliest at the centre slices and latest at the outer ones, and their skews stay within 7 ps of each other. The instants themselves do not agree within the 10 ps asked for: the model samples 15 to 33 ps early at tt and 30 to 44 ps early at ss_cold, and at ff_hot it spans only 10 ps where the transistors span 28 ps. The model integrates each node's current from the leaf's half-supply crossing, while the leaf takes 130 to 145 ps to rise and the switch turns on over that edge. That is the first suspect, and it has not been isolated. Because the skews agree, the model's SNDR still carries the converter's skew, but its instant-spread term is smaller than the transistors' (the datasheet's budget takes that term from the skew bench).
+The skews stay within 7 ps of each other. The instants themselves do not agree within the 10 ps asked for. The model samples 15 to 34 ps early at tt and 30 to 51 ps early at ss_cold, earliest against the transistors at slice 15, and at ff_hot it spans only 10 ps where the transistors span 28 ps. The model integrates each node's current from the leaf's half-supply crossing, while the leaf takes 115 to 145 ps to rise and the switch turns on over that edge. Attempt 1 below tried that, and the transistors' lean towards slice 15 is described there. Because the skews agree, the model's SNDR still carries the converter's skew, but its instant-spread term is smaller than the transistors' (the datasheet's budget takes that term from the skew bench).
+
+Sampling instant attempt 1: a conversion start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switch turns on over the leaf's 115 to 145 ps edge, so part of each conversion takes time that the input does not move. The node crossing times at V_k and at 2 LSB from V_k in the characterisation transient fit t = s_s + Q_s / I_s with a start s_s of 39 to 51 ps at tt, 50 to 61 ps at ss_cold and 29 to 43 ps at ff_hot, nearly the same at every level. A parameter format 5 carried s_s, and each side integrated its current from s_s on. Its figures, without mismatch, against the skew bench of 21 December (``signoff sim signoff/adc.toml skew --corner tt,ss_cold,ff_hot --samples 0``, instants after the comparator's own leaf edge, worst comparator of either edge):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Skew bench, slices 1, 8, 15 (ps)
+     - Model without the start (ps)
+     - Worst error (ps)
+     - Model with the start (ps)
+     - Worst error (ps)
+   * - tt
+     - 72, 73, 100
+     - 54 to 70
+     - -34
+     - 80 to 95
+     - +23
+   * - ss_cold
+     - 119, 101, 131
+     - 64 to 87
+     - -51
+     - 93 to 119
+     - -20
+   * - ff_hot
+     - 57, 58, 77
+     - 52 to 62
+     - -17
+     - 70 to 82
+     - +26
+
+The start halved the worst instant error at tt and ss_cold and overshot at ff_hot. The model's SNDR on the 12 parameter files stayed within 0.2 dB (25.17 to 25.65 dB). In the CI rehearsal of 3a25ed1 the linearity bench's model_inl_error_lsb went from 0.21, 0.19 and 0.17 LSB to 0.28, 0.32 and 0.21 LSB at tt, ss_cold and ff_hot. The kickback falls mostly in the first tens of ps after the edge, and the start took that part out of the race. The attempt was not kept, and the parameter files stay at format 4.
+
+The rest of the error is not in either form. The transistors' instants rise from slice 1 to slice 15, while the model's are symmetric about slice 8. Single-slice runs at tt (``python3 -m flashadc.candidates --corner tt --ramped p`` and ``--ramped n``, trims at 16) split the instant by side. The strong side samples at 68 ps when its gate rises (p at slice 15) and at 42 ps when it falls (n at slice 1), and the weak side at 98 ps rising and 108 ps falling. A side therefore samples differently by the direction of its own input, and the skew bench's ramp always rises. The node between the input device and its switch follows a rising gate through the device as a source follower, but a falling gate only through the switch, which is the suspect. A model that tracks this needs that node's charge, which the present block runs do not give. With a tone both directions occur, and slice k on a falling input mirrors slice 16 - k on a rising one, so the instant spread of the datasheet's budget, taken over all 30 rising-ramp instants, spans about the same range.
 
 The model bench itself (``CORNER=C python3 -m flashadc.model sndr``, its own block runs) was run before the tap table was sized for this VTC. It gave 25.33 dB at tt and 24.78 dB at ss_cold, with slice 15's rising comparator at code 31 and residuals of 0.34 and 0.52 LSB there. With the planted fault (the p-side tap-driving nmos of every comparator at half width, on a copy of the project, same tap table) it gave 19.09 dB at tt, with all 30 SAR codes at 0.
 

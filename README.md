@@ -15,29 +15,29 @@ Full scale is 0.6 Vpp differential at 0.6 V common mode (one LSB is 37.5 mV), fr
 
 ## Results
 
-Figures of the edge-split converter on its schematic (kit transistors and cap_cmim, plain wire-load estimates, ngspice at 20 ps and reltol 1e-3, fixed seeds). Rows marked CI come from the CI rehearsal of 21 December on commit 6d71377, a clean clone run with `bash .ci/run` with an empty HOME, which had not finished all its benches when this was written. Rows marked sim come from `signoff sim signoff/adc.toml BENCH --corner C` on the same cells. doc/datasheet.rst gives the SNDR budget and the main curves.
+Figures of the edge-split converter on its schematic (kit transistors and cap_cmim, plain wire-load estimates, ngspice at 20 ps and reltol 1e-3, fixed seeds). Rows marked CI come from the CI rehearsals of 21 December, each a clean clone run with `bash .ci/run` with an empty HOME. The rehearsal of 471c6a9 finished its spec stage with every row met but model_inl_agreement, and the rehearsal of 2c1dc43, which differs from it only in the linearity bench (the 1 GHz ramp and the order of its runs) and in no cell, gave the same ramp, trim, skew and model figures where it had reported when this was written. Its planted faults had not run then, and those of 471c6a9 were stopped unrun. Rows marked sim come from `signoff sim signoff/adc.toml BENCH --corner C` on the same cells. doc/datasheet.rst gives the SNDR budget and the main curves.
 
 | Row (specification) | Limit | Figure | Corners | Source | Status |
 |---|---|---|---|---|---|
 | conversion_typical: wrong codes, 390 MHz and 210 MHz tones | 0 | 0 | tt | sim (before the clock was sized for matching) | met |
-| conversion: wrong codes, same tones | 0 | 0 at tt; ss_cold and ff_hot in CI | tt, ss_cold, ff_hot | sim, CI | met at tt |
+| conversion: wrong codes, same tones | 0 | 0 at tt; within the limit at ss_cold and ff_hot | tt, ss_cold, ff_hot | sim, CI (471c6a9, its run folder not kept) | met |
 | ramp_codes: codes seen on the ramp | 16 | 16 | tt | CI | met on the schematic |
 | dnl: worst edge | 0.5 LSB | 0.125 LSB | tt | CI | met on the schematic |
 | missing_codes | 0 | 0, 0, 0 | tt, ss_cold, ff_hot | CI | met |
 | inl: worst edge | 0.75 LSB | 0.14, 0.18, 0.14 LSB | tt, ss_cold, ff_hot | CI | met |
-| fast_missing_codes (stretch), 1 GHz clock | 0 | 0 (INL 0.13 LSB) | tt | CI | met |
-| residual_threshold after trim, 3 mismatch samples | 0.25 LSB | 0.066 LSB in each sample at ss_cold, 0.066 LSB in the first at ff_hot | ss_cold, ff_hot | CI | met where reported |
-| pretrim_sigma (stretch), 3 mismatch samples | reported | 0.22 to 0.32 LSB at ss_cold, 0.42 LSB in the first sample at ff_hot | ss_cold, ff_hot | CI | reported |
-| sampling_skew, 3 mismatch samples | 20 ps | 10.7 to 14.1 ps | ss_cold | sim | met |
+| fast_missing_codes (stretch), 1 GHz clock | 0 | 0 (ramp of 0.25 LSB a sub-clock period) | tt | CI (2c1dc43) | met |
+| residual_threshold after trim, 3 mismatch samples | 0.25 LSB | 0.066 LSB in each sample at ss_cold, 0.066 to 0.084 LSB at ff_hot | ss_cold, ff_hot | CI | met |
+| pretrim_sigma (stretch), 3 mismatch samples | reported | 0.22 to 0.32 LSB at ss_cold, 0.39 to 0.49 LSB at ff_hot | ss_cold, ff_hot | CI | reported |
+| sampling_skew, 3 mismatch samples | 20 ps | 10.7 to 14.1 ps | ss_cold | CI | met |
 | power, calibration idle | 10 mW | 9.57 mW | tt | sim | met |
-| startup: main-clock cycles | 4 | 0, 1, 0 in the divider bench (make crossed, locked corners); the start-up deck of the whole converter in CI | tt, ss_cold, ff_hot | block bench | met in the block bench |
+| startup: main-clock cycles | 4 | 0, 1, 0 in the divider bench (make crossed, locked corners); within the limit in the start-up deck of the whole converter | tt, ss_cold, ff_hot | block bench, CI (471c6a9) | met |
 | sndr: model, 390 MHz tone, 3 mismatch samples | 22 dB | 25.43 to 25.52, 25.13 to 25.28, 25.55 to 25.63 dB | tt, ss_cold, ff_hot | CI | met |
 | sndr_typical (stretch) | 24.5 dB | 25.43 to 25.52 dB | tt | CI | met |
 | model_inl_agreement: model against the transistor ramp | 0.2 LSB | 0.21, 0.19, 0.17 LSB | tt, ss_cold, ff_hot | CI | not met at tt, pending |
 | calibration_errors, calibration_step, calibration_reset | 0, 1 step, 0 | 0, 0, 0 over 12 parameter files | Icarus | make calibration on the committed parameters | met |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | 0 ns, 0 ns, 0 | 0.64 ns, 0.116 ns, 0 | slow and fast Liberty | earlier CI, logic unchanged | met |
 
-The start-up deck of the whole converter, the tone at ss_cold and ff_hot and the third skew sample had not reported in the rehearsal when this was written. The SNDR budget with the transistors' skew and sampling instants is in doc/datasheet.rst.
+The SNDR budget with the transistors' skew and sampling instants is in doc/datasheet.rst.
 
 The nominal pre-trim errors are within 0.27 LSB at every corner, and both edges share a corner factor g of 0.98 (doc/pretrim.rst). No comparator ended at a rail code.
 
@@ -45,7 +45,7 @@ The VTC converts both edges through NMOS input devices, on two conversion nodes 
 
 The first drawing of the slice (layout/slice.py, `make layout`) predates the edge-split VTC. It still builds and is DRC-clean, but it cannot match the new schematic, so signoff/slice.toml fails its LVS, extraction, trim-range and fault checks, each on the pending list until the slice is drawn again. Until then the slice schematic carries the first drawing's decision-path wiring as capacitors (10 fF on each NAND output, 5 fF on each filter output, 15 fF on each tap port).
 
-The transistor figures above come from the schematic (kit transistors and cap_cmim, plain wire-load estimates), simulated in ngspice, and the SNDR and agreement figures from the real-number model (rtl/adc_model.sv, doc/model.rst), whose parameters come from block runs on the same schematic at each corner. No converter figure comes from an extracted layout. The model follows the edge-split VTC from its own block runs; its skew agrees with the skew bench within 7 ps, but its sampling instants lie 15 to 44 ps early at tt and ss_cold (doc/model.rst). The calibration logic (rtl/calibration.sv, doc/calibration.rst) sets all 30 codes in 1380 cycles at 200 MHz, and its codes equal an exhaustive search on the model at every parameter file. Rows that are not met are listed, with their reasons, in signoff/pending, which CI prints.
+The transistor figures above come from the schematic (kit transistors and cap_cmim, plain wire-load estimates), simulated in ngspice, and the SNDR and agreement figures from the real-number model (rtl/adc_model.sv, doc/model.rst), whose parameters come from block runs on the same schematic at each corner. No converter figure comes from an extracted layout. The model follows the edge-split VTC from its own block runs; its skew agrees with the skew bench within 7 ps, but its sampling instants lie up to 34, 51 and 17 ps early at tt, ss_cold and ff_hot, and a conversion start that halved that error moved its thresholds further from the ramp (doc/model.rst). The calibration logic (rtl/calibration.sv, doc/calibration.rst) sets all 30 codes in 1380 cycles at 200 MHz, and its codes equal an exhaustive search on the model at every parameter file. Rows that are not met are listed, with their reasons, in signoff/pending, which CI prints.
 
 ## Ports of the top level (cells/adc.spice)
 
@@ -93,19 +93,15 @@ The trim, skew, tone and linearity benches search trim codes and thresholds thro
 
 ## CI time
 
-The benches' run lists did not change with the edge-split VTC. The whole converter grew from about 2620 to 2720 transistors (4%), the falling phase's tree being most of it, and the slice from 134 to 136, so each run was priced at about 4% more than before. The CI rehearsal of 6d71377 (`bash .ci/run` on a clean clone with an empty HOME, eight cores, every part built) was far slower than that: its four whole-converter ramps ran for about 50 minutes each, side by side with the trim and skew runs, against 18 to 20 minutes in the rehearsal of 1ab8317, and the whole rehearsal had run for over an hour when this was written. The cause was not isolated; the larger clock trees with two-finger devices and the extra falling-phase tree are the first suspects. The 65 minutes asked for this change and the 30-minute aim are on the pending list (ci_time). The table below is from the rehearsal of 1ab8317 on the first circuit.
+The benches' run lists follow the specification's rows. The linearity bench at the 1 GHz main clock, where only missing codes are judged, takes a ramp of 0.25 LSB a sub-clock period and neither the array thresholds nor the model, and at 800 MHz the model's block runs go beside the SAR. The CPU minutes below are the largest CPU time that `ps` showed for each ngspice, vvp and Python process of a run, sampled every 20 to 30 seconds, in the CI rehearsals of 3a25ed1 (which carried an unkept model change and shared the machine with other simulations) and 2c1dc43 (machine otherwise idle). A process that ended between samples loses up to half a minute.
 
-| Bench | Runs in CI | Wall minutes of each run in the rehearsal | Priced core-minutes each |
+| Bench | Runs in CI | CPU minutes of each run | Wall minutes of each run (2c1dc43) |
 |---|---|---|---|
-| linearity | tt, ss_cold, ff_hot, tt at 1 GHz | 23 to 26 | about 33, plus about 3 for the model's block runs |
-| trim | ss_cold and ff_hot, 3 samples each | 12 to 13 | about 5 (one controlled run) |
-| skew | ss_cold, 3 samples | 6 to 12 | about 5 (one controlled run) |
-| tone | tt, ss_cold, ff_hot | 6 to 7 | about 11 |
-| model | tt, ss_cold, ff_hot, 3 samples each, and again under its planted fault | 1 to 2 | about 3 (block runs on two cores, Icarus, FFT) |
-| calibration | once, and again under its planted fault | under 1 | about 1 (12 parameter files in Icarus) |
-| flow | once | 3 | about 8 (OpenROAD on four cores for 2 minutes) |
-| startup | tt, ss_cold, ff_hot, and again under the divider fault | not read | about 3.5 |
-| power | tt | not read | about 1.2 |
-| slice (drawn) | tt, ss_cold, ff_hot | under 0.5 | under 0.5 |
+| linearity | tt, ss_cold, ff_hot, tt at 1 GHz | 69 to 98 at 800 MHz, 37 to 43 at 1 GHz | 34 at 1 GHz, 50 to 57 at 800 MHz |
+| trim | ss_cold and ff_hot, 3 samples each | 11 to 16 | 27 to 34 |
+| skew | ss_cold, 3 samples | 11 to 13 | 29 to 30 |
+| model | tt, ss_cold, ff_hot, 3 samples each, and again under its planted fault | 5 to 8 | 7 to 8 at tt |
+| tone | tt, ss_cold, ff_hot | not read in full | not read |
+| calibration, flow, startup, power, slice (drawn) | as before | under 1 to about 8 | not read |
 
-The wall minutes are read from the times of each run's command files in the run folder of the rehearsal on a669a2a (on 1ab8317 the four ramps took 18 to 20 minutes), on a machine loaded by the other benches; the deck benches keep no such files, so theirs were not read. The core-minutes are priced from each bench's run list at the rates of single runs on an unloaded machine, so they are estimates, not measurements. signoff runs the benches side by side, and the four whole-converter ramps are the longest single runs.
+The spec stage of the rehearsal of 471c6a9 took 111 minutes on a machine that also ran other simulations. The benches use about 600 core-minutes, so on eight cores the spec stage cannot take much less than 75 minutes, and the four whole-converter ramps (16 ngspice runs of 18 to 21 CPU minutes at 800 MHz) are half of it. Each ramp run takes about 5900 time points at the 20 ps step, at about 0.18 s of CPU each for the 2720-transistor converter. The 65 minutes asked for this change and the 30-minute aim are on the pending list (ci_time).
