@@ -104,4 +104,4 @@ The benches' run lists follow the specification's rows. The linearity bench at t
 | tone | tt, ss_cold, ff_hot | not read in full | not read |
 | calibration, flow, startup, power, slice (drawn) | as before | under 1 to about 8 | not read |
 
-The spec stage of the rehearsal of 471c6a9 took 111 minutes on a machine that also ran other simulations. The benches use about 600 core-minutes, so on eight cores the spec stage cannot take much less than 75 minutes, and the four whole-converter ramps (16 ngspice runs of 18 to 21 CPU minutes at 800 MHz) are half of it. Each ramp run takes about 5900 time points at the 20 ps step, at about 0.18 s of CPU each for the 2720-transistor converter. The 65 minutes asked for this change and the 30-minute aim are on the pending list (ci_time).
+The spec stage took 89 minutes (5346 s) in the rehearsal of 2c1dc43 on an otherwise idle machine, with 17 of 18 rows passed and the failing row on the pending list, and 111 minutes in the rehearsal of 471c6a9 on a machine that also ran other simulations. The tone gave 0 wrong codes at all three corners in both. The benches use about 600 core-minutes, so on eight cores the spec stage cannot take much less than 75 minutes, and the four whole-converter ramps (16 ngspice runs of 18 to 21 CPU minutes at 800 MHz) are half of it. Each ramp run takes about 5900 time points at the 20 ps step, at about 0.18 s of CPU each for the 2720-transistor converter. The 65 minutes asked for this change and the 30-minute aim are on the pending list (ci_time).
