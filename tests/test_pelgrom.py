@@ -219,7 +219,7 @@ def test_bad_numbers_are_refused():
 
 
 # SLICE CELLS
-SHARED_VTC = (CASES / "shared_vtc.spice").read_text()  # the shared-input-device form
+SHARED_VTC = (spice.ROOT / "doc" / "candidates" / "shared" / "vtc.spice").read_text()  # the compared shared form
 
 
 def slice_cells(vtc=SHARED_VTC):
