@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUN ?= /tmp/flashadc_$(CORNER)
 
-.PHONY: check test signoff tone model model-params tables taps taps-drawn netlist layout extracted timestep pretrim crossed pelgrom candidates decision clean
+.PHONY: check test signoff tone model model-params tables taps taps-drawn netlist layout extracted timestep pretrim crossed pelgrom candidates decision side-instants clean
 
 # TESTS AND SIGN-OFF
 check:
@@ -76,6 +76,9 @@ candidates:
 
 decision:
 	$(PYTHON) -m flashadc.decision --corner ss_cold --run-dir /tmp/run_decision
+
+side-instants:
+	$(PYTHON) -m flashadc.side_instants --corner $(CORNER) --run-dir /tmp/run_side_instants_$(CORNER)
 
 clean:
 	rm -rf build

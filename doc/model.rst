@@ -103,7 +103,7 @@ Ports and files
    * - d[15:1]
      - thermometer word, retimed on the main clock
 
-The files under rtl/params are written by ``make model-params`` (tt, ss_cold and ff_hot, nominal and seeds 1 to 3) and committed. Their first line names the generator. Each entry is one line: grid, clock delays, jitter, noise, trim unit, kickback tables, one line per VTC side (Q_s, tau_s, Q_b,s and the logarithm of the current on the grid) and one per comparator (t_0, k_p, k_n, o, C_p, C_n). The files are of format 4, in which kind 1 is the x_f discharge and the clock line's second value the clk_f leaf's rising delay. Format 2 held the earlier VTC's pull-up, and format 3 was the unkept attempt 2 below. The model stops with $fatal on a missing, short or other-format file, and flashadc.model.read_parameters raises on the same faults.
+The files under rtl/params are written by ``make model-params`` (tt, ss_cold and ff_hot, nominal and seeds 1 to 3) and committed. Their first line names the generator. Each entry is one line: grid, clock delays, jitter, noise, trim unit, kickback tables, one line per VTC side (Q_s, tau_s, Q_b,s and the logarithm of the current on the grid) and one per comparator (t_0, k_p, k_n, o, C_p, C_n). The files are of format 4, in which kind 1 is the x_f discharge and the clock line's second value the clk_f leaf's rising delay. Format 2 held the earlier VTC's pull-up, and format 3 was the unkept attempt 2 under Agreement attempts. The model stops with $fatal on a missing, short or other-format file, and flashadc.model.read_parameters raises on the same faults.
 
 Model bench
 -----------
@@ -219,7 +219,42 @@ The switch turns on over the leaf's 115 to 145 ps edge, so part of each conversi
 
 The start halved the worst instant error at tt and ss_cold and overshot at ff_hot. The model's SNDR on the 12 parameter files stayed within 0.2 dB (25.17 to 25.65 dB). In the CI rehearsal of 3a25ed1 the linearity bench's model_inl_error_lsb went from 0.21, 0.19 and 0.17 LSB to 0.28, 0.32 and 0.21 LSB at tt, ss_cold and ff_hot. The kickback falls mostly in the first tens of ps after the edge, and the start took that part out of the race. The attempt was not kept, and the parameter files stay at format 4.
 
-The rest of the error is not in either form. The transistors' instants rise from slice 1 to slice 15, while the model's are symmetric about slice 8. Single-slice runs at tt (``python3 -m flashadc.candidates --corner tt --ramped p`` and ``--ramped n``, trims at 16) split the instant by side. The strong side samples at 68 ps when its gate rises (p at slice 15) and at 42 ps when it falls (n at slice 1), and the weak side at 98 ps rising and 108 ps falling. A side therefore samples differently by the direction of its own input, and the skew bench's ramp always rises. The node between the input device and its switch follows a rising gate through the device as a source follower, but a falling gate only through the switch, which is the suspect. A model that tracks this needs that node's charge, which the present block runs do not give. With a tone both directions occur, and slice k on a falling input mirrors slice 16 - k on a rising one, so the instant spread of the datasheet's budget, taken over all 30 rising-ramp instants, spans about the same range.
+The rest of the error is not in either form. The transistors' instants rise from slice 1 to slice 15, while the model's are symmetric about slice 8. Single-slice runs at tt (``python3 -m flashadc.candidates --corner tt --ramped p`` and ``--ramped n``, trims at 16) split the instant by side. The strong side samples at 68 ps when its gate rises (p at slice 15) and at 42 ps when it falls (n at slice 1), and the weak side at 98 ps rising and 108 ps falling. A side therefore samples differently by the direction of its own input, and the skew bench's ramp always rises. The node between the input device and its switch was the first suspect; attempt 2 below rules it out and places the direction dependence in the comparator. With a tone both directions occur, and slice k on a falling input mirrors slice 16 - k on a rising one, so the instant spread of the datasheet's budget, taken over all 30 rising-ramp instants, spans about the same range.
+
+Sampling instant attempt 2: the sides alone, and a soft start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make side-instants CORNER=C`` (flashadc/side_instants.py) measures the instant of one VTC side alone, from its own output edge rather than from the comparator's decision. The ramp has the tone's slope and moves one gate by +-1 LSB, as in the single-slice runs above. The transistors' instant is interpolated between seven ramp offsets 30 ps apart, in one run of slices 15 and 1 for each ramped side (schematic, trims at 16, no mismatch). The model's instant comes from its equations on the corner's nominal parameter file, with the same ramp on the same gate. Runs of 21 December:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Strong side, gate rising / falling: transistors (ps)
+     - Model (ps)
+     - Weak side, gate rising / falling: transistors (ps)
+     - Model (ps)
+   * - tt
+     - 55.7 / 57.2
+     - 43.6 / 44.1
+     - 99.9 / 93.1
+     - 82.2 / 75.3
+   * - ss_cold
+     - 71.6 / 73.0
+     - 50.0 / 50.0
+     - 146.2 / 125.8
+     - 105.1 / 89.5
+   * - ff_hot
+     - 43.7 / 44.8
+     - 42.1 / 42.1
+     - 73.9 / 71.3
+     - 72.4 / 69.0
+
+At the side's own output the direction barely matters: the strong side moves by 1 to 1.5 ps between a rising and a falling gate, and the weak side by 3 to 20 ps, earlier when its gate falls. The model's equations give the same direction and about the same size (0 and 3 to 16 ps). What the model misses at this level is a delay that grows with the corner and with the conversion time: 12 to 18 ps at tt, 22 to 41 ps at ss_cold and 2 to 3 ps at ff_hot. The large direction dependence that the comparator shows (68 against 42 ps on the strong side at tt) therefore comes after the VTC's output: the same sides give 55.7 and 57.2 ps at their outputs. The tap-driving stage sees the VTC output's edge, whose slope follows the side's current at the end of its conversion, and the model's tap delays hold no such term. The source node between the input device and its switch is not the cause. In the skew bench's ramps, which begin after the leaf edge, that node sits at the level the static input gave it when the switch turns on.
+
+The soft start was tried offline, at tt only. A copy of the VTC with a 0 V source in series with each input device's drain (a one-off run, not kept) gave the device's current after the leaf edge at V_1, V_8 and V_15. It is 6 to 21 % of the model's current at the same gate over the first 20 ps, while x rises about 0.26 V above the supply with the clock edge and the source node discharges from 0.35 to 0.57 V, and 21 to 52 % from about 60 ps on. Python copies of the model's equations took that measured fraction as a weight on each side's current, with Q_s refitted so that each static conversion kept its time. The side instants became 60 / 60 ps on the strong side and 88 / 83 ps on the weak side, against 56.8 / 58.3 and 101.0 / 94.2 ps from the transistors. The worst side error at tt went from -19 to -13 ps. The weight gives the model no direction dependence, and it does not remove the comparator's part of the error, so it was not built into the model. The parameter files stay at format 4.
+
+The next attempt needs the tap delay against the slope of the VTC output edge, from a block run of the comparator alone.
 
 The model bench itself (``CORNER=C python3 -m flashadc.model sndr``, its own block runs) was run before the tap table was sized for this VTC. It gave 25.33 dB at tt and 24.78 dB at ss_cold, with slice 15's rising comparator at code 31 and residuals of 0.34 and 0.52 LSB there. With the planted fault (the p-side tap-driving nmos of every comparator at half width, on a copy of the project, same tap table) it gave 19.09 dB at tt, with all 30 SAR codes at 0.
 

@@ -16,8 +16,9 @@ TONES = (  # name, frequency, differential peak amplitude, samples, segments
 )
 LEAD_PERIODS = 4  # main periods before the first word counted
 RAMP_SEGMENTS = 4
+FAST_RAMP_SEGMENTS = 2  # the coarser ramp is short, so fewer segments spend less on their leads and tails
 RAMP_STEP = 0.125 * LSB  # per sub-clock period
-FAST_RAMP_STEP = 0.25 * LSB  # away from the nominal clock, where only missing codes are judged
+FAST_RAMP_STEP = 0.5 * LSB  # away from the nominal clock, where only missing codes are judged: a coarser ramp can only miss a code, never invent one
 RAMP_START = -8 * LSB
 RAMP_STOP = 8 * LSB
 
@@ -100,6 +101,7 @@ def linearity(setup):
     # neither the array thresholds nor the model.
     nominal = setup.corner.fclk == spice.NOMINAL_FCLK
     step = RAMP_STEP if nominal else FAST_RAMP_STEP
+    segments = RAMP_SEGMENTS if nominal else FAST_RAMP_SEGMENTS
     with ThreadPoolExecutor(1) as pool:
         blocks = pool.submit(model.parameters_for, setup) if nominal else None
         trims = bench.sar(setup)
@@ -109,11 +111,11 @@ def linearity(setup):
         sub_period = 2 * period
         slope = step / sub_period
         span = (RAMP_STOP - RAMP_START) / slope
-        length = span / RAMP_SEGMENTS
+        length = span / segments
         lead = 3 * sub_period
         stop = lead + length + 3 * sub_period
         jobs = []
-        for segment in range(RAMP_SEGMENTS):
+        for segment in range(segments):
             start = segment * length - lead
             jobs.append((f"ramp_{segment}", ramp_sources(start, stop, slope), stop, lead, None))
 

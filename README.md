@@ -93,7 +93,7 @@ The trim, skew, tone and linearity benches search trim codes and thresholds thro
 
 ## CI time
 
-The benches' run lists follow the specification's rows. The linearity bench at the 1 GHz main clock, where only missing codes are judged, takes a ramp of 0.25 LSB a sub-clock period and neither the array thresholds nor the model, and at 800 MHz the model's block runs go beside the SAR. The CPU minutes below are the largest CPU time that `ps` showed for each ngspice, vvp and Python process of a run, sampled every 20 to 30 seconds, in the CI rehearsals of 3a25ed1 (which carried an unkept model change and shared the machine with other simulations) and 2c1dc43 (machine otherwise idle). A process that ended between samples loses up to half a minute.
+The benches' run lists follow the specification's rows. The linearity bench at the 1 GHz main clock, where only missing codes are judged, takes a ramp of 0.5 LSB a sub-clock period in two segments and neither the array thresholds nor the model, and at 800 MHz the model's block runs go beside the SAR. On the coarser ramp a code narrower than half an LSB on one edge can go unseen and then counts as missing, so the coarser ramp can fail a code but never pass one. The CPU minutes below are the largest CPU time that `ps` showed for each ngspice, vvp and Python process of a run, sampled every 20 to 30 seconds, in the CI rehearsals of 3a25ed1 (which carried an unkept model change and shared the machine with other simulations) and 2c1dc43 (machine otherwise idle). A process that ended between samples loses up to half a minute.
 
 | Bench | Runs in CI | CPU minutes of each run | Wall minutes of each run (2c1dc43) |
 |---|---|---|---|
