@@ -15,27 +15,27 @@ Full scale is 0.6 Vpp differential at 0.6 V common mode (one LSB is 37.5 mV), fr
 
 ## Results
 
-Figures of the edge-split converter on its schematic (kit transistors and cap_cmim, plain wire-load estimates, ngspice at 20 ps and reltol 1e-3, fixed seeds). Rows marked CI come from the CI rehearsals of 21 December, each a clean clone run with `bash .ci/run` with an empty HOME. The rehearsal of 471c6a9 finished its spec stage with every row met but model_inl_agreement, and the rehearsal of 2c1dc43, which differs from it only in the linearity bench (the 1 GHz ramp and the order of its runs) and in no cell, gave the same ramp, trim, skew and model figures where it had reported when this was written. Its planted faults had not run then, and those of 471c6a9 were stopped unrun. Rows marked sim come from `signoff sim signoff/adc.toml BENCH --corner C` on the same cells. doc/datasheet.rst gives the SNDR budget and the main curves.
+Figures of the edge-split converter on its schematic (kit transistors and cap_cmim, plain wire-load estimates, ngspice at 20 ps and reltol 1e-3, fixed seeds). Rows marked CI come from the CI rehearsals of 21 December, each a clean clone run with `bash .ci/run` with an empty HOME. The rehearsal of 471c6a9 finished its spec stage with every row met but model_inl_agreement, and the rehearsal of 2c1dc43, which differs from it only in the linearity bench (the 1 GHz ramp and the order of its runs) and in no cell, gave the same ramp, trim, skew and model figures where it had reported when this was written. The rehearsal of 5a300e9, which differs from 2c1dc43 in the 1 GHz ramp alone (0.5 LSB a sub-clock period in two segments), repeated the ramp, INL, model-agreement, residual, pre-trim, skew, SNDR, power and start-up figures below, gave 0 wrong codes on the tones at all three corners, caught all three planted faults and ended SIGNOFF OPEN on both configurations, with every failure on the pending list. Rows marked sim come from `signoff sim signoff/adc.toml BENCH --corner C` on the same cells. doc/datasheet.rst gives the SNDR budget and the main curves.
 
 | Row (specification) | Limit | Figure | Corners | Source | Status |
 |---|---|---|---|---|---|
-| conversion_typical: wrong codes, 390 MHz and 210 MHz tones | 0 | 0 | tt | sim (before the clock was sized for matching) | met |
-| conversion: wrong codes, same tones | 0 | 0 at tt; within the limit at ss_cold and ff_hot | tt, ss_cold, ff_hot | sim, CI (471c6a9, its run folder not kept) | met |
+| conversion_typical: wrong codes, 390 MHz and 210 MHz tones | 0 | 0 | tt | CI (5a300e9) | met |
+| conversion: wrong codes, same tones | 0 | 0, 0, 0 | tt, ss_cold, ff_hot | CI (5a300e9) | met |
 | ramp_codes: codes seen on the ramp | 16 | 16 | tt | CI | met on the schematic |
 | dnl: worst edge | 0.5 LSB | 0.125 LSB | tt | CI | met on the schematic |
 | missing_codes | 0 | 0, 0, 0 | tt, ss_cold, ff_hot | CI | met |
 | inl: worst edge | 0.75 LSB | 0.14, 0.18, 0.14 LSB | tt, ss_cold, ff_hot | CI | met |
-| fast_missing_codes (stretch), 1 GHz clock | 0 | 0 (ramp of 0.25 LSB a sub-clock period) | tt | CI (2c1dc43) | met |
+| fast_missing_codes (stretch), 1 GHz clock | 0 | 0 (ramp of 0.5 LSB a sub-clock period) | tt | CI (5a300e9) | met |
 | residual_threshold after trim, 3 mismatch samples | 0.25 LSB | 0.066 LSB in each sample at ss_cold, 0.066 to 0.084 LSB at ff_hot | ss_cold, ff_hot | CI | met |
 | pretrim_sigma (stretch), 3 mismatch samples | reported | 0.22 to 0.32 LSB at ss_cold, 0.39 to 0.49 LSB at ff_hot | ss_cold, ff_hot | CI | reported |
 | sampling_skew, 3 mismatch samples | 20 ps | 10.7 to 14.1 ps | ss_cold | CI | met |
-| power, calibration idle | 10 mW | 9.57 mW | tt | sim | met |
-| startup: main-clock cycles | 4 | 0, 1, 0 in the divider bench (make crossed, locked corners); within the limit in the start-up deck of the whole converter | tt, ss_cold, ff_hot | block bench, CI (471c6a9) | met |
+| power, calibration idle | 10 mW | 9.57 mW | tt | CI (5a300e9) | met |
+| startup: main-clock cycles | 4 | 0, 1, 0 in the start-up deck of the whole converter | tt, ss_cold, ff_hot | CI (5a300e9) | met |
 | sndr: model, 390 MHz tone, 3 mismatch samples | 22 dB | 25.43 to 25.52, 25.13 to 25.28, 25.55 to 25.63 dB | tt, ss_cold, ff_hot | CI | met |
 | sndr_typical (stretch) | 24.5 dB | 25.43 to 25.52 dB | tt | CI | met |
 | model_inl_agreement: model against the transistor ramp | 0.2 LSB | 0.21, 0.19, 0.17 LSB | tt, ss_cold, ff_hot | CI | not met at tt, pending |
-| calibration_errors, calibration_step, calibration_reset | 0, 1 step, 0 | 0, 0, 0 over 12 parameter files | Icarus | make calibration on the committed parameters | met |
-| logic_setup_slack, logic_hold_slack, logic_route_violations | 0 ns, 0 ns, 0 | 0.64 ns, 0.116 ns, 0 | slow and fast Liberty | earlier CI, logic unchanged | met |
+| calibration_errors, calibration_step, calibration_reset | 0, 1 step, 0 | 0, 0, 0; 0, 0, 0 over 12 parameter files | Icarus | CI (5a300e9); make calibration on the committed parameters | met |
+| logic_setup_slack, logic_hold_slack, logic_route_violations | 0 ns, 0 ns, 0 | 0.64 ns, 0.116 ns, 0 | slow and fast Liberty | CI (5a300e9) | met |
 
 The SNDR budget with the transistors' skew and sampling instants is in doc/datasheet.rst.
 
@@ -45,7 +45,7 @@ The VTC converts both edges through NMOS input devices, on two conversion nodes 
 
 The first drawing of the slice (layout/slice.py, `make layout`) predates the edge-split VTC. It still builds and is DRC-clean, but it cannot match the new schematic, so signoff/slice.toml fails its LVS, extraction, trim-range and fault checks, each on the pending list until the slice is drawn again. Until then the slice schematic carries the first drawing's decision-path wiring as capacitors (10 fF on each NAND output, 5 fF on each filter output, 15 fF on each tap port).
 
-The transistor figures above come from the schematic (kit transistors and cap_cmim, plain wire-load estimates), simulated in ngspice, and the SNDR and agreement figures from the real-number model (rtl/adc_model.sv, doc/model.rst), whose parameters come from block runs on the same schematic at each corner. No converter figure comes from an extracted layout. The model follows the edge-split VTC from its own block runs; its skew agrees with the skew bench within 7 ps, but its sampling instants lie up to 34, 51 and 17 ps early at tt, ss_cold and ff_hot, and a conversion start that halved that error moved its thresholds further from the ramp (doc/model.rst). The calibration logic (rtl/calibration.sv, doc/calibration.rst) sets all 30 codes in 1380 cycles at 200 MHz, and its codes equal an exhaustive search on the model at every parameter file. Rows that are not met are listed, with their reasons, in signoff/pending, which CI prints.
+The transistor figures above come from the schematic (kit transistors and cap_cmim, plain wire-load estimates), simulated in ngspice, and the SNDR and agreement figures from the real-number model (rtl/adc_model.sv, doc/model.rst), whose parameters come from block runs on the same schematic at each corner. No converter figure comes from an extracted layout. The model follows the edge-split VTC from its own block runs; its skew agrees with the skew bench within 7 ps, but its sampling instants lie up to 34, 51 and 17 ps early at tt, ss_cold and ff_hot, and a conversion start that halved that error moved its thresholds further from the ramp. Split by VTC side (`make side-instants`), the model's side instants are 2 to 41 ps early, and the instants' dependence on the input's direction comes from the comparator's tap-driving stage, which the model does not yet hold (doc/model.rst). The calibration logic (rtl/calibration.sv, doc/calibration.rst) sets all 30 codes in 1380 cycles at 200 MHz, and its codes equal an exhaustive search on the model at every parameter file. Rows that are not met are listed, with their reasons, in signoff/pending, which CI prints.
 
 ## Ports of the top level (cells/adc.spice)
 
@@ -66,7 +66,7 @@ The supplies follow the clock in the port list, ahead of the 150 trim bits, beca
 |---|---|
 | cells/ | one SPICE subcircuit a block; cells/adc.spice is generated by flashadc/toplevel.py |
 | benches/ | plain ngspice decks (start-up, power) and block testbenches |
-| flashadc/ | measurements, searches, bench runner and its search controller, sizing and tap tables, single-slice candidate runs, decision-path and clock-phase benches, Pelgrom sum, crossed corners (pytest in tests/) |
+| flashadc/ | measurements, searches, bench runner and its search controller, sizing and tap tables, single-slice candidate runs, sampling instants by VTC side, decision-path and clock-phase benches, Pelgrom sum, crossed corners (pytest in tests/) |
 | layout/ | the slice's layout script (gdstk, with the kit's PCells through KLayout) |
 | rtl/ | the real-number model (adc_model.sv) with its per-corner parameter files (rtl/params, generated by `make model-params`), and the calibration logic (calibration.sv) |
 | tb/ | the calibration testbench around the model and the calibration reset test, in Icarus |
@@ -87,21 +87,23 @@ python3 -m pip install numpy pytest gdstk && make tone CORNER=tt   # main job: t
 bash .ci/run                                                 # tests: installs what it uses, runs pytest, signoff and prints signoff/pending
 ```
 
-`make check` is the test command (pytest, then `signoff run` on signoff/adc.toml and signoff/slice.toml, then the pending list). Other targets: `make tables` (gm/ID and delay tables), `make taps` (fixed threshold imbalance of the top level), `make taps-drawn` (the drawn slice's, on its extraction), `make netlist` (top level), `make timestep` (time-step comparison, doc/timestep.rst), `make pretrim` (pre-trim errors at three corners), `make candidates CELLS=folder CORNER=name` (one slice's thresholds, sampling instants, skew and gain with the cell files of a folder in place of the project's), `make pelgrom CORNER=name` (mismatch sum, doc/mismatch.rst), `make decision` (the decision path at ss_cold, doc/decision_path.rst), `python3 -m flashadc.clock_phases` (the two phases' interval, overlap and mismatch at the leaves, doc/clock_phases.rst), `make crossed` (block testbenches at crossed corners, doc/crossed_corners.rst), `make model CORNER=name` (the model's block runs, trim and 390 MHz tone), `make model-params` (the committed parameter files), `make calibration` (the calibration testbench and reset test) and `make flow` (the calibration logic through OpenROAD).
+`make check` is the test command (pytest, then `signoff run` on signoff/adc.toml and signoff/slice.toml, then the pending list). Other targets: `make tables` (gm/ID and delay tables), `make taps` (fixed threshold imbalance of the top level), `make taps-drawn` (the drawn slice's, on its extraction), `make netlist` (top level), `make timestep` (time-step comparison, doc/timestep.rst), `make pretrim` (pre-trim errors at three corners), `make candidates CELLS=folder CORNER=name` (one slice's thresholds, sampling instants, skew and gain with the cell files of a folder in place of the project's), `make pelgrom CORNER=name` (mismatch sum, doc/mismatch.rst), `make decision` (the decision path at ss_cold, doc/decision_path.rst), `make side-instants CORNER=name` (each VTC side's sampling instant from its own output edge, transistors against the model's equations, doc/model.rst), `python3 -m flashadc.clock_phases` (the two phases' interval, overlap and mismatch at the leaves, doc/clock_phases.rst), `make crossed` (block testbenches at crossed corners, doc/crossed_corners.rst), `make model CORNER=name` (the model's block runs, trim and 390 MHz tone), `make model-params` (the committed parameter files), `make calibration` (the calibration testbench and reset test) and `make flow` (the calibration logic through OpenROAD).
 
 The trim, skew, tone and linearity benches search trim codes and thresholds through a bench-side controller (flashadc/controller.py). It drives an interactive ngspice over a pipe, halts the array run between sub-clock periods and sets each trim bit's source and each slice's input source for the next step, so that a whole search pays its start-up once. The trim bench is one such run per sample. `python3 -m flashadc.controller_check` compares the controller's codes and thresholds with fresh runs of the array.
 
 ## CI time
 
-The benches' run lists follow the specification's rows. The linearity bench at the 1 GHz main clock, where only missing codes are judged, takes a ramp of 0.5 LSB a sub-clock period in two segments and neither the array thresholds nor the model, and at 800 MHz the model's block runs go beside the SAR. On the coarser ramp a code narrower than half an LSB on one edge can go unseen and then counts as missing, so the coarser ramp can fail a code but never pass one. The CPU minutes below are the largest CPU time that `ps` showed for each ngspice, vvp and Python process of a run, sampled every 20 to 30 seconds, in the CI rehearsals of 3a25ed1 (which carried an unkept model change and shared the machine with other simulations) and 2c1dc43 (machine otherwise idle). A process that ended between samples loses up to half a minute.
+The benches' run lists follow the specification's rows. The linearity bench at the 1 GHz main clock, where only missing codes are judged, takes a ramp of 0.5 LSB a sub-clock period in two segments and neither the array thresholds nor the model, and at 800 MHz the model's block runs go beside the SAR. On the coarser ramp a code narrower than half an LSB on one edge can go unseen and then counts as missing, so the coarser ramp can fail a code but never pass one. The CPU minutes below are the largest CPU time that `ps` showed for each ngspice, vvp and Python process of a run, summed over the run's processes, sampled every 30 seconds in the CI rehearsal of 5a300e9 (21 December, clean clone, empty HOME, machine otherwise idle). A process that ended between samples loses up to half a minute. The wall minutes run from the first to the last sample of a run.
 
-| Bench | Runs in CI | CPU minutes of each run | Wall minutes of each run (2c1dc43) |
+| Bench | Runs in CI | CPU minutes of each run | Wall minutes of each run |
 |---|---|---|---|
-| linearity | tt, ss_cold, ff_hot, tt at 1 GHz | 69 to 98 at 800 MHz, 37 to 43 at 1 GHz | 34 at 1 GHz, 50 to 57 at 800 MHz |
-| trim | ss_cold and ff_hot, 3 samples each | 11 to 16 | 27 to 34 |
-| skew | ss_cold, 3 samples | 11 to 13 | 29 to 30 |
-| model | tt, ss_cold, ff_hot, 3 samples each, and again under its planted fault | 5 to 8 | 7 to 8 at tt |
-| tone | tt, ss_cold, ff_hot | not read in full | not read |
-| calibration, flow, startup, power, slice (drawn) | as before | under 1 to about 8 | not read |
+| linearity | tt, ss_cold, ff_hot, tt at 1 GHz | 73 to 87 at 800 MHz, 22 at 1 GHz | 42 to 48 at 800 MHz, 27 at 1 GHz |
+| tone | tt, ss_cold, ff_hot | 28 to 33 | 16 to 18 |
+| trim | ss_cold and ff_hot, 3 samples each | 12 to 14 | 23 to 28 |
+| skew | ss_cold, 3 samples | 13 to 14 | 24 to 26 |
+| model | tt, ss_cold, ff_hot, 3 samples each | 5 to 7 | 4 to 6 |
+| startup | tt, ss_cold, ff_hot | 7 to 8 | 9 to 10 |
+| power | tt | 3 | 3 |
+| planted faults | startup at three corners under the divider fault, model at nine runs under the tap fault, calibration under its fault | 1 to 7 each | 20 in all |
 
-The spec stage took 89 minutes (5346 s) in the rehearsal of 2c1dc43 on an otherwise idle machine, with 17 of 18 rows passed and the failing row on the pending list, and 111 minutes in the rehearsal of 471c6a9 on a machine that also ran other simulations. The tone gave 0 wrong codes at all three corners in both. The benches use about 600 core-minutes, so on eight cores the spec stage cannot take much less than 75 minutes, and the four whole-converter ramps (16 ngspice runs of 18 to 21 CPU minutes at 800 MHz) are half of it. Each ramp run takes about 5900 time points at the 20 ps step, at about 0.18 s of CPU each for the 2720-transistor converter. The 65 minutes asked for this change and the 30-minute aim are on the pending list (ci_time).
+In that rehearsal the whole of `bash .ci/run` took 5926 s (99 minutes): about 7 minutes of build and pytest, 4402 s (73 minutes) for the spec stage of signoff/adc.toml with 17 of 18 rows passed and the failing row on the pending list, 1214 s (20 minutes) for its planted faults, all three caught, and under a minute for signoff/slice.toml. The landed CI run of the previous stop, with the 1 GHz ramp at 0.25 LSB in four segments, took 6886 s. The benches used about 590 core-minutes, so on eight cores the spec stage cannot take much less than 70 minutes, and the three 800 MHz ramps (12 ngspice runs of about 18 CPU minutes) are 40 % of it. A whole-converter run spends about 0.2 s of CPU a time point, 85 % of it in the transistor models' evaluation; a 10 ns ramp run at tt took 2859 Newton iterations on 697 time points, and with vntol at 1e-4 instead of 1e-6 it took 4 % fewer iterations and 5 % less time, too little to repeat the time-step comparison for, so the setting stays. The 65 minutes set for the edge-split converter's CI and the 30-minute aim are on the pending list (ci_time).
