@@ -144,4 +144,4 @@ The first ``make crossed`` on the edge-split cells gave 1 wrong decision at ss_c
 Model sampling instants on the edge-split VTC
 ---------------------------------------------
 
-The model integrates each side's current from the leaf's half-supply crossing and samples 17 to 51 ps earlier than the skew bench without mismatch (worst comparator at ff_hot and ss_cold), against the 10 ps asked for. The switch turns on over the leaf's edge, and the node crossing times at two static levels fit t = s + Q / I with a start s of 29 to 61 ps that hardly moves with the level. A model with that start brought the worst instant error to +23, -20 and +26 ps at tt, ss_cold and ff_hot, but moved its thresholds 0.28, 0.32 and 0.21 LSB from the ramp (CI rehearsal of 3a25ed1), against 0.21, 0.19 and 0.17 LSB without it, because the kickback falls mostly before the start. It was not kept (doc/model.rst, Sampling instant attempt 1). The transistors' instants also lean towards slice 15, because a side's instant depends on whether its own gate rises or falls (26 ps apart on the strong side at tt in single-slice runs), and neither form of the model has a term for that. The node between each input device and its switch was the first suspect. Attempt 2 (``make side-instants``) timed each VTC side from its own output edge. There the direction moves the instant by 1 to 20 ps, and the model's equations follow it, so the 26 ps come from the comparator, whose delays the model takes as independent of the VTC output's edge; which of its terms gives them is not measured yet. A soft start from the input device's measured current, tried offline at tt, brought the worst side error from -19 to -13 ps and gave no direction dependence, so it was not built (doc/model.rst, Sampling instant attempt 2).
+The model integrates each side's current from the leaf's half-supply crossing and samples 17 to 51 ps earlier than the skew bench without mismatch (worst comparator at ff_hot and ss_cold), against the 10 ps asked for. The switch turns on over the leaf's edge, and the node crossing times at two static levels fit t = s + Q / I with a start s of 29 to 61 ps that hardly moves with the level. A model with that start brought the worst instant error to +23, -20 and +26 ps at tt, ss_cold and ff_hot, but moved its thresholds 0.28, 0.32 and 0.21 LSB from the ramp (CI rehearsal of 3a25ed1), against 0.21, 0.19 and 0.17 LSB without it, because the kickback falls mostly before the start. It was not kept (doc/model.rst, Sampling instant attempt 1). The transistors' instants also lean towards slice 15, because a side's instant depends on whether its own gate rises or falls (26 ps apart on the strong side at tt in single-slice runs), and neither form of the model has a term for that. The node between each input device and its switch was the first suspect. Attempt 2 (``make side-instants``) timed each VTC side from its own output edge. There the direction moves the instant by 1 to 20 ps, and the model's equations follow it, so the 26 ps arise after the VTC output. There the strong side's request moves only about 0.07 ps per ps of ramp offset, so they amount to about 1 ps of request time, and the mutex does not resolve the race at the requests' half-supply crossings; which term gives them is not measured yet. A soft start from the input device's measured current, tried offline at tt, brought the worst side error from -19 to -13 ps and gave no direction dependence, so it was not built (doc/model.rst, Sampling instant attempt 2).
