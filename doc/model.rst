@@ -224,7 +224,7 @@ The rest of the error is not in either form. The transistors' instants rise from
 Sampling instant attempt 2: the sides alone, and a soft start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make side-instants CORNER=C`` (flashadc/side_instants.py) measures the instant of one VTC side alone, from its own output edge rather than from the comparator's decision. The ramp has the tone's slope and moves one gate by +-1 LSB, as in the single-slice runs above. The transistors' instant is interpolated between seven ramp offsets 30 ps apart, in one run of slices 15 and 1 for each ramped side (schematic, trims at 16, no mismatch). The model's instant comes from its equations on the corner's nominal parameter file, with the same ramp on the same gate. Runs of 21 December:
+``make side-instants CORNER=C`` (flashadc/side_instants.py) measures the instant of one VTC side alone, from its own output edge rather than from the comparator's decision. The ramp has the tone's slope and moves one gate by +-1 LSB, as in the single-slice runs above. The transistors' instant is interpolated between seven ramp offsets 30 ps apart, in one run of slices 15 and 1 for each ramped side (schematic, trims at 16, no mismatch). The model's instant comes from its equations on the corner's nominal parameter file, with the same ramp on the same gate. Runs of 22 December, on the committed tool:
 
 .. list-table::
    :header-rows: 1
@@ -235,9 +235,9 @@ Sampling instant attempt 2: the sides alone, and a soft start
      - Weak side, gate rising / falling: transistors (ps)
      - Model (ps)
    * - tt
-     - 55.7 / 57.2
+     - 55.7 / 57.4
      - 43.6 / 44.1
-     - 99.9 / 93.1
+     - 99.8 / 93.0
      - 82.2 / 75.3
    * - ss_cold
      - 71.6 / 73.0
@@ -247,12 +247,12 @@ Sampling instant attempt 2: the sides alone, and a soft start
    * - ff_hot
      - 43.7 / 44.8
      - 42.1 / 42.1
-     - 73.9 / 71.3
+     - 73.9 / 71.2
      - 72.4 / 69.0
 
-At the side's own output the direction barely matters: the strong side moves by 1 to 1.5 ps between a rising and a falling gate, and the weak side by 3 to 20 ps, earlier when its gate falls. The model's equations give the same direction and about the same size (0 and 3 to 16 ps). What the model misses at this level is a delay that grows with the corner and with the conversion time: 12 to 18 ps at tt, 22 to 41 ps at ss_cold and 2 to 3 ps at ff_hot. The large direction dependence of the single-slice decisions (68 against 42 ps on the strong side at tt, re-run on this commit's cells with the same result) therefore does not arise in the VTC: the same sides give 55.7 and 57.2 ps at their outputs. Taken against those decisions, something after the VTC output adds +12 and -15 ps to the strong side's rising and falling instants at tt, and -1 and +15 ps to the weak side's. A one-off run at tt (not kept) saved both request nodes of the rising comparator in the same ramps. The ramped strong side's request moved only 11 ps over ramp offsets of 20 to 200 ps, about 0.07 ps for each ps of offset, and the weak side's 45 ps, about 0.25 ps per ps, while the held side's request stayed within 0.3 ps. A one-sided instant on the strong side is therefore ill-conditioned: 1 ps of arrival moves it by about 14 ps, and the +12 and -15 ps correspond to about 1 ps of request time. At the nominal V_15 the two requests crossed half supply 0.6 ps apart, while the slice's threshold lies 0.273 LSB from V_15 (about 4.6 ps of differential gain), so the mutex does not resolve the race at the requests' half-supply crossings; the requests' edges differ in shape, the strong side's tap carrying the larger imbalance. Which of these gives the direction dependence is not measured yet, and the model's tap delays hold neither the edge shapes nor the mutex's own resolution. The source node between the input device and its switch is not the cause. In the skew bench's ramps, which begin after the leaf edge, that node sits at the level the static input gave it when the switch turns on.
+At the side's own output the direction barely matters: the strong side moves by 1 to 2 ps between a rising and a falling gate, and the weak side by 3 to 20 ps, earlier when its gate falls. The model's equations give the same direction and about the same size (0 and 3 to 16 ps). What the model misses at this level is a delay that grows with the corner and with the conversion time: 12 to 18 ps at tt, 22 to 41 ps at ss_cold and 1.5 to 3 ps at ff_hot. The large direction dependence of the single-slice decisions (68 against 42 ps on the strong side at tt, re-run on this commit's cells with the same result) therefore does not arise in the VTC: the same sides give 55.7 and 57.4 ps at their outputs. Taken against those decisions, something after the VTC output adds +13 and -16 ps to the strong side's rising and falling instants at tt, and -1 and +15 ps to the weak side's. A one-off run at tt on the schematic (not kept) saved both request nodes of the rising comparator in the same ramps. The ramped strong side's request moved only 11 ps over ramp offsets of 20 to 200 ps, about 0.07 ps for each ps of offset, and the weak side's 45 ps, about 0.25 ps per ps, while the held side's request stayed within 0.3 ps. A one-sided instant on the strong side is therefore ill-conditioned: 1 ps of arrival moves it by about 14 ps, and the +13 and -16 ps correspond to about 1 ps of request time. At the nominal V_15 the two requests crossed half supply 0.6 ps apart, while the slice's threshold lies 0.273 LSB from V_15 (about 4.6 ps of differential gain), so the mutex does not resolve the race at the requests' half-supply crossings; the requests' edges differ in shape, the strong side's tap carrying the larger imbalance. Which of these gives the direction dependence is not measured yet, and the model's tap delays hold neither the edge shapes nor the mutex's own resolution. The source node between the input device and its switch is not the cause. In the skew bench's ramps, which begin after the leaf edge, that node sits at the level the static input gave it when the switch turns on.
 
-The soft start was tried offline, at tt only. A copy of the VTC with a 0 V source in series with each input device's drain (a one-off run, not kept) gave the device's current after the leaf edge at V_1, V_8 and V_15. It is 6 to 21 % of the model's current at the same gate over the first 20 ps, while x rises about 0.26 V above the supply with the clock edge and the source node discharges from 0.35 to 0.57 V, and 21 to 52 % from about 60 ps on. Python copies of the model's equations took that measured fraction as a weight on each side's current, with Q_s refitted so that each static conversion kept its time. The side instants became 60 / 60 ps on the strong side and 88 / 83 ps on the weak side, against 56.8 / 58.3 and 101.0 / 94.2 ps from the transistors. The worst side error at tt went from -19 to -13 ps. The weight gives the model no direction dependence, and it does not touch what arises after the VTC output, so it was not built into the model. The parameter files stay at format 4.
+The soft start was tried offline, at tt only. A copy of the VTC schematic with a 0 V source in series with each input device's drain (a one-off run, not kept) gave the device's current after the leaf edge at V_1, V_8 and V_15. It is 6 to 21 % of the model's current at the same gate over the first 20 ps, while x rises about 0.26 V above the supply with the clock edge and the source node discharges from 0.35 to 0.57 V, and 21 to 52 % from about 60 ps on. Python copies of the model's equations took that measured fraction as a weight on each side's current, with Q_s refitted so that each static conversion kept its time. The side instants became 60 / 60 ps on the strong side and 88 / 83 ps on the weak side, against 56.8 / 58.3 and 101.0 / 94.2 ps from the transistors. The worst side error at tt went from -19 to -13 ps. The weight gives the model no direction dependence, and it does not touch what arises after the VTC output, so it was not built into the model. The parameter files stay at format 4.
 
 The next attempt needs the comparator's decision against the timing and shape of both request edges, from a block run of the comparator alone, and the side's delay that grows with the corner.
 

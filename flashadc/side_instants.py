@@ -31,14 +31,6 @@ LEAF_DELAY = 91e-12  # s, from the bench's clock source edge to the leaf's half-
 # instants are counted from each copy's own leaf edge, so this only centres the offsets
 
 
-def ramp(leaf, threshold, offset):
-    """Differential levels of a rising ramp that crosses the threshold `offset` after the leaf edge."""
-    half = candidates.SPAN / candidates.SLOPE
-    crossing = leaf + offset
-    return [(0.0, threshold - candidates.SPAN), (crossing - half, threshold - candidates.SPAN),
-            (crossing + half, threshold + candidates.SPAN)]
-
-
 def interpolated(static, arrivals):
     """Offset at which the arrival equals the static one, or nan where the offsets do not bracket it."""
     arrivals = np.asarray(arrivals)
@@ -54,7 +46,7 @@ def transistors(setup, side):
     leaf = candidates.CLOCK_DELAY + (candidates.DECISION_EDGE - 1) * bench.period + LEAF_DELAY
     levels = []
     for k in SLICES:
-        levels += [THRESHOLDS[k - 1]] + [ramp(leaf, THRESHOLDS[k - 1], offset) for offset in OFFSETS]
+        levels += [THRESHOLDS[k - 1]] + [candidates.ramp(leaf, THRESHOLDS[k - 1], offset) for offset in OFFSETS]
     flat = spice.slice_is_flat(bench.netlist)
     saved = []
     for index in range(len(copies)):
@@ -76,8 +68,12 @@ def transistors(setup, side):
     for block, k in enumerate(SLICES):
         first = block * (1 + len(OFFSETS))
         row = arrivals[first:first + 1 + len(OFFSETS)]
+        instant = interpolated(row[0], row[1:])
+        if np.isnan(instant):
+            raise spice.SimulationError(f"{name}: slice {k}'s static arrival lies outside its arrivals at ramp offsets "
+                                        f"{OFFSETS[0] * 1e12:.0f} to {OFFSETS[-1] * 1e12:.0f} ps")
         # the ramps were placed about an estimated leaf edge; count them from the copy's own
-        found[k] = interpolated(row[0], row[1:]) + leaf - leaf_edges[first]
+        found[k] = instant + leaf - leaf_edges[first]
     return found
 
 
@@ -118,7 +114,7 @@ def main():
     arguments = parser.parse_args()
     setup = spice.setup(arguments.corner, arguments.run_dir or f"/tmp/side_instants_{arguments.corner}",
                         corner=arguments.corner)
-    path = arguments.parameters or spice.ROOT / "rtl" / "params" / f"{arguments.corner}_nominal.txt"
+    path = arguments.parameters or model.PARAMS / f"{arguments.corner}_nominal.txt"
     parameters = model.read_parameters(path)
     try:
         found = {side: transistors(setup, side) for side in ("p", "n")}
