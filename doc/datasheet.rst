@@ -263,5 +263,5 @@ Open items
 ----------
 
 - The slice is not drawn in its edge-split form. The first drawing predates it and fails its own configuration's LVS, extraction, trim-range and fault checks.
-- The model's sampling instants lie 15 to 44 ps before the transistors' at tt and ss_cold, although its skew agrees within 7 ps (doc/model.rst).
+- The model's sampling instants miss the skew bench's by up to 21, 28 and 14 ps at tt, ss_cold and ff_hot, although its skew agrees within 7 ps, because the transistors' instants lean towards slice 15 and the model's are symmetric (doc/model.rst).
 - The clock phases' mismatch sigma is 4.5 ps rms at ss_cold against a 4 ps target, the lowest VTC gain 0.25 ps/mV at ff_hot against 0.3 ps/mV, and the sampling instant 100 to 137 ps at ss_cold against 80 ps. These targets of the plan are on the pending list with their figures.

@@ -12,21 +12,21 @@ Each VTC side has two conversion nodes. x_r converts while clk_r is high and x_f
 
    Q_s = \int_0^{t_s} I_s\bigl(v_s(\tau) + k_s(V, \tau) + n_s\bigr)\, d\tau
 
-where I_s is the current that discharges the node against its gate voltage, v_s the pin voltage, k_s the kickback on the shared input at differential level V and time tau after the edge of the node's own leaf, n_s a Gaussian gate noise drawn once per conversion, and Q_s the charge that takes the node to half supply. The integral runs in 5 ps steps, each taking the input at its midpoint, and the last step is cut at the crossing. The buffer's delay falls as x slews faster, so the VTC output arrives at
+where I_s is the current that discharges the node against its gate voltage, v_s the pin voltage, k_s the kickback on the shared input at differential level V and time tau after the edge of the node's own leaf, n_s a Gaussian gate noise drawn once per conversion, and Q_s the charge that takes the node to half supply. The integral runs in 5 ps steps, each taking the input at its midpoint, and the last step is cut at the crossing. The buffer's delay falls as x slews faster, and x slews at the current of the moment it crosses, so the VTC output arrives at
 
 .. math::
 
-   a_s = t_s + \tau_s + Q_{b,s}\,\frac{t_s}{Q_s}
+   a_s = t_s + \tau_s + \frac{Q_{b,s}}{I_s(t_s)}
 
-where Q_s / t_s is the conversion's mean current.
+where I_s(t_s) is the current of the step in which the node crosses. At a static level it is the conversion's mean current Q_s / t_s.
 
-The comparator adds each first inverter's delay up to the mutex input,
+The comparator adds each first inverter's delay up to the mutex's decision level on its request,
 
 .. math::
 
    d_p = t_0 + k_p\,(C_p + c\,C_u), \qquad d_n = t_0 + k_n\,C_n + o
 
-with C_p the fixed imbalance of that slice (threshold_caps with its base unit), c the trim code, C_u one trim unit, C_n the n tap with its dummy bank at code 16, and o the offset of the second inverters and NAND inputs. The comparator reads 1 when the in_p side arrives first. Both comparators take the p-side VTC on in_p, as in the slice, so a higher code raises the threshold on both edges. The decision is stored when every side has arrived, or 1.15 ns after the edge.
+with C_p the fixed imbalance of that slice (threshold_caps with its base unit), c the trim code, C_u one trim unit, C_n the n tap with its dummy bank at code 16, and o the offset of the second inverters and NAND inputs. The comparator reads 1 when the in_p side arrives first. A near tie between a fast and a slow request is decided where both cross one level L well above half supply, so the delays run to each request's crossing of L, which a run of the comparator alone gives (Parameters). Both comparators take the p-side VTC on in_p, as in the slice, so a higher code raises the threshold on both edges. The decision is stored when every side has arrived, or 1.15 ns after the edge.
 
 Every rising edge of clk raises the clk_r leaf and the clk_f leaf in turn, each after its own measured delay and with Gaussian jitter, and drops the other leaf at the same moment. The model starts with clk_r low. The mux select is the clk_r leaf, cal_rise and cal_fall hold it as in the output mux, and d follows the mux while the main-clock leaf is high.
 
@@ -50,9 +50,12 @@ Every parameter comes from a fresh run at the corner, through $SIGNOFF_HEADER an
    * - tau_s, Q_b,s
      - ps, fC
      - same transient, node crossing to the VTC output crossing at V_k and at 2 LSB from V_k towards the centre
+   * - L
+     - fraction of vdd
+     - the comparator alone, without mismatch, on the taps of slices 1 and 15 at code 16, each input driven by a copy of the VTC output buffer from a 300 ps ramp; the race between the ramps is bisected to 0.2 ps in four runs of eight races, and L is the level both requests cross together at the flip, averaged over the two slices
    * - t_0, k_p, k_n
      - ps, ps/fF
-     - same transient, VTC output to mutex input at trim codes 8 and 24 (p side) and the dummy bank (n side), counted from the side's mean output time
+     - same transient, VTC output to the request's crossing of L at trim codes 8 and 24 (p side) and the dummy bank (n side), counted from the side's mean output time
    * - C_p, C_n, C_u
      - fF
      - cap_cmim area and perimeter terms of the corner, at the sizes that cells/adc.spice gives threshold_caps; with an extracted
@@ -76,7 +79,7 @@ Every parameter comes from a fresh run at the corner, through $SIGNOFF_HEADER an
      - ps rms
      - the bench's 1 ps and 0.5 ps for the tree, taken from the SNDR budget and not simulated here
 
-We take the staircase as a transient because the array's operating point at ss_cold did not converge in a DC sweep within minutes. The nodes x_r and x_f are brought out of copies of vtc and slice that the runner writes from the netlist, so the hold sources can reach them. The tap delay runs to the mutex input because the second inverter trips well above half supply and the two taps fall at different rates. Delays to the tap's own half-supply crossing put the model's outer thresholds 1.2 LSB from the transistors at tt. The trim chord is taken between codes 8 and 24, because the tap delay bends with its capacitance and a chord between codes 0 and 31 left 0.1 to 0.2 LSB at code 16.
+We take the staircase as a transient because the array's operating point at ss_cold did not converge in a DC sweep within minutes. The nodes x_r and x_f are brought out of copies of vtc and slice that the runner writes from the netlist, so the hold sources can reach them. The tap delay runs to the mutex input because the second inverter trips well above half supply and the two taps fall at different rates. Delays to the tap's own half-supply crossing put the model's outer thresholds 1.2 LSB from the transistors at tt, and delays to the requests' half-supply crossings left them 0.27 LSB inside. L comes out at 0.647, 0.707 and 0.606 vdd at tt, ss_cold and ff_hot, within 0.005 between slices 1 and 15, and ramps of 150 ps at tt and 120 ps at ff_hot in place of 300 ps moved it by 0.003 at most (one-off runs of the same bench). It is a property of the NAND, so a sample's own comparator mismatch stays in o. The trim chord is taken between codes 8 and 24, because the tap delay bends with its capacitance and a chord between codes 0 and 31 left 0.1 to 0.2 LSB at code 16.
 
 Ports and files
 ---------------
@@ -103,7 +106,7 @@ Ports and files
    * - d[15:1]
      - thermometer word, retimed on the main clock
 
-The files under rtl/params are written by ``make model-params`` (tt, ss_cold and ff_hot, nominal and seeds 1 to 3) and committed. Their first line names the generator. Each entry is one line: grid, clock delays, jitter, noise, trim unit, kickback tables, one line per VTC side (Q_s, tau_s, Q_b,s and the logarithm of the current on the grid) and one per comparator (t_0, k_p, k_n, o, C_p, C_n). The files are of format 4, in which kind 1 is the x_f discharge and the clock line's second value the clk_f leaf's rising delay. Format 2 held the earlier VTC's pull-up, and format 3 was the unkept attempt 2 under Agreement attempts. The model stops with $fatal on a missing, short or other-format file, and flashadc.model.read_parameters raises on the same faults.
+The files under rtl/params are written by ``make model-params`` (tt, ss_cold and ff_hot, nominal and seeds 1 to 3) and committed. Their first line names the generator. Each entry is one line: grid, clock delays, jitter, noise, trim unit, kickback tables, one line per VTC side (Q_s, tau_s, Q_b,s and the logarithm of the current on the grid) and one per comparator (t_0, k_p, k_n, o, C_p, C_n). The files are of format 6, in which kind 1 is the x_f discharge, the clock line's second value the clk_f leaf's rising delay, the tap delays run to L, and a comment line gives L. Format 4 timed the tap delays to half supply and took the buffer's slope term at the mean current. Format 2 held the earlier VTC's pull-up, format 3 was the unkept attempt 2 under Agreement attempts, and format 5 the unkept sampling instant attempt 1. The model stops with $fatal on a missing, short or other-format file, and flashadc.model.read_parameters raises on the same faults.
 
 Model bench
 -----------
@@ -115,7 +118,7 @@ With NOISE at 0 the model keeps the arrivals of the last conversion of each edge
 Figures of the edge-split VTC
 -----------------------------
 
-These are model figures on the slice schematic with the edge-split VTC and the top level of the two sub-clock trees, with the project's own header. The first table runs the model bench's SAR, tone and FFT in Icarus on each committed parameter file of ``make model-params``, nominal and seeds 1 to 3, with the tap table sized for this VTC.
+These are model figures on the slice schematic with the edge-split VTC and the top level of the two sub-clock trees, with the project's own header. The first table runs the model bench's SAR, tone and FFT in Icarus on each committed parameter file of ``make model-params`` (format 6, nominal and seeds 1 to 3, 22 December), with the tap table sized for this VTC. The pre-trim sigma is taken over all 30 comparators at code 16, as the model bench prints it.
 
 .. list-table::
    :header-rows: 1
@@ -127,62 +130,74 @@ These are model figures on the slice schematic with the edge-split VTC and the t
      - Skew, fall less rise less one main period (ps)
    * - tt nominal
      - 25.47
-     - 0.17
-     - 0.05
-     - -2.4 to -1.4
+     - 0.12
+     - 0.07
+     - -0.9 to 0.0
    * - ss_cold nominal
-     - 25.06
-     - 0.14
-     - 0.05
-     - -3.3 to -2.3
+     - 25.05
+     - 0.08
+     - 0.07
+     - -1.6 to +1.4
    * - ff_hot nominal
-     - 25.64
-     - 0.22
-     - 0.06
-     - -1.1 to -0.6
+     - 25.68
+     - 0.14
+     - 0.08
+     - -1.9 to 0.0
    * - tt, seeds 1 to 3
-     - 25.29 to 25.44
-     - 0.19 to 0.25
-     - 0.05 to 0.06
-     - -12.7 to +7.0
+     - 25.36 to 25.45
+     - 0.18 to 0.21
+     - 0.07
+     - -11.1 to +6.3
    * - ss_cold, seeds 1 to 3
-     - 24.61 to 24.93
-     - 0.17 to 0.21
-     - 0.05 to 0.08
-     - -17.8 to +8.7
+     - 24.92 to 25.03
+     - 0.15 to 0.19
+     - 0.07 to 0.08
+     - -10.4 to +7.1
    * - ff_hot, seeds 1 to 3
-     - 25.54 to 25.63
-     - 0.23 to 0.30
+     - 25.48 to 25.65
+     - 0.22 to 0.25
      - 0.06 to 0.07
-     - -8.9 to +5.4
+     - -10.9 to +6.5
 
-The nominal sampling instants after each comparator's own leaf edge run from about 65 ps at the centre to 82 ps at the ends at tt, 80 to 106 ps at ss_cold and 57 to 69 ps at ff_hot, and the rising and falling instants of a slice lie within 3 ps of each other. Both edges discharge a node through the same kind of device from a leaf edge of the same shape, so the model's skew is mostly the difference between the two leaf delays. With mismatch that difference is the kickback run's slice-1 leaves, which the model gives to every slice, so the sample rows' skews are one tree's draw and not a spread over slices. The comparison with the transistor skew bench, without mismatch, on the committed parameter files (``python3 -m flashadc.model instants FILE``, at the SAR codes of the equations) and the skew bench (``signoff sim signoff/adc.toml skew --corner tt,ss_cold,ff_hot --samples 0``, schematic, 20 ps and reltol 1e-3, instants bisected to 1 ps at the SAR codes of the array):
+The format 4 files, which timed the tap delays to half supply and took the buffer's slope term at the mean current, gave 25.29 to 25.47 dB at tt, 24.61 to 25.06 dB at ss_cold and 25.54 to 25.64 dB at ff_hot in the same runs.
+
+Both edges discharge a node through the same kind of device from a leaf edge of the same shape, so the model's skew is mostly the difference between the two leaf delays. With mismatch that difference is the kickback run's slice-1 leaves, which the model gives to every slice, so the sample rows' skews are one tree's draw and not a spread over slices.
+
+The sampling instants are compared without mismatch, each comparator at the trim code that the skew bench's SAR gave it, so the model and the transistors are timed on the same taps. The transistor figures come from the skew bench (``signoff sim signoff/adc.toml skew --corner C --samples 0``, schematic, 20 ps and reltol 1e-3, instants bisected to 1 ps), run on 22 December at each corner. The model's come from its equations on the committed nominal parameter files (``model.sampling_instant`` in Python, as the model bench finds them).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model instants, all 30 comparators (ps)
-     - Skew bench instants (ps)
-     - Model skew, worst slice (ps)
-     - Skew bench skew, worst slice (ps)
+     - Skew bench, slices 1 / 8 / 15, rising (ps)
+     - Skew bench, all 30 (ps)
+     - Format 4, all 30 (ps)
+     - Worst error, format 4 (ps)
+     - Format 6, all 30 (ps)
+     - Worst error, format 6 (ps)
    * - tt
-     - 54 to 70
+     - 72 / 73 / 100
      - 69 to 103
-     - -0.9
-     - +6.2
+     - 54 to 69
+     - -35
+     - 67 to 84
+     - -21
    * - ss_cold
-     - 64 to 87
+     - 119 / 101 / 131
      - 94 to 131
-     - -0.6
-     - -5.0
+     - 64 to 87
+     - -51
+     - 84 to 115
+     - -28
    * - ff_hot
-     - 52 to 62
+     - 57 / 58 / 77
      - 49 to 77
-     - -1.9
-     - -4.6
+     - 52 to 61
+     - -17
+     - 59 to 70
+     - +14
 
-The skews stay within 7 ps of each other. The instants themselves do not agree within the 10 ps asked for. The model samples 15 to 34 ps early at tt and 30 to 51 ps early at ss_cold, earliest against the transistors at slice 15, and at ff_hot it spans only 10 ps where the transistors span 28 ps. The model integrates each node's current from the leaf's half-supply crossing, while the leaf takes 115 to 145 ps to rise and the switch turns on over that edge. Attempt 1 below tried that, and the transistors' lean towards slice 15 is described there. Because the skews agree, the model's SNDR still carries the converter's skew, but its instant-spread term is smaller than the transistors' (the datasheet's budget takes that term from the skew bench).
+The model's skews stay within 7 ps of the skew bench's. The instants themselves do not agree within the 10 ps asked for. The transistors' instants rise from slice 1 to slice 15 by 27, 12 and 21 ps at tt, ss_cold and ff_hot, because the skew bench's ramp always rises and a side's instant depends on whether its own gate rises or falls (attempts 1 and 2 below). The model's instants are symmetric about slice 8 in both formats. Format 6 lies 10 to 12 ps late at slice 1 and 16 to 20 ps early at slice 15 at tt, 2 to 4 ps and 23 ps early at ss_cold, and 13 ps late and 5 to 7 ps early at ff_hot. Because the skews agree, the model's SNDR still carries the converter's skew, but its instant-spread term is smaller than the transistors' (the datasheet's budget takes that term from the skew bench).
 
 Sampling instant attempt 1: a conversion start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -217,7 +232,7 @@ The switch turns on over the leaf's 115 to 145 ps edge, so part of each conversi
      - 70 to 82
      - +26
 
-The start halved the worst instant error at tt and ss_cold and overshot at ff_hot. The model's SNDR on the 12 parameter files stayed within 0.2 dB (25.17 to 25.65 dB). In the CI rehearsal of 3a25ed1 the linearity bench's model_inl_error_lsb went from 0.21, 0.19 and 0.17 LSB to 0.28, 0.32 and 0.21 LSB at tt, ss_cold and ff_hot. The kickback falls mostly in the first tens of ps after the edge, and the start took that part out of the race. The attempt was not kept, and the parameter files stay at format 4.
+The start halved the worst instant error at tt and ss_cold and overshot at ff_hot. The model's SNDR on the 12 parameter files stayed within 0.2 dB (25.17 to 25.65 dB). In the CI rehearsal of 3a25ed1 the linearity bench's model_inl_error_lsb went from 0.21, 0.19 and 0.17 LSB to 0.28, 0.32 and 0.21 LSB at tt, ss_cold and ff_hot. The kickback falls mostly in the first tens of ps after the edge, and the start took that part out of the race. The attempt was not kept, and the parameter files stayed at format 4.
 
 The rest of the error is not in either form. The transistors' instants rise from slice 1 to slice 15, while the model's are symmetric about slice 8. Single-slice runs at tt (``python3 -m flashadc.candidates --corner tt --ramped p`` and ``--ramped n``, trims at 16) split the instant by side. The strong side samples at 68 ps when its gate rises (p at slice 15) and at 42 ps when it falls (n at slice 1), and the weak side at 98 ps rising and 108 ps falling. A side therefore samples differently by the direction of its own input, and the skew bench's ramp always rises. The node between the input device and its switch was the first suspect; attempt 2 below rules it out and places the direction dependence in the comparator. With a tone both directions occur, and slice k on a falling input mirrors slice 16 - k on a rising one, so the instant spread of the datasheet's budget, taken over all 30 rising-ramp instants, spans about the same range.
 
@@ -252,9 +267,53 @@ Sampling instant attempt 2: the sides alone, and a soft start
 
 At the side's own output the direction barely matters: the strong side moves by 1 to 2 ps between a rising and a falling gate, and the weak side by 3 to 20 ps, earlier when its gate falls. The model's equations give the same direction and about the same size (0 and 3 to 16 ps). What the model misses at this level is a delay that grows with the corner and with the conversion time: 12 to 18 ps at tt, 22 to 41 ps at ss_cold and 1.5 to 3 ps at ff_hot. The large direction dependence of the single-slice decisions (68 against 42 ps on the strong side at tt, re-run on this commit's cells with the same result) therefore does not arise in the VTC: the same sides give 55.7 and 57.4 ps at their outputs. Taken against those decisions, something after the VTC output adds +13 and -16 ps to the strong side's rising and falling instants at tt, and -1 and +15 ps to the weak side's. A one-off run at tt on the schematic (not kept) saved both request nodes of the rising comparator in the same ramps. The ramped strong side's request moved only 11 ps over ramp offsets of 20 to 200 ps, about 0.07 ps for each ps of offset, and the weak side's 45 ps, about 0.25 ps per ps, while the held side's request stayed within 0.3 ps. A one-sided instant on the strong side is therefore ill-conditioned: 1 ps of arrival moves it by about 14 ps, and the +13 and -16 ps correspond to about 1 ps of request time. At the nominal V_15 the two requests crossed half supply 0.6 ps apart, while the slice's threshold lies 0.273 LSB from V_15 (about 4.6 ps of differential gain), so the mutex does not resolve the race at the requests' half-supply crossings; the requests' edges differ in shape, the strong side's tap carrying the larger imbalance. Which of these gives the direction dependence is not measured yet, and the model's tap delays hold neither the edge shapes nor the mutex's own resolution. The source node between the input device and its switch is not the cause. In the skew bench's ramps, which begin after the leaf edge, that node sits at the level the static input gave it when the switch turns on.
 
-The soft start was tried offline, at tt only. A copy of the VTC schematic with a 0 V source in series with each input device's drain (a one-off run, not kept) gave the device's current after the leaf edge at V_1, V_8 and V_15. It is 6 to 21 % of the model's current at the same gate over the first 20 ps, while x rises about 0.26 V above the supply with the clock edge and the source node discharges from 0.35 to 0.57 V, and 21 to 52 % from about 60 ps on. Python copies of the model's equations took that measured fraction as a weight on each side's current, with Q_s refitted so that each static conversion kept its time. The side instants became 60 / 60 ps on the strong side and 88 / 83 ps on the weak side, against 56.8 / 58.3 and 101.0 / 94.2 ps from the transistors. The worst side error at tt went from -19 to -13 ps. The weight gives the model no direction dependence, and it does not touch what arises after the VTC output, so it was not built into the model. The parameter files stay at format 4.
+The soft start was tried offline, at tt only. A copy of the VTC schematic with a 0 V source in series with each input device's drain (a one-off run, not kept) gave the device's current after the leaf edge at V_1, V_8 and V_15. It is 6 to 21 % of the model's current at the same gate over the first 20 ps, while x rises about 0.26 V above the supply with the clock edge and the source node discharges from 0.35 to 0.57 V, and 21 to 52 % from about 60 ps on. Python copies of the model's equations took that measured fraction as a weight on each side's current, with Q_s refitted so that each static conversion kept its time. The side instants became 60 / 60 ps on the strong side and 88 / 83 ps on the weak side, against 56.8 / 58.3 and 101.0 / 94.2 ps from the transistors. The worst side error at tt went from -19 to -13 ps. The weight gives the model no direction dependence, and it does not touch what arises after the VTC output, so it was not built into the model. The parameter files stayed at format 4.
 
-The next attempt needs the comparator's decision against the timing and shape of both request edges, from a block run of the comparator alone, and the side's delay that grows with the corner.
+Sampling instant attempt 3: the current at the crossing and the mutex's decision level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two terms were built into the model, each from its own block run, and the parameter files went to format 6.
+
+- The delay that grows with the corner is the buffer's slope term. It was taken at the conversion's mean current, which weighs the input evenly over the conversion, while x slews into the buffer at the current of the moment it crosses. Q_b,s is up to 0.50, 0.58 and 0.43 of Q_s at tt, ss_cold and ff_hot, so that share of each side's sensitivity sits at the end of the conversion. With the term at the crossing step's current, the side instants of ``make side-instants`` (the same ramps and transistor figures as attempt 2) came to within 9.2 ps at every corner.
+- The comparator-alone near-tie run of Parameters found the mutex deciding where both requests cross L = 0.647, 0.707 and 0.606 vdd. At that flip the requests crossed half supply 5.1 to 5.2 ps apart at tt, 8.5 to 9.1 ps at ss_cold and 2.9 to 3.0 ps at ff_hot on slices 1 and 15 (one-off runs of the same bench), the heavy tap's request being the late one. Timing the tap delays to L moves the model's outer thresholds out by about 0.2 LSB at tt and ss_cold and 0.15 LSB at ff_hot. At tt that is most of the 0.27 LSB by which the transistors' outer thresholds lie outside V_k, which the model had no term for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Side instants, worst error, format 4 (ps)
+     - Format 6 (ps)
+     - Code-16 thresholds against the array, worst, format 4 (LSB)
+     - Format 6 (LSB)
+     - Skew bench instants, worst error, format 4 (ps)
+     - Format 6 (ps)
+   * - tt
+     - -17.7
+     - +3.4
+     - 0.28
+     - 0.10
+     - -35
+     - -21
+   * - ss_cold
+     - -41.1
+     - -7.9
+     - 0.13
+     - 0.07
+     - -51
+     - -28
+   * - ff_hot
+     - -2.7
+     - +9.2
+     - 0.18
+     - 0.27
+     - -17
+     - +14
+
+The side instants are the four cases of attempt 2 at each corner. The code-16 thresholds are the model's equations with every code at 16 against the slice array's pre-trim errors of doc/pretrim.rst (``make pretrim``, schematic, bisected to 0.05 LSB). The skew bench instants are those of the comparison above. Without its kickback term, the format 6 model lies within 0.06 LSB of the array at tt and at ss_cold, where each slice of the array has its own input source and so its own kickback only.
+
+At ff_hot the array's pre-trim errors are not monotonic. They run from -0.11 LSB at slice 1 to +0.17 LSB at slices 5 and 6 and -0.17 LSB at slices 10 and 11, where the model's, in either format, rise steadily from slice 1 to slice 15. The decision level moves the model's outer thresholds 0.15 LSB further out there, so format 6 misses the array by 0.27 LSB at slices 3 to 6 and 10 to 12. What bends the transistors' thresholds towards the centre at ff_hot is not in the model and was not isolated.
+
+The instants keep the transistors' lean towards slice 15, which neither term gives. A one-sided ramp's direction dependence after the VTC output (attempt 2) is an odd function of the ramp's slope, so it comes from a term of second order in the input, such as the request edge's shape against the level of the ramp at the decision. The model's tap delays are constant for a code and hold no such term. Three attempts are now recorded, and the instant agreement stays on the pending list with the format 6 figures.
 
 The model bench itself (``CORNER=C python3 -m flashadc.model sndr``, its own block runs) was run before the tap table was sized for this VTC. It gave 25.33 dB at tt and 24.78 dB at ss_cold, with slice 15's rising comparator at code 31 and residuals of 0.34 and 0.52 LSB there. With the planted fault (the p-side tap-driving nmos of every comparator at half width, on a copy of the project, same tap table) it gave 19.09 dB at tt, with all 30 SAR codes at 0.
 
@@ -393,4 +452,4 @@ Attempt 2 let the charge to threshold move with the gate voltage u_s of the firs
 
 Attempt 3 scaled the kickback tables by 14/15 in the Python equations only, because the characterisation transient already holds each slice's own kickback through its own 25 Ω source. It did not help at ss_cold and was not carried into the SystemVerilog model.
 
-The model does not meet 0.2 LSB at ss_cold and ff_hot. The remaining distance is mostly the mutex's decision in a near tie, which neither the half-supply request race nor an uncontested NAND delay gives.
+The model does not meet 0.2 LSB at ss_cold and ff_hot. The remaining distance is mostly the mutex's decision in a near tie, which neither the half-supply request race nor an uncontested NAND delay gives. On the edge-split VTC that level comes from a run of the comparator alone, in which the race is bisected to its flip (format 6, Sampling instant attempt 3).

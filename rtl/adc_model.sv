@@ -23,7 +23,7 @@ module adc_model #(
   localparam int POINTS = 41;
   localparam real STEP = 5.0;          // ps, integration step
   localparam real WINDOW = 1150.0;     // ps, longest conversion looked at
-  localparam int FORMAT = 4;
+  localparam int FORMAT = 6;
 
   // PARAMETERS
   real vdd;
@@ -42,7 +42,7 @@ module adc_model #(
   real log_current[0:2*16*2*GRID_MAX-1];
   real charge[0:2*16*2-1];              // fC, to the buffer threshold
   real buffer[0:2*16*2-1];              // ps, buffer delay tau
-  real buffer_charge[0:2*16*2-1];       // fC, the buffer adds buffer_charge over the mean current
+  real buffer_charge[0:2*16*2-1];       // fC, the buffer adds buffer_charge over the crossing current
   real tap_intrinsic[0:2*16-1];         // ps
   real tap_slope_p[0:2*16-1];           // ps per fF
   real tap_slope_n[0:2*16-1];
@@ -259,9 +259,9 @@ module adc_model #(
         accumulated[side] += flow * STEP * 1e3;  // fC, current in A over STEP ps
         target = charge[table_index];
         if (accumulated[side] >= target) begin
-          // the buffer's slope term takes the conversion's mean current, so it moves smoothly with the input
+          // x slews into the buffer at the current of the crossing step
           arrival[side] = tau + STEP - (accumulated[side] - target) / (flow * 1e3);
-          arrival[side] = arrival[side] * (1.0 + buffer_charge[table_index] / target) + buffer[table_index];
+          arrival[side] += buffer_charge[table_index] / (flow * 1e3) + buffer[table_index];
           remaining[kind]--;
         end
       end

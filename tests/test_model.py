@@ -163,6 +163,78 @@ def test_higher_code_raises_the_threshold():
         assert model.static_threshold(parameters, edge, 12, 20) > model.static_threshold(parameters, edge, 12, 12)
 
 
+def test_buffer_term_takes_the_current_at_the_crossing():
+    # a gate raised over the two steps up to the crossing speeds the buffer too, one raised over the
+    # first two steps only speeds the charge
+    parameters = model.read_parameters(NOMINAL)
+    item = parameters.vtc["rise", 8, "p"]
+    steps = int(round(model.WINDOW / model.INTEGRATION_STEP))
+    flat = np.full(steps, model.COMMON_MODE)
+    conversion = item.charge / float(model.current(parameters, "rise", 8, "p", model.COMMON_MODE))
+    crossing = int(conversion / model.INTEGRATION_STEP)
+    late, early = flat.copy(), flat.copy()
+    late[crossing - 1:] += 0.02
+    early[:2] += 0.02
+    static = float(model.arrival(parameters, "rise", 8, "p", flat))
+    assert static == pytest.approx(conversion + item.buffer_charge * conversion / item.charge + item.tau, abs=0.1e-12)
+    late_gain = static - float(model.arrival(parameters, "rise", 8, "p", late))
+    early_gain = static - float(model.arrival(parameters, "rise", 8, "p", early))
+    assert item.buffer_charge > 0
+    assert late_gain > 1.5 * early_gain > 0
+
+
+# NEAR-TIE RUN
+def test_winner_reads_the_first_filter_output():
+    assert model.winner(1.0e-9, 1.1e-9) == 1
+    assert model.winner(1.1e-9, 1.0e-9) == 0
+    assert model.winner(1.0e-9, np.nan) == 1
+    assert model.winner(np.nan, 1.0e-9) == 0
+    assert model.winner(np.nan, np.nan) is None
+
+
+def test_flip_bracket_steps_over_an_undecided_race():
+    races = [-3e-12, -1e-12, 1e-12, 3e-12]
+    assert model.flip_bracket(races, [0, 0, 1, 1]) == (-1e-12, 1e-12)
+    assert model.flip_bracket(races, [0, None, 1, 1]) == (-3e-12, 1e-12)
+
+
+@pytest.mark.parametrize("winners", [[0, 0, 0, 0], [1, 1, 0, 0], [0, 1, 0, 1]])
+def test_flip_bracket_refuses_anything_but_one_change_to_in_p(winners):
+    with pytest.raises(spice.SimulationError, match="winner"):
+        model.flip_bracket([-3e-12, -1e-12, 1e-12, 3e-12], winners)
+
+
+def test_tie_level_interpolates_the_sign_change():
+    differences = (0.65 - model.TIE_LEVELS) * 35e-12
+    assert model.tie_level(differences) == pytest.approx(0.65, abs=1e-9)
+
+
+def test_tie_level_refuses_a_missing_crossing():
+    differences = (0.65 - model.TIE_LEVELS) * 35e-12
+    differences[3] = np.nan
+    with pytest.raises(ValueError, match="every level"):
+        model.tie_level(differences)
+    with pytest.raises(ValueError, match="0 times"):
+        model.tie_level(np.full(model.TIE_LEVELS.shape, 1e-12))
+
+
+def test_tie_deck_loads_each_comparator_with_its_slice_taps():
+    setup = spice.Setup(spice.CORNERS["tt"], "", Path("cells.spice"), Path("."), False)
+    sizes = {"sg13_lv_nmos": "w=0.5u l=0.13u", "sg13_lv_pmos": "w=3u l=0.13u"}
+    body, _ = model.tie_body(setup, sizes, [(1, -100e-12), (15, 100e-12)])
+    taps = model.tap_units()
+    lines = body.splitlines()
+    assert f"rise={taps[1][0]:.2f} fall=0" in next(line for line in lines if line.startswith("xt0 "))
+    assert f"rise={taps[15][0]:.2f} fall=0" in next(line for line in lines if line.startswith("xt1 "))
+    assert model.tie_slices() == (1, 15)
+
+
+def test_decision_level_needs_the_comparator_schematic(tmp_path):
+    setup = spice.Setup(spice.CORNERS["tt"], "", tmp_path / "cells.spice", tmp_path, False)
+    with pytest.raises(spice.SimulationError, match="time_comparator"):
+        model.decision_level(setup, ".subckt slice a b\n.ends\n")
+
+
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
 def test_icarus_sar_matches_the_equations(tmp_path):
     parameters = model.read_parameters(NOMINAL)
@@ -335,3 +407,11 @@ def test_drawn_unit_adds_the_bank_wiring():
     wiring = {tap: bank for tap, (_, bank) in model.slice_wiring(cell, units).items()}
     unit = model.drawn_unit(units, (1e-15, 0.0), wiring)
     assert unit * 1e15 == pytest.approx(6.5 / (4 * model.TRIM_UNITS))
+
+
+def test_near_tie_header_drops_only_the_mismatch_forms():
+    header = ("* tt sample 1\n.lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.lib /kit/cornerCAP.lib cap_typ_mismatch \n"
+              ".lib /kit/cornerDIO.lib dio_tt\n.option seed=1\n")
+    assert model.without_mismatch(header) == ("* tt sample 1\n.lib /kit/cornerMOSlv.lib mos_tt\n"
+                                              ".lib /kit/cornerCAP.lib cap_typ\n.lib /kit/cornerDIO.lib dio_tt\n"
+                                              ".option seed=1\n")

@@ -45,7 +45,7 @@ The VTC converts both edges through NMOS input devices, on two conversion nodes 
 
 The first drawing of the slice (layout/slice.py, `make layout`) predates the edge-split VTC. It still builds and is DRC-clean, but it cannot match the new schematic, so signoff/slice.toml fails its LVS, extraction, trim-range and fault checks, each on the pending list until the slice is drawn again. Until then the slice schematic carries the first drawing's decision-path wiring as capacitors (10 fF on each NAND output, 5 fF on each filter output, 15 fF on each tap port).
 
-The transistor figures above come from the schematic (kit transistors and cap_cmim, plain wire-load estimates), simulated in ngspice, and the SNDR and agreement figures from the real-number model (rtl/adc_model.sv, doc/model.rst), whose parameters come from block runs on the same schematic at each corner. No converter figure comes from an extracted layout. The model follows the edge-split VTC from its own block runs; its skew agrees with the skew bench within 7 ps, but its sampling instants lie up to 34, 51 and 17 ps early at tt, ss_cold and ff_hot, and a conversion start that halved that error moved its thresholds further from the ramp. Split by VTC side (`make side-instants`), the model's side instants are 2 to 41 ps early, and the instants' larger dependence on the input's direction arises after the VTC's output, where about 1 ps of request time moves the strong side's instant by 14 ps (doc/model.rst). The calibration logic (rtl/calibration.sv, doc/calibration.rst) sets all 30 codes in 1380 cycles at 200 MHz, and its codes equal an exhaustive search on the model at every parameter file. Rows that are not met are listed, with their reasons, in signoff/pending, which CI prints.
+The transistor figures above come from the schematic (kit transistors and cap_cmim, plain wire-load estimates), simulated in ngspice, and the SNDR and agreement figures from the real-number model (rtl/adc_model.sv, doc/model.rst), whose parameters come from block runs on the same schematic at each corner. No converter figure comes from an extracted layout. The model follows the edge-split VTC from its own block runs, with the tap delays timed to the level at which the mutex decides a near tie (a run of the comparator alone) and the buffer's slope term at the current of the crossing. Its skew agrees with the skew bench within 7 ps, and its side instants (`make side-instants`) within 9.2 ps, but its comparators' sampling instants miss the skew bench's by up to 21, 28 and 14 ps at tt, ss_cold and ff_hot, because the transistors' instants lean towards slice 15 (doc/model.rst). The calibration logic (rtl/calibration.sv, doc/calibration.rst) sets all 30 codes in 1380 cycles at 200 MHz, and its codes equal an exhaustive search on the model at every parameter file. Rows that are not met are listed, with their reasons, in signoff/pending, which CI prints.
 
 ## Ports of the top level (cells/adc.spice)
 
