@@ -52,7 +52,7 @@ Every parameter comes from a fresh run at the corner, through $SIGNOFF_HEADER an
      - same transient, node crossing to the VTC output crossing at V_k and at 2 LSB from V_k towards the centre
    * - L
      - fraction of vdd
-     - the comparator alone, without mismatch, on the taps of slices 1 and 15 at code 16, each input driven by a copy of the VTC output buffer from a 300 ps ramp; the race between the ramps is bisected to 0.2 ps in four runs of eight races, and L is the level both requests cross together at the flip, averaged over the two slices
+     - the comparator alone, without mismatch, on the taps of slices 1 and 15 at code 16, each input driven by a copy of the VTC output buffer from a 300 ps ramp; the race between the ramps is bisected to 0.07 ps in five runs of eight races over +-600 ps, and L is the level both requests cross together at the flip, averaged over the two slices
    * - t_0, k_p, k_n
      - ps, ps/fF
      - same transient, VTC output to the request's crossing of L at trim codes 8 and 24 (p side) and the dummy bank (n side), counted from the side's mean output time
@@ -79,7 +79,7 @@ Every parameter comes from a fresh run at the corner, through $SIGNOFF_HEADER an
      - ps rms
      - the bench's 1 ps and 0.5 ps for the tree, taken from the SNDR budget and not simulated here
 
-We take the staircase as a transient because the array's operating point at ss_cold did not converge in a DC sweep within minutes. The nodes x_r and x_f are brought out of copies of vtc and slice that the runner writes from the netlist, so the hold sources can reach them. The tap delay runs to the mutex input because the second inverter trips well above half supply and the two taps fall at different rates. Delays to the tap's own half-supply crossing put the model's outer thresholds 1.2 LSB from the transistors at tt, and delays to the requests' half-supply crossings left them 0.27 LSB inside. L comes out at 0.647, 0.707 and 0.606 vdd at tt, ss_cold and ff_hot, within 0.005 between slices 1 and 15, and ramps of 150 ps at tt and 120 ps at ff_hot in place of 300 ps moved it by 0.003 at most (one-off runs of the same bench). It is a property of the NAND, so a sample's own comparator mismatch stays in o. The trim chord is taken between codes 8 and 24, because the tap delay bends with its capacitance and a chord between codes 0 and 31 left 0.1 to 0.2 LSB at code 16.
+We take the staircase as a transient because the array's operating point at ss_cold did not converge in a DC sweep within minutes. The nodes x_r and x_f are brought out of copies of vtc and slice that the runner writes from the netlist, so the hold sources can reach them. The tap delay runs to the mutex input because the second inverter trips well above half supply and the two taps fall at different rates. Delays to the tap's own half-supply crossing put the model's outer thresholds 1.2 LSB from the transistors at tt, and delays to the requests' half-supply crossings left them 0.27 LSB inside. L comes out at 0.646, 0.708 and 0.605 vdd at tt, ss_cold and ff_hot, within 0.002 between slices 1 and 15, and ramps of 150 ps at tt and 120 ps at ff_hot in place of 300 ps moved it by 0.003 at most (one-off runs of an earlier form of the same bench, four stages over +-250 ps). It is a property of the NAND, so a sample's own comparator mismatch stays in o. The trim chord is taken between codes 8 and 24, because the tap delay bends with its capacitance and a chord between codes 0 and 31 left 0.1 to 0.2 LSB at code 16.
 
 Ports and files
 ---------------
@@ -139,15 +139,15 @@ These are model figures on the slice schematic with the edge-split VTC and the t
      - 0.07
      - -1.6 to +1.4
    * - ff_hot nominal
-     - 25.68
+     - 25.69
      - 0.14
-     - 0.08
-     - -1.9 to 0.0
+     - 0.07
+     - -1.9 to +0.5
    * - tt, seeds 1 to 3
-     - 25.36 to 25.45
+     - 25.35 to 25.47
      - 0.18 to 0.21
      - 0.07
-     - -11.1 to +6.3
+     - -11.5 to +6.3
    * - ss_cold, seeds 1 to 3
      - 24.92 to 25.03
      - 0.15 to 0.19
@@ -275,7 +275,7 @@ Sampling instant attempt 3: the current at the crossing and the mutex's decision
 Two terms were built into the model, each from its own block run, and the parameter files went to format 6.
 
 - The delay that grows with the corner is the buffer's slope term. It was taken at the conversion's mean current, which weighs the input evenly over the conversion, while x slews into the buffer at the current of the moment it crosses. Q_b,s is up to 0.50, 0.58 and 0.43 of Q_s at tt, ss_cold and ff_hot, so that share of each side's sensitivity sits at the end of the conversion. With the term at the crossing step's current, the side instants of ``make side-instants`` (the same ramps and transistor figures as attempt 2) came to within 9.2 ps at every corner.
-- The comparator-alone near-tie run of Parameters found the mutex deciding where both requests cross L = 0.647, 0.707 and 0.606 vdd. At that flip the requests crossed half supply 5.1 to 5.2 ps apart at tt, 8.5 to 9.1 ps at ss_cold and 2.9 to 3.0 ps at ff_hot on slices 1 and 15 (one-off runs of the same bench), the heavy tap's request being the late one. Timing the tap delays to L moves the model's outer thresholds out by about 0.2 LSB at tt and ss_cold and 0.15 LSB at ff_hot. At tt that is most of the 0.27 LSB by which the transistors' outer thresholds lie outside V_k, which the model had no term for.
+- The comparator-alone near-tie run of Parameters found the mutex deciding where both requests cross L = 0.646, 0.708 and 0.605 vdd. At that flip the requests crossed half supply 5.1 to 5.2 ps apart at tt, 8.5 to 9.1 ps at ss_cold and 2.9 to 3.0 ps at ff_hot on slices 1 and 15 (one-off runs of that earlier form), the heavy tap's request being the late one. Timing the tap delays to L moves the model's outer thresholds out by about 0.2 LSB at tt and ss_cold and 0.15 LSB at ff_hot. At tt that is most of the 0.27 LSB by which the transistors' outer thresholds lie outside V_k, which the model had no term for.
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +309,7 @@ Two terms were built into the model, each from its own block run, and the parame
      - -17
      - +14
 
-The side instants are the four cases of attempt 2 at each corner. The code-16 thresholds are the model's equations with every code at 16 against the slice array's pre-trim errors of doc/pretrim.rst (``make pretrim``, schematic, bisected to 0.05 LSB). The skew bench instants are those of the comparison above. Without its kickback term, the format 6 model lies within 0.06 LSB of the array at tt and at ss_cold, where each slice of the array has its own input source and so its own kickback only.
+The side instants are the four cases of attempt 2 at each corner. The code-16 thresholds are the model's equations with every code at 16 against the slice array's pre-trim errors of doc/pretrim.rst (``make pretrim``, schematic, bisected to 0.05 LSB). The skew bench instants are those of the comparison above. Without its kickback term, the format 6 model lies within 0.07 and 0.06 LSB of the array at tt and ss_cold, where each slice of the array has its own input source and so its own kickback only.
 
 At ff_hot the array's pre-trim errors are not monotonic. They run from -0.11 LSB at slice 1 to +0.17 LSB at slices 5 and 6 and -0.17 LSB at slices 10 and 11, where the model's, in either format, rise steadily from slice 1 to slice 15. The decision level moves the model's outer thresholds 0.15 LSB further out there, so format 6 misses the array by 0.27 LSB at slices 3 to 6 and 10 to 12. What bends the transistors' thresholds towards the centre at ff_hot is not in the model and was not isolated.
 

@@ -55,8 +55,8 @@ NOISE_BAND_LOW = 1e7  # Hz
 
 # COMPARATOR-ALONE NEAR-TIE RUN
 TIE_COPIES = 8  # races per slice and stage
-TIE_STAGES = 4  # each narrows the bracket sevenfold, to 0.2 ps
-TIE_SPAN = 250e-12  # s, widest race either way
+TIE_STAGES = 5  # each narrows the bracket sevenfold, to 0.07 ps
+TIE_SPAN = 600e-12  # s, widest race either way, wide enough for a tap that falls at half its rate
 TIE_RAMP = 0.3e-9  # s, x-like ramp into each buffer
 TIE_ARRIVAL = 0.35e-9  # s, ramp centre after the clk_r source edge
 TIE_LEVELS = np.linspace(0.30, 0.95, 66)  # fractions of vdd at which the requests are timed
