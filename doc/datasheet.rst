@@ -3,12 +3,12 @@ modedge: 4-bit 800 MS/s time-based flash ADC
 
 modedge is a 4-bit flash ADC for the receive path of a short-reach optical link on IHP SG13G2. Fifteen slices sample the differential input on both edges of a 400 MHz sub-clock, given as two complementary phases. Each slice converts its input to time in a pseudo-differential VTC with one conversion node per phase on each side, each discharged through its own NMOS input device, and a rising-edge and a falling-edge time comparator decide which side came first. A fixed cap_cmim imbalance on each comparator places its threshold, and a 5-bit cap_cmim bank trims it by about ±2 LSB. A divide-by-2 flip-flop with a differential slave, a fan-out-of-2 clock tree per phase and one for the main clock, and a 2:1 mux with a retiming latch per slice deliver the 15-bit thermometer word at 800 MS/s. A foreground calibration block at 200 MHz sets the 30 trim codes.
 
-Unless a line says otherwise, the figures below come from one CI run of the project (``bash .ci/run`` on a clean clone, the rehearsal of 21 December on commit 6d71377, whose ramp, trim, skew and model figures the rehearsals of 471c6a9, 2c1dc43 and 5a300e9 repeated), with the converter simulated as a schematic in ngspice at 20 ps and reltol 1e-3 and the mismatch samples that signoff seeds itself. The slice is not drawn in its edge-split form yet, so every converter figure is from the slice schematic, which carries the first drawing's decision-path wiring as capacitors.
+Unless a line says otherwise, the figures below come from one CI run of the project (``bash .ci/run`` on a clean clone, the rehearsal of 21 December on commit 6d71377, whose ramp, trim and skew figures the rehearsals of 471c6a9, 2c1dc43, 5a300e9 and 5451025 repeated), with the converter simulated as a schematic in ngspice at 20 ps and reltol 1e-3 and the mismatch samples that signoff seeds itself. The model's figures and the plots come from the rehearsal of 22 December on commit 5451025, in which the model's tap delays run to the mutex's near-tie decision level (doc/model.rst). The slice is not drawn in its edge-split form yet, so every converter figure is from the slice schematic, which carries the first drawing's decision-path wiring as capacitors.
 
 SNDR budget
 -----------
 
-The budget is for a 390 MHz tone at -0.5 dBFS (7.55 LSB peak) at the worst corner, ss_cold (ss transistors, 1.14 V, -40 C, worst-case MIM). Each term is an rms error in LSB, one figure per mismatch sample, from ``python3 -m flashadc.figures`` (its budget function) on the runs named beside each term.
+The budget is for a 390 MHz tone at -0.5 dBFS (7.55 LSB peak) at the worst corner, ss_cold (ss transistors, 1.14 V, -40 C, worst-case MIM). Each term is an rms error in LSB, one figure per mismatch sample, from ``python3 -m flashadc.figures`` (its budget function) on the runs named beside each term, last run on the rehearsal of 5451025, which repeated the trim and skew figures.
 
 .. list-table::
    :header-rows: 1
@@ -29,16 +29,16 @@ The budget is for a 390 MHz tone at -0.5 dBFS (7.55 LSB peak) at the worst corne
      - 0.159 to 0.162
      - the same skew runs, rms spread of all 30 instants about their mean of 12.2 to 12.4 ps
    * - VTC and comparator noise
-     - 0.013
-     - .noise estimate of the model bench, 0.35 mV rms at a VTC gate, taken at tt because the ss_cold model runs had not reported; ngspice has no periodic noise analysis, so this is an estimate
+     - 0.011
+     - .noise estimate of the model bench at ss_cold, 0.28 mV rms at a VTC gate, three mismatch samples (rehearsal of 5451025); ngspice has no periodic noise analysis, so this is an estimate
    * - jitter
      - 0.015
      - 1 ps rms of the clock source and 0.5 ps rms for the tree, the tree part an estimate that was not simulated
    * - total
      - 0.320 to 0.322
-     - 24.43 to 24.48 dB
+     - 24.43 to 24.49 dB
 
-The budget meets the specification's 22 dB with about 2.4 dB to spare. The spread of the sampling instants over the thresholds, about 95 ps at the centre and 130 ps at the outer slices, is now its largest term after quantization, and the skew, which carried the first circuit's miss (0.40 to 0.48 LSB), has fallen to a tenth of that. The model bench gives 25.13 to 25.28 dB over the three ss_cold samples of the same CI run, about 0.7 dB above the budget, which the model's narrower spread of instants accounts for in part. The model's skew agrees with the skew bench within 7 ps, but its instants spread over less than the transistors' (doc/model.rst), so its SNDR leaves out part of the instant term and is expected to read high by a fraction of a dB.
+The budget meets the specification's 22 dB with about 2.4 dB to spare. The spread of the sampling instants over the thresholds, about 95 ps at the centre and 130 ps at the outer slices, is now its largest term after quantization, and the skew, which carried the first circuit's miss (0.40 to 0.48 LSB), has fallen to a tenth of that. The model bench gives 24.92 to 25.03 dB over the three ss_cold samples in the rehearsal of 5451025, about 0.5 dB above the budget, which the model's narrower spread of instants accounts for in part. The model's skew agrees with the skew bench within 7 ps, but its instants spread over less than the transistors' (doc/model.rst), so its SNDR leaves out part of the instant term and is expected to read high by a fraction of a dB.
 
 Pins
 ----
@@ -189,16 +189,16 @@ CI marks the rehearsal of 6d71377 and the later ones that repeated its figures, 
      - transistors, block
    * - SNDR at 390 MHz, -0.5 dBFS, 3 samples
      - 22 dB
-     - 25.43 to 25.52
-     - 25.13 to 25.28
-     - 25.55 to 25.63
-     - model, CI
+     - 25.35 to 25.47
+     - 24.92 to 25.03
+     - 25.48 to 25.65
+     - model, CI (5451025)
    * - INL agreement with the ramp
      - 0.2 LSB
-     - 0.21 (not met)
-     - 0.19
-     - 0.17
-     - model against transistors, CI
+     - 0.13
+     - 0.10
+     - 0.15
+     - model against transistors, CI (5451025)
 
 The power splits into about 3.6 mW for the divider and the three trees, 0.29 mW for the fifteen muxes (block testbenches at tt) and the rest, about 5.7 mW, for the fifteen slices, of which the comparators take about four fifths in a single-slice run.
 
@@ -213,7 +213,7 @@ Sampling instant of every comparator after its own leaf edge at ss_cold, three m
 
 .. image:: sampling_instants.png
 
-Spectrum of the model at tt, 4096 words of a 390 MHz tone (model bench, first mismatch sample, the rehearsal's run, 25.48 dB). The ss_cold samples had not reported when this was written:
+Spectrum of the model at ss_cold, 4096 words of a 390 MHz tone (model bench, first mismatch sample, rehearsal of 5451025, 24.92 dB):
 
 .. image:: model_spectrum.png
 

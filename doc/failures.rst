@@ -108,7 +108,7 @@ A drawing that gave every unit its own 0.15 um switch under its bottom plate, wi
 Model thresholds miss the ramp
 ------------------------------
 
-The model's thresholds lay 0.21, 0.43 and 0.43 LSB from the transistors' ramp transitions at tt, ss_cold and ff_hot (linearity bench, CI rehearsal of 20 December, model with format 2 parameters) against 0.2 LSB. Two causes were found by comparing the model without its kickback term with the array thresholds, and its kickback term with the ramp-to-array distance. The outer thresholds lie 0.3 to 0.7 LSB inside the array's at ss_cold and ff_hot even without kickback, because the request race at half supply does not say when the mutex decides a near tie, and the kickback term is about 1.6 times the transistors' on the falling edge at ss_cold. Three attempts are recorded in doc/model.rst. The best of them, a charge to threshold that moves with the gate voltage, gave 0.20, 0.35 and 0.42 LSB offline but an SNDR of 19.41 dB on one ff_hot mismatch sample, so it was not kept either. That sample's runs still had the leaf-edge fault described below, so the attempt is to be judged again. The model stays at its first parameter format and the row stays on the pending list.
+The model's thresholds lay 0.21, 0.43 and 0.43 LSB from the transistors' ramp transitions at tt, ss_cold and ff_hot (linearity bench, CI rehearsal of 20 December, model with format 2 parameters) against 0.2 LSB. Two causes were found by comparing the model without its kickback term with the array thresholds, and its kickback term with the ramp-to-array distance. The outer thresholds lie 0.3 to 0.7 LSB inside the array's at ss_cold and ff_hot even without kickback, because the request race at half supply does not say when the mutex decides a near tie, and the kickback term is about 1.6 times the transistors' on the falling edge at ss_cold. Three attempts are recorded in doc/model.rst. The best of them, a charge to threshold that moves with the gate voltage, gave 0.20, 0.35 and 0.42 LSB offline but an SNDR of 19.41 dB on one ff_hot mismatch sample, so it was not kept either. That sample's runs still had the leaf-edge fault described below, so the attempt is to be judged again. The model stayed at its first parameter format and the row on the pending list. On the edge-split VTC the row was met once the tap delays were timed to the level at which the mutex decides a near tie, from a run of the comparator alone, and the buffer's slope term took the current at the crossing: 0.128, 0.097 and 0.149 LSB at tt, ss_cold and ff_hot (CI rehearsal of 5451025, doc/model.rst, Sampling instant attempt 3).
 
 Model edges shifted by a start-up glitch
 ----------------------------------------

@@ -275,7 +275,7 @@ Sampling instant attempt 3: the current at the crossing and the mutex's decision
 Two terms were built into the model, each from its own block run, and the parameter files went to format 6.
 
 - The delay that grows with the corner is the buffer's slope term. It was taken at the conversion's mean current, which weighs the input evenly over the conversion, while x slews into the buffer at the current of the moment it crosses. Q_b,s is up to 0.50, 0.58 and 0.43 of Q_s at tt, ss_cold and ff_hot, so that share of each side's sensitivity sits at the end of the conversion. With the term at the crossing step's current, the side instants of ``make side-instants`` (the same ramps and transistor figures as attempt 2) came to within 9.2 ps at every corner.
-- The comparator-alone near-tie run of Parameters found the mutex deciding where both requests cross L = 0.646, 0.708 and 0.605 vdd. At that flip the requests crossed half supply 5.1 to 5.2 ps apart at tt, 8.5 to 9.1 ps at ss_cold and 2.9 to 3.0 ps at ff_hot on slices 1 and 15 (one-off runs of that earlier form), the heavy tap's request being the late one. Timing the tap delays to L moves the model's outer thresholds out by about 0.2 LSB at tt and ss_cold and 0.15 LSB at ff_hot. At tt that is most of the 0.27 LSB by which the transistors' outer thresholds lie outside V_k, which the model had no term for.
+- The comparator-alone near-tie run of Parameters found the mutex deciding where both requests cross L = 0.646, 0.708 and 0.605 vdd. At that flip the requests crossed half supply 5.1 to 5.2 ps apart at tt, 8.5 to 9.1 ps at ss_cold and 2.9 to 3.0 ps at ff_hot on slices 1 and 15 (one-off runs of an earlier form of the bench, four stages over +-250 ps), the heavy tap's request being the late one. Timing the tap delays to L moves the model's outer thresholds out by about 0.2 LSB at tt and ss_cold and 0.15 LSB at ff_hot. At tt that is most of the 0.27 LSB by which the transistors' outer thresholds lie outside V_k, which the model had no term for.
 
 .. list-table::
    :header-rows: 1
@@ -312,6 +312,8 @@ Two terms were built into the model, each from its own block run, and the parame
 The side instants are the four cases of attempt 2 at each corner. The code-16 thresholds are the model's equations with every code at 16 against the slice array's pre-trim errors of doc/pretrim.rst (``make pretrim``, schematic, bisected to 0.05 LSB). The skew bench instants are those of the comparison above. Without its kickback term, the format 6 model lies within 0.07 and 0.06 LSB of the array at tt and ss_cold, where each slice of the array has its own input source and so its own kickback only.
 
 At ff_hot the array's pre-trim errors are not monotonic. They run from -0.11 LSB at slice 1 to +0.17 LSB at slices 5 and 6 and -0.17 LSB at slices 10 and 11, where the model's, in either format, rise steadily from slice 1 to slice 15. The decision level moves the model's outer thresholds 0.15 LSB further out there, so format 6 misses the array by 0.27 LSB at slices 3 to 6 and 10 to 12. What bends the transistors' thresholds towards the centre at ff_hot is not in the model and was not isolated.
+
+Against the transistor ramp, the linearity bench's model_inl_error_lsb went from 0.214, 0.188 and 0.172 LSB with format 4 to 0.128, 0.097 and 0.149 LSB at tt, ss_cold and ff_hot (CI rehearsal of 5451025, schematic), inside the specification's 0.2 LSB at every corner. There the model takes the converter's shared input and its kickback, which the code-16 comparison with the array leaves out, and ff_hot agrees better than that comparison suggests.
 
 The instants keep the transistors' lean towards slice 15, which neither term gives. A one-sided ramp's direction dependence after the VTC output (attempt 2) is an odd function of the ramp's slope, so it comes from a term of second order in the input, such as the request edge's shape against the level of the ramp at the decision. The model's tap delays are constant for a code and hold no such term. Three attempts are now recorded, and the instant agreement stays on the pending list with the format 6 figures.
 

@@ -15,7 +15,7 @@ Full scale is 0.6 Vpp differential at 0.6 V common mode (one LSB is 37.5 mV), fr
 
 ## Results
 
-Figures of the edge-split converter on its schematic (kit transistors and cap_cmim, plain wire-load estimates, ngspice at 20 ps and reltol 1e-3, fixed seeds). Rows marked CI come from the CI rehearsals of 21 December, each a clean clone run with `bash .ci/run` with an empty HOME. The rehearsal of 471c6a9 finished its spec stage with every row met but model_inl_agreement, and the rehearsal of 2c1dc43, which differs from it only in the linearity bench (the 1 GHz ramp and the order of its runs) and in no cell, gave the same ramp, trim, skew and model figures where it had reported when this was written. The rehearsal of 5a300e9, which differs from 2c1dc43 in the 1 GHz ramp alone (0.5 LSB a sub-clock period in two segments), repeated the ramp, INL, model-agreement, residual, pre-trim, skew, SNDR, power and start-up figures below, gave 0 wrong codes on the tones at all three corners, caught all three planted faults and ended SIGNOFF OPEN on both configurations, with every failure on the pending list. Rows marked sim come from `signoff sim signoff/adc.toml BENCH --corner C` on the same cells. doc/datasheet.rst gives the SNDR budget and the main curves.
+Figures of the edge-split converter on its schematic (kit transistors and cap_cmim, plain wire-load estimates, ngspice at 20 ps and reltol 1e-3, fixed seeds). Rows marked CI come from the CI rehearsals of 21 December, each a clean clone run with `bash .ci/run` with an empty HOME. The rehearsal of 471c6a9 finished its spec stage with every row met but model_inl_agreement, and the rehearsal of 2c1dc43, which differs from it only in the linearity bench (the 1 GHz ramp and the order of its runs) and in no cell, gave the same ramp, trim, skew and model figures where it had reported when this was written. The rehearsal of 5a300e9, which differs from 2c1dc43 in the 1 GHz ramp alone (0.5 LSB a sub-clock period in two segments), repeated the ramp, INL, model-agreement, residual, pre-trim, skew, SNDR, power and start-up figures below, gave 0 wrong codes on the tones at all three corners, caught all three planted faults and ended SIGNOFF OPEN on both configurations, with every failure on the pending list. The rehearsal of 5451025 (22 December), in which the model's tap delays run to the mutex's near-tie decision level (parameter format 6) and no cell changed, repeated every transistor figure below, met model_inl_agreement, gave the model rows marked 5451025 and ended SIGNOFF PASS on signoff/adc.toml, with all 18 rows met and all three planted faults caught (signoff/slice.toml stays OPEN on the first drawing). Rows marked sim come from `signoff sim signoff/adc.toml BENCH --corner C` on the same cells. doc/datasheet.rst gives the SNDR budget and the main curves.
 
 | Row (specification) | Limit | Figure | Corners | Source | Status |
 |---|---|---|---|---|---|
@@ -31,9 +31,9 @@ Figures of the edge-split converter on its schematic (kit transistors and cap_cm
 | sampling_skew, 3 mismatch samples | 20 ps | 10.7 to 14.1 ps | ss_cold | CI | met |
 | power, calibration idle | 10 mW | 9.57 mW | tt | CI (5a300e9) | met |
 | startup: main-clock cycles | 4 | 0, 1, 0 in the start-up deck of the whole converter | tt, ss_cold, ff_hot | CI (5a300e9) | met |
-| sndr: model, 390 MHz tone, 3 mismatch samples | 22 dB | 25.43 to 25.52, 25.13 to 25.28, 25.55 to 25.63 dB | tt, ss_cold, ff_hot | CI | met |
-| sndr_typical (stretch) | 24.5 dB | 25.43 to 25.52 dB | tt | CI | met |
-| model_inl_agreement: model against the transistor ramp | 0.2 LSB | 0.21, 0.19, 0.17 LSB | tt, ss_cold, ff_hot | CI | not met at tt, pending |
+| sndr: model, 390 MHz tone, 3 mismatch samples | 22 dB | 25.35 to 25.47, 24.92 to 25.03, 25.48 to 25.65 dB | tt, ss_cold, ff_hot | CI (5451025) | met |
+| sndr_typical (stretch) | 24.5 dB | 25.35 to 25.47 dB | tt | CI (5451025) | met |
+| model_inl_agreement: model against the transistor ramp | 0.2 LSB | 0.13, 0.10, 0.15 LSB | tt, ss_cold, ff_hot | CI (5451025) | met |
 | calibration_errors, calibration_step, calibration_reset | 0, 1 step, 0 | 0, 0, 0; 0, 0, 0 over 12 parameter files | Icarus | CI (5a300e9); make calibration on the committed parameters | met |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | 0 ns, 0 ns, 0 | 0.64 ns, 0.116 ns, 0 | slow and fast Liberty | CI (5a300e9) | met |
 
@@ -93,17 +93,17 @@ The trim, skew, tone and linearity benches search trim codes and thresholds thro
 
 ## CI time
 
-The benches' run lists follow the specification's rows. The linearity bench at the 1 GHz main clock, where only missing codes are judged, takes a ramp of 0.5 LSB a sub-clock period in two segments and neither the array thresholds nor the model, and at 800 MHz the model's block runs go beside the SAR. On the coarser ramp a code narrower than half an LSB on one edge can go unseen and then counts as missing, so the coarser ramp can fail a code but never pass one. The CPU minutes below are the largest CPU time that `ps` showed for each ngspice, vvp and Python process of a run, summed over the run's processes, sampled every 30 seconds in the CI rehearsal of 5a300e9 (21 December, clean clone, empty HOME, machine otherwise idle). A process that ended between samples loses up to half a minute. The wall minutes run from the first to the last sample of a run.
+The benches' run lists follow the specification's rows. The linearity bench at the 1 GHz main clock, where only missing codes are judged, takes a ramp of 0.5 LSB a sub-clock period in two segments and neither the array thresholds nor the model, and at 800 MHz the model's block runs go beside the SAR. On the coarser ramp a code narrower than half an LSB on one edge can go unseen and then counts as missing, so the coarser ramp can fail a code but never pass one. The CPU minutes below are the largest CPU time that `ps` showed for each ngspice, vvp and Python process of a run, summed over the run's processes, sampled every 30 seconds in the CI rehearsal of 5451025 (22 December, clean clone, empty HOME, machine otherwise idle). A process that ended between samples loses up to half a minute. The wall minutes run from the first to the last sample of a run.
 
 | Bench | Runs in CI | CPU minutes of each run | Wall minutes of each run |
 |---|---|---|---|
-| linearity | tt, ss_cold, ff_hot, tt at 1 GHz | 73 to 87 at 800 MHz, 22 at 1 GHz | 42 to 48 at 800 MHz, 27 at 1 GHz |
-| tone | tt, ss_cold, ff_hot | 28 to 33 | 16 to 18 |
-| trim | ss_cold and ff_hot, 3 samples each | 12 to 14 | 23 to 28 |
-| skew | ss_cold, 3 samples | 13 to 14 | 24 to 26 |
-| model | tt, ss_cold, ff_hot, 3 samples each | 5 to 7 | 4 to 6 |
-| startup | tt, ss_cold, ff_hot | 7 to 8 | 9 to 10 |
+| linearity | tt, ss_cold, ff_hot, tt at 1 GHz | 70 to 81 at 800 MHz, 20 at 1 GHz | 39 to 45 at 800 MHz, 26 at 1 GHz |
+| tone | tt, ss_cold, ff_hot | 33 to 39 | 19 to 22 |
+| trim | ss_cold and ff_hot, 3 samples each | 10 to 14 | 21 to 27 |
+| skew | ss_cold, 3 samples | 13 to 14 | 26 to 27 |
+| model | tt, ss_cold, ff_hot, 3 samples each | 8 to 11 | 7 to 11 |
+| startup | tt, ss_cold, ff_hot | 4 to 5 | 5 to 6 |
 | power | tt | 3 | 3 |
-| planted faults | startup at three corners under the divider fault, model at nine runs under the tap fault, calibration under its fault | 1 to 7 each | 20 in all |
+| planted faults | startup at three corners under the divider fault, model at nine runs under the tap fault, calibration under its fault | 19 for the three start-up runs, 68 for the nine model runs | 22 in all |
 
-In that rehearsal the whole of `bash .ci/run` took 5926 s (99 minutes): about 7 minutes of build and pytest, 4402 s (73 minutes) for the spec stage of signoff/adc.toml with 17 of 18 rows passed and the failing row on the pending list, 1214 s (20 minutes) for its planted faults, all three caught, and under a minute for signoff/slice.toml. The landed CI run of the previous stop, with the 1 GHz ramp at 0.25 LSB in four segments, took 6886 s. The benches used about 590 core-minutes, so on eight cores the spec stage cannot take much less than 70 minutes, and the three 800 MHz ramps (12 ngspice runs of about 18 CPU minutes) are 40 % of it. A whole-converter run spends about 0.2 s of CPU a time point, 85 % of it in the transistor models' evaluation; a 10 ns ramp run at tt took 2859 Newton iterations on 697 time points, and with vntol at 1e-4 instead of 1e-6 it took 4 % fewer iterations and 5 % less time, too little to repeat the time-step comparison for, so the setting stays. The 65 minutes set for the edge-split converter's CI and the 30-minute aim are on the pending list (ci_time).
+In that rehearsal the whole of `bash .ci/run` took 6309 s (105 minutes): about 7 minutes of build and pytest, 4753 s (79 minutes) for the spec stage of signoff/adc.toml with all 18 rows met, 1320 s (22 minutes) for its planted faults, all three caught, so that signoff/adc.toml ended SIGNOFF PASS, and under a minute for signoff/slice.toml. The rehearsal of 5a300e9 took 5926 s, with 4402 s for the spec stage. Each model parameter set now makes a comparator-alone near-tie run, and the model runs went from 5 to 7 CPU minutes to 8 to 11, in the spec stage and in the tap fault's nine runs. The benches used about 670 core-minutes, 580 of them in the spec stage, so on eight cores that stage cannot take much less than 73 minutes, and the three 800 MHz ramps (12 ngspice runs of about 18 CPU minutes) are over a third of it. A whole-converter run spends about 0.2 s of CPU a time point, 85 % of it in the transistor models' evaluation; a 10 ns ramp run at tt took 2859 Newton iterations on 697 time points, and with vntol at 1e-4 instead of 1e-6 it took 4 % fewer iterations and 5 % less time, too little to repeat the time-step comparison for, so the setting stays. The 65 minutes set for the edge-split converter's CI and the 30-minute aim are on the pending list (ci_time).
