@@ -145,3 +145,8 @@ Model sampling instants on the edge-split VTC
 ---------------------------------------------
 
 The model integrates each side's current from the leaf's half-supply crossing and samples 17 to 51 ps earlier than the skew bench without mismatch (worst comparator at ff_hot and ss_cold), against the 10 ps asked for. The switch turns on over the leaf's edge, and the node crossing times at two static levels fit t = s + Q / I with a start s of 29 to 61 ps that hardly moves with the level. A model with that start brought the worst instant error to +23, -20 and +26 ps at tt, ss_cold and ff_hot, but moved its thresholds 0.28, 0.32 and 0.21 LSB from the ramp (CI rehearsal of 3a25ed1), against 0.21, 0.19 and 0.17 LSB without it, because the kickback falls mostly before the start. It was not kept (doc/model.rst, Sampling instant attempt 1). The transistors' instants also lean towards slice 15, because a side's instant depends on whether its own gate rises or falls (26 ps apart on the strong side at tt in single-slice runs), and neither form of the model has a term for that. The node between each input device and its switch was the first suspect. Attempt 2 (``make side-instants``) timed each VTC side from its own output edge. There the direction moves the instant by 1 to 20 ps, and the model's equations follow it, so the 26 ps arise after the VTC output. There the strong side's request moves only about 0.07 ps per ps of ramp offset, so they amount to about 1 ps of request time, and the mutex does not resolve the race at the requests' half-supply crossings; which term gives them is not measured yet. A soft start from the input device's measured current, tried offline at tt, brought the worst side error from -19 to -13 ps and gave no direction dependence, so it was not built (doc/model.rst, Sampling instant attempt 2). Attempt 3 was built (parameter format 6). The buffer's slope term now takes the current at the crossing, because x slews into the buffer at that current, and the tap delays run to the level at which the mutex decides a near tie, which a run of the comparator alone gives (0.646, 0.708 and 0.605 vdd at tt, ss_cold and ff_hot). The side instants came within 9.2 ps at every corner and the model's code-16 thresholds within 0.10 and 0.07 LSB of the slice array at tt and ss_cold, but the instants against the skew bench are still 21, 28 and 14 ps off at tt, ss_cold and ff_hot. The transistors' lean towards slice 15 remains, and no form of the model has a term for it (doc/model.rst, Sampling instant attempt 3).
+
+Near-tie run failed under mismatch and under the tap fault
+----------------------------------------------------------
+
+The first form of the model's near-tie run bisected the race on eight copies of the comparator over +-250 ps in four stages. With a sample's mismatch loaded, every copy drew its own offset, so the winners did not change once over the races and the seeded parameter files stopped. With the planted tap fault (the p-side tap nmos at half width) the flip of slice 15 lay beyond +250 ps at tt and ss_cold, which would have stopped the fault's model runs rather than failed their SNDR. The run now takes the kit's plain sections in place of their mismatch forms, since the level belongs to the mutex's design and a sample's own offsets are the drawn o, and it bisects over +-600 ps in five stages. The faulted model bench then gave 17.95 dB at tt (``signoff sim signoff/adc.toml model --corner tt --samples 0`` on a patched copy).
