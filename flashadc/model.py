@@ -584,7 +584,8 @@ def characterisation_body(setup, flat=False):
         lines += [f"vclk_{edge} clk_{edge}_source 0 dc 0 pulse({clock_pulse(vdd, phase)})",
                   f"rclk_{edge} clk_{edge}_source clk_{edge} 50",
                   spice_continued(f"xtree_{edge} clk_{edge}", [f"{leaf}_{k}" for k in range(1, 17)], "vdd 0 clock_tree"),
-                  f"cdummy_{leaf} {leaf}_16 0 75f"]
+                  f"cw_{leaf}_16 {leaf}_16 0 8f"]
+    lines.append(f"xleaf_dummy {LEAVES['rise']}_16 {LEAVES['fall']}_16 0 vdd 0 leaf_dummy")
     lines += [f"vsweep sweep_base 0 dc {COMMON_MODE}",
               spice_continued("vstair vsweep sweep_base dc 0 pwl(", stair_points(), ")")]
     lines += [f"vhold_{node} xhold_{node} 0 dc {vdd}" for node in nodes]

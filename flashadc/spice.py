@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("vtc", "trim_bank", "time_comparator", "slice", "threshold_caps",
-         "clock_divider", "clock_tree", "output_mux")
+         "clock_divider", "clock_tree", "leaf_dummy", "output_mux")
 EXTRACTED = ROOT / "build" / "extracted" / "slice.spice"  # signoff extract signoff/slice.toml slice (make extracted)
 TOP = ROOT / "cells" / "adc.spice"  # included by the whole-ADC decks, as signoff lists leaf cells only
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")

@@ -10,7 +10,6 @@ CLOCK_ROOT = 10e-15  # divider to each tree
 SUB_LEAF = 8e-15
 MAIN_LEAF = 5e-15
 MAIN_TREE_SCALE = 0.25  # the retiming latches load each main leaf with about a tenth of a slice
-DUMMY_SLICE_CLOCK = 75e-15  # stands in for a slice's clock pin on leaf 16 of each sub-clock tree
 DECISION = 2e-15  # slice to mux
 OUTPUT = 3e-15
 
@@ -50,9 +49,10 @@ def netlist(tap_table):
             continued(["xtree_main", "clk_main"] + [f"main_{k}" for k in range(1, 17)] + ["vdd", "vss", "clock_tree",
                                                                                   f"scale={MAIN_TREE_SCALE}"]),
             f"cw_clk_main clk_main vss {femto(CLOCK_ROOT)}", f"cw_clk_r clk_r vss {femto(CLOCK_ROOT)}",
-            f"cw_clk_f clk_f vss {femto(CLOCK_ROOT)}",
-            f"cdummy_rise sub_16 vss {femto(DUMMY_SLICE_CLOCK)}", f"cdummy_fall sub_f_16 vss {femto(DUMMY_SLICE_CLOCK)}",
-            f"cdummy_main main_16 vss {femto(MAIN_LEAF)}", ""]
+            f"cw_clk_f clk_f vss {femto(CLOCK_ROOT)}", "",
+            "* LEAF 16, NO SLICE", "xleaf_dummy sub_16 sub_f_16 main_16 vdd vss leaf_dummy",
+            f"cw_sub_16 sub_16 vss {femto(SUB_LEAF)}", f"cw_sub_f_16 sub_f_16 vss {femto(SUB_LEAF)}",
+            f"cw_main_16 main_16 vss {femto(MAIN_LEAF)}", ""]
 
     out += ["* INPUT BUS", f"cw_vinp vinp vss {femto(INPUT_BUS)}", f"cw_vinn vinn vss {femto(INPUT_BUS)}", ""]
 

@@ -463,7 +463,7 @@ def test_top_level_feeds_each_slice_both_phases():
     for tree, root, leaf in (("xtree_rise", "clk_r", "sub"), ("xtree_fall", "clk_f", "sub_f"),
                              ("xtree_main", "clk_main", "main")):
         assert lines[tree][1:18] == [root] + [f"{leaf}_{k}" for k in range(1, 17)]
-    assert lines["cdummy_rise"][1] == "sub_16" and lines["cdummy_fall"][1] == "sub_f_16"
+    assert lines["xleaf_dummy"] == ["xleaf_dummy", "sub_16", "sub_f_16", "main_16", "vdd", "vss", "leaf_dummy"]
     for k in bench.SLICES:
         assert lines[f"xslice_{k}"][1:5] == ["vinp", "vinn", f"sub_{k}", f"sub_f_{k}"]
         assert lines[f"xmux_{k}"][3:5] == [f"sub_{k}", f"main_{k}"]

@@ -13,10 +13,11 @@ clock divider testbench with the two sub-clock trees and the main tree, supply r
 .param cslice=75f cwire=8f clatch=5f cmainwire=5f croot=10f
 
 * LOADS
-* cslice is the charge of one slice clock pin per edge over the supply, 66 fF at ss_cold,
-* 73 fF at tt and 80 fF at ff_hot. As in the top level, leaves 1 to 15 of both phases carry
-* a slice, its wire and a mux select gate (its copy on the falling leaves), and leaf 16 of
-* each sub tree carries a slice pin alone.
+* Every leaf of both phases carries cslice for a slice clock pin, its wire and a mux select
+* gate (its copy on the falling leaves). Leaf 16 has the same load, because the top level's
+* leaf dummy draws the charge of a slice pin and its select. cslice is heavier than the pin,
+* which draws 46 to 54 fF per edge over the supply with its select (python3 -m
+* flashadc.leaf_load), so the leaf edges here are slower than in the converter.
 
 * SUPPLIES
 * The divider and each tree have their own sources so each power is seen.
@@ -87,7 +88,9 @@ xsrp14 vdd_rise r14 vdd_rise vdd_rise sg13_lv_pmos w=0.8u l=0.13u
 cr15 r15 0 {cslice+cwire}
 xsrn15 0 r15 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xsrp15 vdd_rise r15 vdd_rise vdd_rise sg13_lv_pmos w=0.8u l=0.13u
-cr16 r16 0 {cslice}
+cr16 r16 0 {cslice+cwire}
+xsrn16 0 r16 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsrp16 vdd_rise r16 vdd_rise vdd_rise sg13_lv_pmos w=0.8u l=0.13u
 cf1 f1 0 {cslice+cwire}
 xsfn1 0 f1 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xsfp1 vdd_fall f1 vdd_fall vdd_fall sg13_lv_pmos w=0.8u l=0.13u
@@ -133,7 +136,9 @@ xsfp14 vdd_fall f14 vdd_fall vdd_fall sg13_lv_pmos w=0.8u l=0.13u
 cf15 f15 0 {cslice+cwire}
 xsfn15 0 f15 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xsfp15 vdd_fall f15 vdd_fall vdd_fall sg13_lv_pmos w=0.8u l=0.13u
-cf16 f16 0 {cslice}
+cf16 f16 0 {cslice+cwire}
+xsfn16 0 f16 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsfp16 vdd_fall f16 vdd_fall vdd_fall sg13_lv_pmos w=0.8u l=0.13u
 cm1 m1 0 {clatch+cmainwire}
 cm2 m2 0 {clatch+cmainwire}
 cm3 m3 0 {clatch+cmainwire}
@@ -201,12 +206,19 @@ meas tran i_main avg i(vmain) from=20.1n to=30.1n
 * The interval runs from a clk_r leaf's rising edge to the clk_f leaf's next rising edge, less one
 * main period. The overlap is the time both leaves stay above the switch threshold around either
 * phase's rising edge; a negative overlap is a gap.
+* Each leaf's rising edges are also given from those of leaf 1.
 let intervals = vector(15)
 let overlaps = vector(15)
 let index = 0
+meas tran tr_first when v(r1)=$&vh rise=1 td=25n
+meas tran tf_first when v(f1)=$&vh rise=1 td=$&tr_first
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran tr when v(r$k)=$&vh rise=1 td=25n
   meas tran tf when v(f$k)=$&vh rise=1 td=$&tr
+  let rise_offset = (tr - tr_first)*1e12
+  let fall_offset = (tf - tf_first)*1e12
+  echo "leaf_rise_offset_ps_$k = $&rise_offset"
+  echo "leaf_fall_offset_ps_$k = $&fall_offset"
   meas tran tf_on when v(f$k)=$&vt rise=1 td=$&tr
   meas tran tr_off when v(r$k)=$&vt fall=1 td=$&tr
   meas tran tr_on when v(r$k)=$&vt rise=1 td=$&tf

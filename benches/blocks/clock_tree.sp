@@ -11,9 +11,11 @@ clock tree testbench
 .param tmain=1.25n tedge=30p
 .param cslice=75f cwire=8f clatch=5f cmainwire=5f
 
-* Sub-clock leaves 1 to 15 carry one slice clock pin of their phase (75 fF), 8 fF of wire
-* and a mux select gate, leaf 16 a slice pin alone, as in the top level. Each main leaf
-* carries a latch (5 fF) plus 5 fF. Wiring inside the tree is not modelled.
+* Every sub-clock leaf carries 75 fF for a slice clock pin, 8 fF of wire and a
+* mux select gate. The capacitor is heavier than the pin, which draws 46 to 54 fF per edge
+* over the supply with its select (python3 -m flashadc.leaf_load). Leaf 16 has the same
+* load, because the top level's leaf dummy draws the charge of a slice pin and its select.
+* Each main leaf carries a latch (5 fF) plus 5 fF. Wiring inside the tree is not modelled.
 
 * SUPPLIES
 vsub vdd_sub 0 {vsup}
@@ -68,7 +70,9 @@ xsp14 vdd_sub s14 vdd_sub vdd_sub sg13_lv_pmos w=0.8u l=0.13u
 cs15 s15 0 {cslice+cwire}
 xsn15 0 s15 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xsp15 vdd_sub s15 vdd_sub vdd_sub sg13_lv_pmos w=0.8u l=0.13u
-cs16 s16 0 {cslice}
+cs16 s16 0 {cslice+cwire}
+xsn16 0 s16 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xsp16 vdd_sub s16 vdd_sub vdd_sub sg13_lv_pmos w=0.8u l=0.13u
 
 * MAIN-CLOCK TREE, 800 MHz, LATCH LOADS
 vin_main main_src 0 pulse(0 {vsup} 0.2n {tedge} {tedge} {tmain/2-tedge} {tmain})
