@@ -15,7 +15,29 @@ The last two tree levels are also the leaf drivers of the single-slice benches (
 Loads
 -----
 
-One slice clock pin draws 66 fF (ss_cold), 73 fF (tt) and 80 fF (ff_hot) of charge per edge divided by the supply. These figures come from one slice schematic driven through 50 ohm on each phase. As in the top level, leaves 1 to 15 of both sub trees carry 75 fF for the slice, 8 fF of wire and a mux select gate (0.5/0.13 um NMOS and 0.8/0.13 um PMOS), which is the mux's own gate on a rising leaf and its copy on a falling leaf. Leaf 16 of each sub tree carries 75 fF alone.
+Leaf 16 of each tree drives no slice. In the top level it carries a dummy of kit devices (cells/leaf_dummy.spice) and the same wire estimate as the other leaves. The dummy's gates copy the clock pins of a slice and its mux, which are the VTC switches, pull-ups and auxiliary devices and the comparators' enable inverters on each phase, the mux select (or its copy), and the retiming latch's clock inputs on the main leaf. Its copies hold their drains on a rail, while the slice's x and switch nodes swing under its clocked devices and add Miller charge, so one more NMOS and PMOS per phase make that charge up.
+
+The table gives the charge per edge divided by the supply, from ``python3 -m flashadc.leaf_load``: one slice schematic at code 16 with its mux and the dummy, each phase through 50 ohm with 30 ps edges, ngspice at 2 ps and reltol 1e-4. The falling phase carries the select copy, which draws 0.5 fF less than the mux's own select.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slice and mux, clk_r, clk_f, main (fF)
+     - Dummy, clk_r, clk_f, main (fF)
+   * - tt
+     - 49.9, 49.4, 2.73
+     - 50.1, 50.1, 2.71
+   * - ss_cold
+     - 45.7, 45.2, 2.63
+     - 45.9, 45.9, 2.58
+   * - ff_hot
+     - 54.3, 53.8, 2.84
+     - 54.6, 54.6, 2.84
+
+The dummy is within 2 % of a slice and its mux on every phase, edge and corner. A slice draws part of its charge after its leaf has crossed half supply, while the dummy draws all of it on the edge, so in the whole converter leaf 16 rises 6.9 to 7.5 ps after leaf 1 and its sibling, leaf 15, 0.22 to 0.27 ps before it (same tool, the top level at code 16 with the input at the common mode). On the main tree leaves 15 and 16 rise within 0.2 ps of leaf 1.
+
+The testbench loads every leaf of both sub trees, leaf 16 included, with 75 fF for the slice, 8 fF of wire and a mux select gate (0.5/0.13 um NMOS and 0.8/0.13 um PMOS), which is the mux's own gate on a rising leaf and its copy on a falling leaf. The 75 fF is about 1.5 times the charge of a slice pin, so the testbench's leaf edges are slower than the converter's.
 
 Results
 -------
@@ -44,7 +66,7 @@ All figures are schematic figures, simulated by ``python3 -m flashadc.clock_phas
      - +0.47
      - -30.4
      - 145, 127
-     - 2.96 to 5.41 by leaf, 4.52 rms
+     - 2.95 to 5.42 by leaf, 4.52 rms
      - 1
    * - ff_hot
      - 0.372
@@ -56,8 +78,8 @@ All figures are schematic figures, simulated by ``python3 -m flashadc.clock_phas
 
 The targets are an interval within 3 ps and an overlap below 3 ps at every corner, and both are met. Without mismatch the intervals are equal at all fifteen leaves. Each phase is high for 46 % (tt), 48 % (ss_cold) and 45 % (ff_hot) of its period. The mismatch samples keep a gap of at least 18 ps.
 
-The mismatch target is a sigma of 4 ps at every leaf, and it is not met. The sigma fell from 10.2 to 17.3 ps by leaf (14.3 rms, over seeds 1 to 3) to 2.96 to 5.41 ps (4.52 rms, over seeds 1 to 8). Of that, the divider's outputs differ with a sigma of 2.96 ps over the eight seeds, and the trees add 2.9 ps rms. Two sibling leaves of one sample differ by 1.7 ps rms. Within one sample the fifteen intervals spread by 5 to 13 ps. A smaller sigma needs still larger rising devices in the trees, and the converter's power row leaves no room for them.
+The mismatch target is a sigma of 4 ps at every leaf, and it is not met. The sigma fell from 10.2 to 17.3 ps by leaf (14.3 rms, over seeds 1 to 3) to 2.95 to 5.42 ps (4.52 rms, over seeds 1 to 8). Of that, the divider's outputs differ with a sigma of 2.96 ps over the eight seeds, and the trees add 2.9 ps rms. Two sibling leaves of one sample differ by 1.7 ps rms. Within one sample the fifteen intervals spread by 5 to 13 ps. A smaller sigma needs still larger rising devices in the trees, and the converter's power row leaves no room for them.
 
 The divider's planted fault (D taken from the keeper that carries Q) was run in this bench at tt, where the phases never toggled for eight cycles in a row and the start-up figure was 999 cycles.
 
-The clock blocks drew 4.43 mW at tt in this bench (divider 0.42 mW, rising tree 1.36 mW, falling tree 1.36 mW, main tree 1.29 mW), against 3.18 mW before the resizing. The main tree then cost as much as a sub tree, because it shared the full-size cell and runs at 800 MHz. Scaled by 0.25 it draws 0.47 mW (``python3 -m flashadc.crossed --block clock_tree --corner tt``, main_tree_power_mw), which puts the clock blocks near 3.6 mW. The interval and sigma figures above were taken before that change, which touches no device on the sub trees' paths.
+The clock blocks draw 3.60 mW at tt in this bench (divider 0.39 mW, rising tree 1.37 mW, falling tree 1.37 mW, main tree 0.47 mW). The main tree is the sub trees' cell with every width scaled by 0.25, since it drives only the retiming latches. At full size it drew 1.29 mW, as much as a sub tree, because it runs at 800 MHz.

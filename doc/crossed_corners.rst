@@ -72,7 +72,7 @@ Pass criteria
 Results
 -------
 
-Every figure below comes from the schematic (kit transistors, plain wire-load capacitors) of the edge-split slice and the two-phase clock, simulated in ngspice with the testbenches' own settings (gear, reltol 1e-4, 1 or 2 ps step for the clock blocks and the mux, 20 ps and reltol 1e-3 for the slice). The run was ``make crossed`` on 21 December, which ran the four testbenches at the six crossings and at the three locked corners, two ngspice runs at a time. Its slice runs used the first drawing's tap table by mistake (doc/failures.rst), so the slice rows come from ``python3 -m flashadc.crossed --block slice`` after that was mended. The locked corners are listed last, for comparison.
+Every figure below comes from the schematic (kit transistors, plain wire-load capacitors) of the edge-split slice and the two-phase clock, simulated in ngspice with the testbenches' own settings (gear, reltol 1e-4, 1 or 2 ps step for the clock blocks and the mux, 20 ps and reltol 1e-3 for the slice). The run was ``make crossed`` on 21 December, which ran the four testbenches at the six crossings and at the three locked corners, two ngspice runs at a time. Its slice runs used the first drawing's tap table by mistake (doc/failures.rst), so the slice rows come from ``python3 -m flashadc.crossed --block slice`` after that was mended. The clock_divider and clock_tree rows come from ``python3 -m flashadc.crossed --block clock_divider clock_tree`` on 22 December, after leaf 16 of their testbenches took the same load as the other leaves. The locked corners are listed last, for comparison.
 
 .. list-table:: clock_divider
    :header-rows: 1
@@ -88,74 +88,74 @@ Every figure below comes from the schematic (kit transistors, plain wire-load ca
    * - ss_cold_high
      - 1
      - -0.48
-     - -31.49
+     - -31.59
      - 47.71
      - -28.03
-     - 3.88
+     - 3.893
      - pass
    * - ff_hot_low
      - 0
-     - -0.26
-     - -89.96
+     - -0.25
+     - -90.02
      - 44.6
      - -12.59
-     - 3.326
+     - 3.336
      - pass
    * - tt_low
      - 0
      - -0.27
-     - -69.95
+     - -70.04
      - 45.88
      - -24.82
-     - 3.224
+     - 3.235
      - pass
    * - tt_high
      - 0
      - -0.62
-     - -60.83
+     - -60.93
      - 46.14
      - -18.76
-     - 3.966
+     - 3.979
      - pass
    * - ss_cold_mim_bcs
      - 1
-     - 0.47
-     - -30.35
+     - 0.46
+     - -30.45
      - 47.98
      - -39.98
-     - 3.157
+     - 3.168
      - pass
    * - ff_hot_mim_wcs
      - 0
      - -0.45
-     - -78.98
+     - -79.05
      - 45.02
      - -10.26
-     - 4.097
+     - 4.11
      - pass
    * - tt
      - 0
      - -0.51
-     - -65.36
+     - -65.45
      - 46.01
      - -21.4
-     - 3.585
+     - 3.597
      - pass
    * - ss_cold
      - 1
-     - 0.47
-     - -30.35
+     - 0.46
+     - -30.45
      - 47.98
      - -39.98
-     - 3.157
+     - 3.168
      - pass
    * - ff_hot
      - 0
      - -0.45
-     - -78.98
+     - -79.05
      - 45.02
      - -10.26
-     - 4.097
+     - 4.11
      - pass
 
 .. list-table:: clock_tree
@@ -173,63 +173,63 @@ Every figure below comes from the schematic (kit transistors, plain wire-load ca
      - 10.4
      - 120.7
      - 49.59 / 49.35
-     - 1.482 / 0.5096
+     - 1.488 / 0.5096
      - pass
    * - ff_hot_low
      - 264.6
      - 57.08
      - 130.8
      - 47.72 / 46.62
-     - 1.258 / 0.4395
+     - 1.264 / 0.4395
      - pass
    * - tt_low
      - 279.3
      - 33.84
      - 141.5
      - 48.65 / 48.24
-     - 1.228 / 0.4246
+     - 1.234 / 0.4246
      - pass
    * - tt_high
      - 238.3
      - 32.58
      - 121.8
      - 48.7 / 48.07
-     - 1.508 / 0.5221
+     - 1.515 / 0.5221
      - pass
    * - ss_cold_mim_bcs
      - 292.2
      - 3.716
      - 144.5
      - 49.85 / 50.15
-     - 1.207 / 0.4148
+     - 1.212 / 0.4148
      - pass
    * - ff_hot_mim_wcs
      - 231.3
      - 52.39
      - 115.2
      - 47.91 / 46.76
-     - 1.546 / 0.5416
+     - 1.553 / 0.5416
      - pass
    * - tt
      - 256.9
      - 33.38
      - 130.7
      - 48.67 / 48.13
-     - 1.365 / 0.472
+     - 1.371 / 0.472
      - pass
    * - ss_cold
      - 292.2
      - 3.716
      - 144.5
      - 49.85 / 50.15
-     - 1.207 / 0.4148
+     - 1.212 / 0.4148
      - pass
    * - ff_hot
      - 231.3
      - 52.39
      - 115.2
      - 47.91 / 46.76
-     - 1.546 / 0.5416
+     - 1.553 / 0.5416
      - pass
 
 .. list-table:: output_mux

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand, and each fault below was shown by hand on a concrete case. A second reading added row 11, a reading of the plan revised after the first circuit added rows 12 to 16, and a reading of the edge-split VTC added rows 17 to 21. Rows 1 to 11 are fixed in the design. Rows 12 to 21 name what has been run so far, and what stays open is on the pending list.
+The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand, and each fault below was shown by hand on a concrete case. A second reading added row 11, a reading of the plan revised after the first circuit added rows 12 to 16, a reading of the edge-split VTC added rows 17 to 21, and a check of the delivered netlist added row 22. Rows 1 to 11 are fixed in the design. Rows 12 to 22 name what has been run so far, and what stays open is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +100,7 @@ The plan was read by reviewers who had no part in it, with only the requirements
    * - 18
      - The skew's mismatch budget left out the divider and both trees, about 10 to 12 ps of sigma with minimum first levels.
      - blocks sampling_skew
-     - The devices that carry each phase's rising edge, in the divider's slave and drivers and at every tree level, are long-channel and several times wider, and the reset devices are short and strong. The interval's sigma at ss_cold fell from 14.3 ps rms (seeds 1 to 3) to 4.5 ps rms, 2.96 to 5.41 ps by leaf (seeds 1 to 8), against the 4 ps target, which stays on the pending list. The skew bench then gave a worst slice of 10.7 to 14.1 ps over its three samples, inside the 20 ps row.
+     - The devices that carry each phase's rising edge, in the divider's slave and drivers and at every tree level, are long-channel and several times wider, and the reset devices are short and strong. The interval's sigma at ss_cold fell from 14.3 ps rms (seeds 1 to 3) to 4.5 ps rms, 2.95 to 5.42 ps by leaf (seeds 1 to 8), against the 4 ps target, which stays on the pending list. The skew bench then gave a worst slice of 10.7 to 14.1 ps over its three samples, inside the 20 ps row.
      - python3 -m flashadc.clock_phases with mismatch seeds at ss_cold (doc/clock_phases.rst); skew bench at ss_cold with 3 samples
    * - 19
      - The power estimate left out the sizes chosen for matching, about 12 mW on the fifty-times route.
@@ -117,3 +117,8 @@ The plan was read by reviewers who had no part in it, with only the requirements
      - loses margin on inl and model_inl_agreement
      - The kick charge per side and edge is the figure. With one input device per node the starting and the resetting node move their devices in opposite directions, so the net charge over a conversion is under 0.1 fC and the peak 4 to 7 fC, about half of the first circuit's.
      - make candidates at tt, ss_cold and ff_hot (doc/vtc_candidates.rst); the linearity bench's ramp_array_distance_lsb at every corner
+   * - 22
+     - Leaf 16 of each clock tree carried plain capacitors.
+     - none on a row
+     - A dummy of kit gates draws a slice's charge per edge within 2 %.
+     - tests/test_cells.py; python3 -m flashadc.leaf_load (doc/clock_phases.rst)

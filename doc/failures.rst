@@ -150,3 +150,8 @@ Near-tie run failed under mismatch and under the tap fault
 ----------------------------------------------------------
 
 The first form of the model's near-tie run bisected the race on eight copies of the comparator over +-250 ps in four stages. With a sample's mismatch loaded, every copy drew its own offset, so the winners did not change once over the races and the seeded parameter files stopped. With the planted tap fault (the p-side tap nmos at half width) the flip of slice 15 lay beyond +250 ps at tt and ss_cold, which would have stopped the fault's model runs rather than failed their SNDR. The run now takes the kit's plain sections in place of their mismatch forms, since the level belongs to the mutex's design and a sample's own offsets are the drawn o, and it bisects over +-600 ps in five stages. The faulted model bench then gave 17.95 dB at tt (``signoff sim signoff/adc.toml model --corner tt --samples 0`` on a patched copy).
+
+Plain capacitors on the unused clock leaves
+-------------------------------------------
+
+Leaf 16 of each clock tree drives no slice, and the generated top level loaded it with plain SPICE capacitors (75 fF on each sub-clock leaf, 5 fF on the main leaf). They are loads that the chip must build, not wire estimates, and the kit has devices for them. No bench checked for plain elements in the product, so nothing caught them. tests/test_cells.py now fails on any element of cells/ that is neither a kit device, a cell of the project nor a cw_ wire estimate. The generator (flashadc/toplevel.py) loads leaf 16 of all three trees with cells/leaf_dummy.spice and the same wire estimates as the other leaves. Its gates copy a slice's clock pins and its mux's select and latch clock. A first form with copies alone drew 5 to 6 % less than a slice and its mux on the sub-clock phases and 11 to 13 % more on the main clock (``python3 -m flashadc.leaf_load``). The slice's x and switch nodes swing under its clocked devices, which adds Miller charge that copies with their drains on a rail do not draw. One NMOS and one PMOS per phase now make that up, and the latch's clocked NMOS copy is narrower because its source sits off the rail. The dummy then draws within 2 % of a slice and its mux at every phase and edge at tt, ss_cold and ff_hot. The 75 fF had been about 1.5 times a slice pin's charge. In the whole converter at tt, ss_cold and ff_hot, leaf 15 of both sub trees rose 0.70 to 0.85 ps ahead of leaf 1 and leaf 16 16 to 28 ps behind it, where the same run now gives 0.22 to 0.27 ps and 6.9 to 7.5 ps (the converter run of ``python3 -m flashadc.leaf_load``, and a one-off copy of it with the three capacitors put back). The remaining lag of leaf 16 arises because a slice draws part of its charge after its leaf has crossed half supply.

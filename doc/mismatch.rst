@@ -91,7 +91,7 @@ The trim bench's three mismatch samples at ss_cold gave a pre-trim sigma over th
 Skew
 ----
 
-Each comparator starts on its own phase's leaf, so the mismatch part of the rise-to-fall skew is the difference of the two clock paths plus the difference of the two nodes' conversions. The clock part was taken over eight mismatch seeds rather than summed: the phase interval's sigma at ss_cold is 2.96 to 5.41 ps by leaf, 4.52 ps rms, of which the divider's two outputs give 2.96 ps (doc/clock_phases.rst). The skew bench's three samples at ss_cold are in the README.
+Each comparator starts on its own phase's leaf, so the mismatch part of the rise-to-fall skew is the difference of the two clock paths plus the difference of the two nodes' conversions. The clock part was taken over eight mismatch seeds rather than summed: the phase interval's sigma at ss_cold is 2.95 to 5.42 ps by leaf, 4.52 ps rms, of which the divider's two outputs give 2.96 ps (doc/clock_phases.rst). The skew bench's three samples at ss_cold are in the README.
 
 First circuit
 -------------
