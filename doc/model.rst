@@ -199,6 +199,8 @@ The sampling instants are compared without mismatch, each comparator at the trim
 
 The model's skews stay within 7 ps of the skew bench's. The instants themselves do not agree within the 10 ps asked for. The transistors' instants rise from slice 1 to slice 15 by 27, 12 and 21 ps at tt, ss_cold and ff_hot, because the skew bench's ramp always rises and a side's instant depends on whether its own gate rises or falls (attempts 1 and 2 below). The model's instants are symmetric about slice 8 in both formats. Format 6 lies 10 to 12 ps late at slice 1 and 16 to 20 ps early at slice 15 at tt, 2 to 4 ps and 23 ps early at ss_cold, and 13 ps late and 5 to 7 ps early at ff_hot. Because the skews agree, the model's SNDR still carries the converter's skew, but its instant-spread term is smaller than the transistors' (the datasheet's budget takes that term from the skew bench).
 
+On the cells with the leaf dummy and their regenerated nominal files, the same comparison (skew bench of 22 December on those cells) gives worst errors of -22, -29 and +13 ps at tt, ss_cold and ff_hot, and skews within 5 ps. The bench's instants there span 69 to 104, 97 to 133 and 51 to 76 ps. Against the earlier cells, its rising instants at tt moved by -1 to +8 ps at slices 9 to 15 and every other instant by 1 ps at most. The leaves of slices 9 to 14 carry the same loads in both netlists, so most of that is the bench's 20 ps time step responding to the changed netlist.
+
 Sampling instant attempt 1: a conversion start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
