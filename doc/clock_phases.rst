@@ -35,7 +35,7 @@ The table gives the charge per edge divided by the supply, from ``python3 -m fla
      - 54.3, 53.8, 2.84
      - 54.6, 54.6, 2.84
 
-The dummy is within 2 % of a slice and its mux on every phase, edge and corner. A slice draws part of its charge after its leaf has crossed half supply, while the dummy draws all of it on the edge, so in the whole converter leaf 16 rises 6.9 to 7.5 ps after leaf 1 and its sibling, leaf 15, 0.22 to 0.27 ps before it (same tool, the top level at code 16 with the input at the common mode). On the main tree leaves 15 and 16 rise within 0.2 ps of leaf 1.
+The dummy is within 2 % of a slice and its mux on every phase, edge and corner. A slice draws part of its charge after its leaf has crossed half supply, while the dummy draws all of it on the edge, so in the whole converter leaf 16 rises 6.9 to 7.5 ps after leaf 1 and its sibling, leaf 15, 0.22 to 0.27 ps before it (same tool, the whole-converter deck of the converter benches with the output loads, at code 16 with the input at the common mode, 2 ps and reltol 1e-4). On the main tree leaves 15 and 16 rise within 0.2 ps of leaf 1.
 
 The testbench loads every leaf of both sub trees, leaf 16 included, with 75 fF for the slice, 8 fF of wire and a mux select gate (0.5/0.13 um NMOS and 0.8/0.13 um PMOS), which is the mux's own gate on a rising leaf and its copy on a falling leaf. The 75 fF is about 1.5 times the charge of a slice pin, so the testbench's leaf edges are slower than the converter's.
 

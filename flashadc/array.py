@@ -1,6 +1,6 @@
 import numpy as np
 
-from flashadc import taptable
+from flashadc import taptable, toplevel
 
 SLICES = range(1, 16)
 BITS = range(5)
@@ -118,7 +118,7 @@ def array_circuit(corner, levels, trims, stop=ARRAY_STOP, tap_table=None, bit_no
               spice_continued("xtree_rise clk_r", [f"sub_{k}" for k in range(1, 17)], "vdd 0 clock_tree"),
               spice_continued("xtree_fall clk_f", [f"sub_f_{k}" for k in range(1, 17)], "vdd 0 clock_tree"),
               "cw_clk_main clk_main 0 10f", "cw_clk_r clk_r 0 10f", "cw_clk_f clk_f 0 10f",
-              "xleaf_dummy sub_16 sub_f_16 0 vdd 0 leaf_dummy", "cw_sub_16 sub_16 0 8f", "cw_sub_f_16 sub_f_16 0 8f"]
+              *toplevel.unused_leaf("sub_16", "sub_f_16", "0", vss="0")]
     for k in SLICES:
         if bit_nodes:
             trim_words = [bit_node(edge, k, bit) for edge in EDGES for bit in BITS]

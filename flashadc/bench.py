@@ -191,7 +191,7 @@ def trim_searches(setup, periods=controller.PERIODS):
 
 
 # WHOLE ADC
-def adc_body(setup, trims, source_lines, stop, jitter_seed=None, name="adc"):
+def adc_body(setup, trims, source_lines, stop, jitter_seed=None, name="adc", saved=None, step=STEP, options=OPTIONS):
     corner = setup.corner
     kit_cells = spice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     # The trims sit past the top level's hundredth port, where ngspice would read a node named vdd
@@ -205,8 +205,8 @@ def adc_body(setup, trims, source_lines, stop, jitter_seed=None, name="adc"):
     lines += [f"rp vinp_source vinp {INPUT_RESISTANCE}", f"rn vinn_source vinn {INPUT_RESISTANCE}",
               spice_continued("xadc vinp vinn clk vdd 0", trim_words + ["0 0"] + [f"d_{k}" for k in SLICES], "adc")]
     lines += [f"xload_{k} load_{k} d_{k} vdd_load 0 sg13g2_buf_1" for k in SLICES]
-    saved = ["v(xadc.main_1)", "v(xadc.sub_1)", "v(xadc.sub_f_1)"] + [f"v(d_{k})" for k in SLICES]
-    lines += [OPTIONS, f".tran {STEP} {stop:.4e} uic", ".control", "run",
+    saved = saved or ["v(xadc.main_1)", "v(xadc.sub_1)", "v(xadc.sub_f_1)"] + [f"v(d_{k})" for k in SLICES]
+    lines += [options, f".tran {step} {stop:.4e} uic", ".control", "run",
               spice_continued(f"wrdata {name}_words.txt", saved, ""), ".endc"]
     return "\n".join(lines)
 

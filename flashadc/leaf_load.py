@@ -6,9 +6,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from flashadc import spice, taptable, toplevel
+from flashadc import bench, spice, taptable, toplevel
 from flashadc.array import (CLOCK_EDGE, CLOCK_RESISTANCE, COMMON_MODE, INPUT_RESISTANCE, crossings, input_sources,
-                            spice_continued, trim_nodes)
+                            trim_nodes)
 
 SLICE = 8
 INPUT = 18.75e-3  # V, half an LSB above the slice's threshold
@@ -30,8 +30,7 @@ def slice_load(tag):
                         f"trp_{tag} trn_{tag} tfp_{tag} tfn_{tag} q_rise_{tag} q_fall_{tag} vdd 0 slice"]),
               f"xt_{tag} trp_{tag} trn_{tag} tfp_{tag} tfn_{tag} 0 threshold_caps rise={rise:.2f} fall={fall:.2f}",
               f"xmux_{tag} q_rise_{tag} q_fall_{tag} {clk_r} {clk_main} 0 0 d_{tag} vdd 0 output_mux",
-              f"xselect_n_{tag} 0 {clk_f} 0 0 sg13_lv_nmos w=0.5u l=0.13u",
-              f"xselect_p_{tag} vdd {clk_f} vdd vdd sg13_lv_pmos w=0.8u l=0.13u"]
+              *toplevel.select_copy(tag, clk_f, vss="0")]
     return lines
 
 
@@ -43,12 +42,16 @@ LOADS = {"slice": slice_load, "dummy": dummy_load}
 
 
 # DECK
+def timing(corner):
+    """First rising edge and period of clk_r, clk_f and clk_main; clk_f rises one main period after clk_r."""
+    main = 1.0 / corner.fclk
+    return {"r": (main / 4, 2 * main), "f": (main / 4 + main, 2 * main), "main": (main / 4, main)}
+
+
 def clocks(corner, tag):
     """clk_r, clk_f and clk_main of one load, each from its own pulse behind 50 ohm."""
-    main = 1.0 / corner.fclk
-    timing = {"r": (main / 4, 2 * main), "f": (main / 4 + main, 2 * main), "main": (main / 4, main)}
     lines = []
-    for phase, (start, period) in timing.items():
+    for phase, (start, period) in timing(corner).items():
         name = f"{phase}_{tag}"
         lines += [f"vclk_{name} clk_source_{name} 0 pulse(0 {{vdd}} {start:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} "
                   f"{period / 2 - CLOCK_EDGE:.4e} {period:.4e})",
@@ -62,12 +65,11 @@ def stop_time(corner):
 
 def windows(corner):
     """Start and end of each phase's rising and falling edge in the sub-clock period after PERIODS."""
-    main = 1.0 / corner.fclk
-    last = PERIODS * 2 * main
+    last = PERIODS * 2 / corner.fclk
     found = {}
-    for phase, start, period in (("r", main / 4, 2 * main), ("f", main / 4 + main, 2 * main),
-                                 ("main", main / 4 + main, main)):
-        begin = last + start - CLOCK_EDGE
+    for phase, (start, period) in timing(corner).items():
+        # the main clock's edge after clk_f's, so every window ends inside the same sub-clock period
+        begin = last + start - CLOCK_EDGE + (period if phase == "main" else 0.0)
         found[phase, "rise"] = (begin, begin + period / 2)
         found[phase, "fall"] = (begin + period / 2, begin + period)
     return found
@@ -121,27 +123,15 @@ EDGE_FROM = 4e-9  # s, after the divider has settled
 EDGE_STOP = 7.5e-9  # s
 
 
-def converter_body(corner):
-    """The whole converter at code 16 on a static input at the common mode, saving the chosen leaves."""
-    words = []
-    for port in toplevel.ports():
-        if port.startswith("trim_"):
-            words.append("trim_high" if port.endswith("_4") else "0")
-        else:
-            words.append("0" if port == "vss" else port)
-    period = 1.0 / corner.fclk
-    saved = [f"v(xadc.{tree}_{leaf})" for tree in TREES for leaf in EDGE_LEAVES]
-    lines = [f".include {spice.TOP}", "vdd vdd 0 {vdd}", "vtrim trim_high 0 {vdd}",
-             f"vclk clk_source 0 pulse(0 {{vdd}} {period / 4:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} "
-             f"{period / 2 - CLOCK_EDGE:.4e} {period:.4e})",
-             f"rclk clk_source clk {CLOCK_RESISTANCE}",
-             f"vinp vinp_source 0 {COMMON_MODE}", f"vinn vinn_source 0 {COMMON_MODE}",
-             f"rinp vinp_source vinp {INPUT_RESISTANCE}", f"rinn vinn_source vinn {INPUT_RESISTANCE}",
-             "vcal_rise cal_rise 0 0", "vcal_fall cal_fall 0 0",
-             spice_continued("xadc", words, "adc"),
-             ".options method=gear reltol=1e-4", f".tran 2p {EDGE_STOP:.4e} uic", ".control", "run",
-             spice_continued("wrdata leaf_edges.txt", saved, ""), ".endc"]
-    return "\n".join(lines)
+def saved_leaves():
+    return [f"v(xadc.{tree}_{leaf})" for tree in TREES for leaf in EDGE_LEAVES]
+
+
+def converter_body(setup):
+    """The converter benches' whole-ADC deck at code 16 with the input at the common mode, at 2 ps."""
+    sources = [f"vinp vinp_source 0 {COMMON_MODE}", f"vinn vinn_source 0 {COMMON_MODE}"]
+    return bench.adc_body(setup, [(16, 16)] * 15, sources, EDGE_STOP, name="leaf_edges", saved=saved_leaves(),
+                          step="2p", options=".options method=gear reltol=1e-4")
 
 
 def leaf_offsets(time, waves, level, start=EDGE_FROM):
@@ -162,8 +152,8 @@ def leaf_offsets(time, waves, level, start=EDGE_FROM):
 
 def run_edges(corner_name, folder):
     setup = spice.setup(folder=folder, corner=corner_name)
-    spice.run(setup, "leaf_edges", converter_body(setup.corner))
-    time, waves = spice.read_table(setup.folder / "leaf_edges.txt", len(TREES) * len(EDGE_LEAVES))
+    spice.run(setup, "leaf_edges", converter_body(setup))
+    time, waves = spice.read_table(setup.folder / "leaf_edges_words.txt", len(saved_leaves()))
     return leaf_offsets(time, waves, setup.corner.vdd / 2)
 
 
