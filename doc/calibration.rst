@@ -1,7 +1,7 @@
 Calibration logic
 =================
 
-The calibration logic (rtl/calibration.sv) sets the 5-bit trim code of each of the 30 time comparators by a successive-approximation search against the reference that the bench applies. It runs at 200 MHz and gates its own clock, so that between calibrations only the clock gate sees clk.
+The calibration logic (rtl/calibration.sv) sets the 5-bit trim code of each of the 30 time comparators by a successive-approximation search against a reference that the system applies at the input, one level a comparator (Reference levels). It runs at 200 MHz and gates its own clock, so that between calibrations only the clock gate sees clk.
 
 Ports
 -----
@@ -32,7 +32,7 @@ Ports
    * - ref_level
      - out
      - 4
-     - Index k of the reference V_k = (k - 8) x 37.5 mV, 0 while idle
+     - Index k of the reference to apply, V_k + h_k (Reference levels), 0 while idle
    * - cal_rise
      - out
      - 1
@@ -69,7 +69,96 @@ A calibration walks the rising comparators 1 to 15 and then the falling comparat
 - four cycles after the trim output changes, d[k] is read through the synchronizer on three consecutive cycles,
 - the bit is kept when at least two of the three reads are 1, and the next lower bit is set for the following step.
 
-A higher code raises the threshold, so a 1 at V_k means that the threshold is still below the reference and the bit stays. After the fifth step the final code is written and the next comparator starts. The trim code under search is only ever written to the comparator that is selected, and every other comparator keeps its code from reset or from the previous calibration.
+A higher code raises the threshold, so a 1 at the reference means that the threshold is still below it and the bit stays. After the fifth step the final code is written and the next comparator starts. The trim code under search is only ever written to the comparator that is selected, and every other comparator keeps its code from reset or from the previous calibration.
+
+Reference levels
+----------------
+
+While ref_level is k, the system applies vinp - vinn = V_k + h_k at the converter's input, where V_k = (k - 8) x 37.5 mV is threshold k and h_k is half a trim step of slice k. The search keeps a bit whenever the comparator reads 1, so it ends on the highest code whose threshold lies below the reference, and against V_k + h_k it rounds to the code nearest V_k wherever the slice's trim step is the one in the table. At V_k itself the search ends up to a whole trim step below V_k. h_k is half the mean of the rising and falling comparators' trim steps at slice k, taken from the slope of the tap table (flashadc/tables/threshold_taps.csv, sized at tt on the slice schematic) by flashadc.taptable.trim_half_steps, and it is the same at every corner. The trim bench and the model bench apply these levels (flashadc.bench.sar_levels), so the residual threshold figures and the model's SNDR are for references at V_k + h_k. tests/test_bench.py checks the table below against that function. The Icarus calibration testbench (tb/calibration_tb.sv) drives V_k itself, because it checks the logic's codes against an exhaustive search at the same level and not the residual.
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - V_k (mV)
+     - h_k (mV)
+     - h_k (LSB)
+     - V_k + h_k (mV)
+   * - 1
+     - -262.5
+     - 1.91
+     - 0.051
+     - -260.59
+   * - 2
+     - -225.0
+     - 1.98
+     - 0.053
+     - -223.02
+   * - 3
+     - -187.5
+     - 2.15
+     - 0.057
+     - -185.35
+   * - 4
+     - -150.0
+     - 2.34
+     - 0.062
+     - -147.66
+   * - 5
+     - -112.5
+     - 2.47
+     - 0.066
+     - -110.03
+   * - 6
+     - -75.0
+     - 2.57
+     - 0.068
+     - -72.43
+   * - 7
+     - -37.5
+     - 2.74
+     - 0.073
+     - -34.76
+   * - 8
+     - 0.0
+     - 2.90
+     - 0.077
+     - 2.90
+   * - 9
+     - 37.5
+     - 2.74
+     - 0.073
+     - 40.24
+   * - 10
+     - 75.0
+     - 2.57
+     - 0.068
+     - 77.57
+   * - 11
+     - 112.5
+     - 2.47
+     - 0.066
+     - 114.97
+   * - 12
+     - 150.0
+     - 2.34
+     - 0.062
+     - 152.34
+   * - 13
+     - 187.5
+     - 2.15
+     - 0.057
+     - 189.65
+   * - 14
+     - 225.0
+     - 1.97
+     - 0.053
+     - 226.97
+   * - 15
+     - 262.5
+     - 1.90
+     - 0.051
+     - 264.40
 
 Timing
 ------

@@ -1,7 +1,7 @@
 modedge: 4-bit 800 MS/s time-based flash ADC
 =============================================
 
-modedge is a 4-bit flash ADC for the receive path of a short-reach optical link on IHP SG13G2. Fifteen slices sample the differential input on both edges of a 400 MHz sub-clock, given as two complementary phases. Each slice converts its input to time in a pseudo-differential VTC with one conversion node per phase on each side, each discharged through its own NMOS input device, and a rising-edge and a falling-edge time comparator decide which side came first. A fixed cap_cmim imbalance on each comparator places its threshold, and a 5-bit cap_cmim bank trims it by about ±2 LSB. A divide-by-2 flip-flop with a differential slave, a fan-out-of-2 clock tree per phase and one for the main clock, and a 2:1 mux with a retiming latch per slice deliver the 15-bit thermometer word at 800 MS/s. A foreground calibration block at 200 MHz sets the 30 trim codes.
+modedge is a 4-bit flash ADC for the receive path of a short-reach optical link on IHP SG13G2. Fifteen slices sample the differential input on both edges of a 400 MHz sub-clock, given as two complementary phases. Each slice converts its input to time in a pseudo-differential VTC with one conversion node per phase on each side, each discharged through its own NMOS input device, and a rising-edge and a falling-edge time comparator decide which side came first. A fixed cap_cmim imbalance on each comparator places its threshold, and a 5-bit cap_cmim bank trims it by about ±2 LSB at the centre slices and by less toward slices 1 and 15, where the VTC's gain is higher. A divide-by-2 flip-flop with a differential slave, a fan-out-of-2 clock tree per phase and one for the main clock, and a 2:1 mux with a retiming latch per slice deliver the 15-bit thermometer word at 800 MS/s. A foreground calibration block at 200 MHz sets the 30 trim codes.
 
 Unless a line says otherwise, the figures below come from one CI run of the project (``bash .ci/run`` on a clean clone, the rehearsal of 21 December on commit 6d71377, whose ramp, trim and skew figures the rehearsals of 471c6a9, 2c1dc43, 5a300e9 and 5451025 repeated), with the converter simulated as a schematic in ngspice at 20 ps and reltol 1e-3 and the mismatch samples that signoff seeds itself. The model's figures and the plots come from the rehearsal of 22 December on commit 5451025, in which the model's tap delays run to the mutex's near-tie decision level (doc/model.rst). The slice is not drawn in its edge-split form yet, so every converter figure is from the slice schematic, which carries the first drawing's decision-path wiring as capacitors. Those runs loaded the unused 16th leaf of each clock tree with plain capacitors, where the cells now carry a dummy of kit devices (cells/leaf_dummy.spice). The rehearsal of 7a2d525 on the current cells met every row, and its figures are in the README.
 
@@ -68,7 +68,7 @@ Pins
      - out
      - thermometer word, retimed on the main clock; d_k is 1 when vinp - vinn exceeds (k - 8) x 37.5 mV
 
-The calibration block (rtl/calibration.sv) drives the trim pins, cal_rise and cal_fall, and tells the system which reference to apply (ref_level). Its ports are in doc/calibration.rst.
+The calibration block (rtl/calibration.sv) drives the trim pins, cal_rise and cal_fall, and tells the system which reference to apply (ref_level). For comparator k that reference is V_k = (k - 8) x 37.5 mV plus half a trim step of slice k, listed per slice under Reference levels in doc/calibration.rst with the block's ports; at V_k itself the search ends up to a whole trim step below V_k, and the residual figures below do not hold.
 
 Conditions
 ----------

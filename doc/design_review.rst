@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand, and each fault below was shown by hand on a concrete case. A second reading added row 11, a reading of the plan revised after the first circuit added rows 12 to 16, a reading of the edge-split VTC added rows 17 to 21, and a check of the delivered netlist added row 22. Rows 1 to 11 are fixed in the design. Rows 12 to 22 name what has been run so far, and what stays open is on the pending list.
+The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand, and each fault below was shown by hand on a concrete case. A second reading added row 11, a reading of the plan revised after the first circuit added rows 12 to 16, a reading of the edge-split VTC added rows 17 to 21, a check of the delivered netlist added row 22, and a reading of the documents added row 23. Rows 1 to 11 are fixed in the design. Rows 12 to 23 name what has been run so far, and what stays open is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,8 @@ The plan was read by reviewers who had no part in it, with only the requirements
      - none on a row
      - A dummy of kit gates draws a slice's charge per edge within 2 %.
      - tests/test_cells.py; python3 -m flashadc.leaf_load (doc/clock_phases.rst)
+   * - 23
+     - The documents gave V_k as the calibration reference; the residual figures assume V_k plus half a trim step.
+     - loses margin on residual_threshold
+     - The reference is documented as V_k + h_k, h_k per slice.
+     - tests/test_bench.py (doc/calibration.rst, Reference levels)

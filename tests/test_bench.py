@@ -425,6 +425,20 @@ def test_sar_levels_need_a_rising_tap_table():
         bench.sar_levels(table)
 
 
+def test_documented_reference_levels_are_the_benches():
+    # doc/calibration.rst, Reference levels: k, V_k, h_k (mV), h_k (LSB), V_k + h_k (mV) a row
+    text = (spice.ROOT / "doc" / "calibration.rst").read_text()
+    section = text.split("Reference levels\n----------------\n")[1].split("\nTiming\n")[0]
+    cells = re.findall(r"^   \* - (.+)\n     - (.+)\n     - (.+)\n     - (.+)\n     - (.+)$", section, re.M)
+    assert [int(row[0]) for row in cells[1:]] == list(range(1, 16))
+    levels = np.array(bench.sar_levels())
+    table = np.array([[float(word) for word in row[1:]] for row in cells[1:]])
+    assert np.allclose(table[:, 0] * 1e-3, bench.THRESHOLDS, atol=0.05e-3)
+    assert np.allclose(table[:, 1] * 1e-3, levels - bench.THRESHOLDS, atol=0.005e-3)
+    assert np.allclose(table[:, 2] * LSB, levels - bench.THRESHOLDS, atol=0.0005 * LSB)
+    assert np.allclose(table[:, 3] * 1e-3, levels, atol=0.005e-3)
+
+
 # START-UP FIGURE
 def startup_file(folder, toggle_start, stop=45e-9, step=10 * PS):
     time, supply, rise, fall = startup_record(toggle_start, stop, supply=VDD, step=step)
