@@ -1,7 +1,7 @@
 Calibration logic
 =================
 
-The calibration logic (rtl/calibration.sv) sets the 5-bit trim code of each of the 30 time comparators by a successive-approximation search against a reference that the system applies at the input, one level a comparator (Reference levels). It runs at 200 MHz and gates its own clock, so that between calibrations only the clock gate sees clk.
+The calibration logic (rtl/calibration.sv) sets the 5-bit trim code of each of the 30 time comparators by a successive-approximation search against a reference that the system applies at the input, one level for each comparator (Reference levels). It runs at 200 MHz and gates its own clock, so that between calibrations only the clock gate sees clk.
 
 Ports
 -----

@@ -68,7 +68,7 @@ Pins
      - out
      - thermometer word, retimed on the main clock; d_k is 1 when vinp - vinn exceeds (k - 8) x 37.5 mV
 
-The calibration block (rtl/calibration.sv) drives the trim pins, cal_rise and cal_fall, and tells the system which reference to apply (ref_level). For comparator k that reference is V_k = (k - 8) x 37.5 mV plus half a trim step of slice k, listed per slice under Reference levels in doc/calibration.rst with the block's ports; at V_k itself the search ends up to a whole trim step below V_k, and the residual figures below do not hold.
+The calibration block (rtl/calibration.sv) drives the trim pins, cal_rise and cal_fall, and tells the system which reference to apply (ref_level). For comparator k that reference is V_k = (k - 8) x 37.5 mV plus half a trim step of slice k, not V_k itself, and the residual figures below hold only for it. The levels of each slice and the block's ports are in doc/calibration.rst (Reference levels, Ports).
 
 Conditions
 ----------

@@ -426,17 +426,16 @@ def test_sar_levels_need_a_rising_tap_table():
 
 
 def test_documented_reference_levels_are_the_benches():
-    # doc/calibration.rst, Reference levels: k, V_k, h_k (mV), h_k (LSB), V_k + h_k (mV) a row
+    # doc/calibration.rst, Reference levels: a row of k, V_k (mV), h_k (mV), h_k (LSB), V_k + h_k (mV)
     text = (spice.ROOT / "doc" / "calibration.rst").read_text()
     section = text.split("Reference levels\n----------------\n")[1].split("\nTiming\n")[0]
-    cells = re.findall(r"^   \* - (.+)\n     - (.+)\n     - (.+)\n     - (.+)\n     - (.+)$", section, re.M)
-    assert [int(row[0]) for row in cells[1:]] == list(range(1, 16))
+    rows = re.findall(r"^   \* - (.+)\n     - (.+)\n     - (.+)\n     - (.+)\n     - (.+)$", section, re.M)[1:]
+    assert [int(row[0]) for row in rows] == list(range(1, 16))
     levels = np.array(bench.sar_levels())
-    table = np.array([[float(word) for word in row[1:]] for row in cells[1:]])
-    assert np.allclose(table[:, 0] * 1e-3, bench.THRESHOLDS, atol=0.05e-3)
-    assert np.allclose(table[:, 1] * 1e-3, levels - bench.THRESHOLDS, atol=0.005e-3)
-    assert np.allclose(table[:, 2] * LSB, levels - bench.THRESHOLDS, atol=0.0005 * LSB)
-    assert np.allclose(table[:, 3] * 1e-3, levels, atol=0.005e-3)
+    half = levels - bench.THRESHOLDS
+    expected = np.column_stack([bench.THRESHOLDS / 1e-3, half / 1e-3, half / LSB, levels / 1e-3])
+    table = np.array([[float(word) for word in row[1:]] for row in rows])
+    assert np.allclose(table, expected, rtol=0, atol=[0.05, 0.005, 0.0005, 0.005])  # half the last printed digit
 
 
 # START-UP FIGURE
