@@ -106,4 +106,4 @@ The benches' run lists follow the specification's rows. The linearity bench at t
 | power | tt | 3 | 3 |
 | planted faults | startup at three corners under the divider fault, model at nine runs under the tap fault, calibration under its fault | 15 for the three start-up runs, 49 for the nine model runs | 17 in all |
 
-In that rehearsal the whole of `bash .ci/run` took 5350 s (89 minutes): about 4 minutes of build and pytest, 4091 s (68 minutes) for the spec stage of signoff/adc.toml with all 18 rows met, 1030 s (17 minutes) for its planted faults, all three caught, so that signoff/adc.toml ended SIGNOFF PASS, and under a minute for signoff/slice.toml. The benches used about 570 core-minutes, 505 of them in the spec stage, and the three 800 MHz ramps (12 ngspice runs of 13 to 16 CPU minutes) are about a third of that stage. The rehearsal of 5451025 took 6309 s, with 4753 s for the spec stage and about 670 core-minutes, on benches and cells that differ from these only in the load of the unused clock leaves. A whole-converter run spends about 0.2 s of CPU a time point, 85 % of it in the transistor models' evaluation; a 10 ns ramp run at tt took 2859 Newton iterations on 697 time points, and with vntol at 1e-4 instead of 1e-6 it took 4 % fewer iterations and 5 % less time, too little to repeat the time-step comparison for, so the setting stays. A later clean-clone run of 8f17d1e (23 December, eight cores, machine otherwise idle) took 3478 s (58 minutes), with 2693 s for the spec stage and 645 s for the planted faults; the runs of 3f99675, an earlier one of 8f17d1e and one of 24b0433, which changes only this paragraph and the pending list, took 5503, 6583 and 4369 s, so the wall time of the same work varies by almost a factor of two between runs, and the table above was not sampled again. The 65 minutes set for the edge-split converter's CI is met in one run of five, and the 30-minute aim in none; ci_time stays on the pending list.
+In that rehearsal the whole of `bash .ci/run` took 5350 s (89 minutes): about 4 minutes of build and pytest, 4091 s (68 minutes) for the spec stage of signoff/adc.toml with all 18 rows met, 1030 s (17 minutes) for its planted faults, all three caught, so that signoff/adc.toml ended SIGNOFF PASS, and under a minute for signoff/slice.toml. The benches used about 570 core-minutes, 505 of them in the spec stage, and the three 800 MHz ramps (12 ngspice runs of 13 to 16 CPU minutes) are about a third of that stage. The rehearsal of 5451025 took 6309 s, with 4753 s for the spec stage and about 670 core-minutes, on benches and cells that differ from these only in the load of the unused clock leaves. A whole-converter run spends about 0.2 s of CPU a time point, 85 % of it in the transistor models' evaluation; a 10 ns ramp run at tt took 2859 Newton iterations on 697 time points, and with vntol at 1e-4 instead of 1e-6 it took 4 % fewer iterations and 5 % less time, too little to repeat the time-step comparison for, so the setting stays. A later clean-clone run of a38d129 (23 December, eight cores, machine otherwise idle) took 2869 s (48 minutes), with 2209 s for the spec stage and 531 s for the planted faults; the clean-clone runs of 3f99675, 8f17d1e (twice) and 24b0433, on the same benches and cells (the commits after 3f99675 change documents, one test and the pending list only), took 5503, 6583, 3478 and 4369 s, so the wall time of the same work varies by more than a factor of two between runs, and the table above was not sampled again. The 65 minutes set for the edge-split converter's CI is met in two runs of six, and the 30-minute aim in none; ci_time stays on the pending list.
